@@ -1,0 +1,23 @@
+# eslice: two set-up commands (README): `make` runs the main job on the
+# default design, `make test` runs the tests.
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all main test clean
+all: main
+
+# Builds dice_latch, its views, the two-bit macro and the block, and prints
+# one verdict line per check.  Exits non-zero when any check fails.
+main:
+	$(MAGIC) scripts/main.tcl
+
+# Runs tests/*.test under tcltest inside Magic; ends with "N passed, N failed".
+test:
+	$(MAGIC) tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,232 @@
+# eslice: upset-hardened (DICE) register slices for IHP SG13G2, generated
+# inside Magic from the kit's device generators.
+#
+# Public commands (eslice specification, section 2):
+#   eslice::leaf  NAME ?-option value ...?
+#   eslice::tile  NAME ?-option value ...?
+#   eslice::views NAME
+#   eslice::check NAME
+#
+# This file holds the shared plumbing: paths, the kit, running external
+# tools so that a failure is never silent, publishing outputs atomically,
+# and the verdict lines of the checks.  Numbers live in pitch.tcl only.
+
+namespace eval eslice {
+    namespace eval slice {}
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable pkgdir [file normalize [file dirname [info script]]]
+    # name -> dict describing a built cell (kind, options, bbox, pins)
+    variable cells
+    array set cells {}
+    # kind -> list of {id name proc}; filled by checks/*.tcl
+    variable checklist
+    array set checklist {}
+    namespace export leaf tile views check
+}
+
+# ---------------------------------------------------------------------------
+# Kit and tools
+# ---------------------------------------------------------------------------
+
+# The kit is used where it lies: $PDK_ROOT/ihp-sg13g2.  The environment may
+# carry another PDK name, so the project sets PDK itself (xschem and the
+# kit's ngspice .spiceinit read it).
+proc eslice::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "eslice: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory [file join $kit libs.tech magic]]} {
+        error "eslice: the kit ihp-sg13g2 is not under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    set ::env(PDK) ihp-sg13g2
+    return $kit
+}
+
+# A file of the kit, which must exist.
+proc eslice::kitfile {args} {
+    set f [file join [eslice::kit] {*}$args]
+    if {![file exists $f]} {
+        error "eslice: kit file missing: $f"
+    }
+    return $f
+}
+
+# The Python that has the klayout module (kit run_drc.py / run_lvs.py).
+proc eslice::python {} {
+    foreach p [list [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : ""}] \
+                   /opt/eda/bin/python3 python3] {
+        if {$p eq ""} continue
+        set exe [auto_execok $p]
+        if {$exe ne ""} {return [lindex $exe 0]}
+    }
+    error "eslice: no Python found (set PYTHON_EXE to a Python with the klayout module)"
+}
+
+# A program on PATH, or an error naming it.
+proc eslice::tool {name} {
+    set exe [auto_execok $name]
+    if {$exe eq ""} {error "eslice: required tool '$name' is not on PATH"}
+    return [lindex $exe 0]
+}
+
+# Run an external program; its stdout and stderr go to LOG.  A non-zero
+# exit, a signal or a missing program raises an error naming the log.
+# Options: -dir DIR (working folder), -env {NAME VALUE ...},
+# -ok {codes} (exit codes taken as success, default {0}).
+proc eslice::run {log args} {
+    set dir [pwd]
+    set extra {}
+    set okcodes {0}
+    while {[string match -* [lindex $args 0]]} {
+        switch -- [lindex $args 0] {
+            -dir {set dir [lindex $args 1]}
+            -env {set extra [lindex $args 1]}
+            -ok  {set okcodes [lindex $args 1]}
+            default {error "eslice::run: unknown option [lindex $args 0]"}
+        }
+        set args [lrange $args 2 end]
+    }
+    file mkdir [file dirname $log]
+    set saved [array get ::env]
+    foreach {k v} $extra {set ::env($k) $v}
+    set here [pwd]
+    cd $dir
+    set code [catch {exec {*}$args >& $log} msg opts]
+    cd $here
+    array unset ::env
+    array set ::env $saved
+    set status 0
+    if {$code} {
+        set ec [dict get $opts -errorcode]
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS {set status [lindex $ec 2]}
+            NONE        {set status 0}
+            default     {error "eslice: [lindex $args 0] could not run: $msg (log $log)"}
+        }
+    }
+    if {$status ni $okcodes} {
+        error "eslice: [file tail [lindex $args 0]] exited $status (log $log)"
+    }
+    return $status
+}
+
+# Read a whole text file; a missing file is an error.
+proc eslice::slurp {f} {
+    if {![file readable $f]} {error "eslice: cannot read $f"}
+    set fh [open $f r]
+    set t [read $fh]
+    close $fh
+    return $t
+}
+
+proc eslice::spit {f text} {
+    file mkdir [file dirname $f]
+    set fh [open $f w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# ---------------------------------------------------------------------------
+# Folders and atomic outputs
+# ---------------------------------------------------------------------------
+
+proc eslice::builddir {cell args} {
+    variable root
+    set d [file join $root build $cell {*}$args]
+    file mkdir $d
+    return $d
+}
+
+# Outputs are written under a temporary name and renamed into place only
+# when all of them are complete (eslice specification, section 2).
+# staging returns a fresh folder; publish moves each file of it to DEST.
+proc eslice::staging {cell} {
+    variable root
+    set d [file join $root build .staging ${cell}.[pid].[clock_ms]]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+proc eslice::publish {stage dest} {
+    file mkdir $dest
+    foreach f [glob -nocomplain -directory $stage *] {
+        set target [file join $dest [file tail $f]]
+        file rename -force $f $target
+    }
+    file delete -force $stage
+}
+
+proc eslice::clock_ms {} {
+    # Magic renames Tcl's clock command to orig_clock.
+    if {[info commands ::orig_clock] ne ""} {return [::orig_clock milliseconds]}
+    return [::clock milliseconds]
+}
+
+# ---------------------------------------------------------------------------
+# Options
+# ---------------------------------------------------------------------------
+
+# Parse "-name value" pairs against a dict of defaults.  Unknown options,
+# a missing value and non-numbers (for numeric defaults) are errors that
+# name the option, the value and the limit.
+proc eslice::options {what defaults argl} {
+    if {[llength $argl] % 2} {
+        error "eslice $what: option [lindex $argl end] has no value"
+    }
+    set opts $defaults
+    foreach {k v} $argl {
+        set name [string trimleft $k -]
+        if {![string match -* $k] || ![dict exists $defaults $name]} {
+            set known [join [lmap n [dict keys $defaults] {string cat - $n}] ", "]
+            error "eslice $what: unknown option '$k' (value '$v'); known options: $known"
+        }
+        if {[string is double -strict [dict get $defaults $name]] \
+                && ![string is double -strict $v]} {
+            error "eslice $what: option -$name value '$v' is not a number"
+        }
+        dict set opts $name $v
+    }
+    return $opts
+}
+
+# ---------------------------------------------------------------------------
+# Verdicts
+# ---------------------------------------------------------------------------
+
+# One check result: a dict with id, name, cell, verdict (PASS or FAIL) and
+# figure (the measured number or the reason).
+proc eslice::result {id name cell pass figure} {
+    return [dict create id $id name $name cell $cell \
+                verdict [expr {$pass ? "PASS" : "FAIL"}] figure $figure]
+}
+
+proc eslice::line {r} {
+    return [format "%-5s %-9s %-18s %s  %s" [dict get $r id] [dict get $r name] \
+                [dict get $r cell] [dict get $r verdict] [dict get $r figure]]
+}
+
+# Register a check for a kind of cell (leaf, tile, block).
+proc eslice::register_check {kinds id name procname} {
+    variable checklist
+    foreach k $kinds {lappend checklist($k) [list $id $name $procname]}
+}
+
+foreach f {pitch.tcl draw.tcl} {
+    if {[file exists [file join $eslice::pkgdir $f]]} {
+        source [file join $eslice::pkgdir $f]
+    }
+}
+foreach sub {slices views checks} {
+    foreach f [lsort [glob -nocomplain -directory [file join $eslice::pkgdir $sub] *.tcl]] {
+        source $f
+    }
+}
+foreach f {tile.tcl commands.tcl} {
+    if {[file exists [file join $eslice::pkgdir $f]]} {
+        source [file join $eslice::pkgdir $f]
+    }
+}
+
+package provide eslice 0.1

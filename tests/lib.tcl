@@ -1,0 +1,74 @@
+# Shared helpers for the tests: copies of the product that a planted fault
+# (a patch under tests/cases/faults/) is applied to, and a Magic run of a
+# script in such a copy.  The product itself never carries a fault switch.
+namespace eval ::etest {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable magicrc
+}
+
+proc ::etest::magicrc {} {
+    return [eslice::kitfile libs.tech magic ihp-sg13g2.magicrc]
+}
+
+# A fresh copy of the product sources (not build/) in a new folder.
+proc ::etest::copy {tag} {
+    variable root
+    set dst [file join $root build tests copies $tag]
+    file delete -force $dst
+    file mkdir $dst
+    foreach item [glob -nocomplain -directory $root -tails *] {
+        if {$item in {build .git}} continue
+        file copy [file join $root $item] $dst
+    }
+    foreach hidden {.ci} {
+        if {[file exists [file join $root $hidden]]} {file copy [file join $root $hidden] $dst}
+    }
+    return $dst
+}
+
+# Apply a patch (path relative to tests/cases/faults or absolute) to DIR.
+# A patch that does not apply cleanly is an error, never a silent pass.
+proc ::etest::patch {dir patchfile} {
+    variable root
+    if {[file pathtype $patchfile] ne "absolute"} {
+        set patchfile [file join $root tests cases faults $patchfile]
+    }
+    if {![file readable $patchfile]} {error "etest::patch: no patch $patchfile"}
+    set log [file join $dir patch.out]
+    eslice::run $log -dir $dir patch -p1 --forward --batch -i $patchfile
+    return $dir
+}
+
+# Run BODY (Tcl) in a new Magic process on the package of DIR.  Returns a
+# dict: code (exit status), out (all output).  BODY runs inside catch; an
+# error exits 1 after printing it.
+proc ::etest::magic {dir body {tag run}} {
+    set script [file join $dir ${tag}.tcl]
+    eslice::spit $script [string map [list @DIR@ $dir @BODY@ $body] {
+if {[catch {
+    lappend auto_path [file join {@DIR@} tcl]
+    package require eslice
+    @BODY@
+} err]} {
+    puts "ESLICE-ERROR: $err"
+    exit 1
+}
+exit 0
+}]
+    set log [file join $dir ${tag}.out]
+    set code [catch {exec magic -dnull -noconsole -rcfile [::etest::magicrc] $script >& $log} msg opts]
+    set status 0
+    if {$code} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {set status [lindex $ec 2]} else {set status -1}
+    }
+    return [dict create code $status out [eslice::slurp $log]]
+}
+
+# The verdict of check ID in Magic output OUT: PASS, FAIL or "" when absent.
+proc ::etest::verdict {out id} {
+    foreach l [split $out \n] {
+        if {[regexp "^[string map {. \\.} $id]\\s+\\S+\\s+\\S+\\s+(PASS|FAIL)" $l -> v]} {return $v}
+    }
+    return ""
+}

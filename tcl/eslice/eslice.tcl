@@ -153,7 +153,8 @@ proc eslice::publish {stage dest} {
     file mkdir $dest
     foreach f [glob -nocomplain -directory $stage *] {
         set target [file join $dest [file tail $f]]
-        file rename -force $f $target
+        file delete -force $target
+        file rename $f $target
     }
     file delete -force $stage
 }
@@ -162,6 +163,24 @@ proc eslice::clock_ms {} {
     # Magic renames Tcl's clock command to orig_clock.
     if {[info commands ::orig_clock] ne ""} {return [::orig_clock milliseconds]}
     return [::clock milliseconds]
+}
+
+# Load the built layout of CELL (build/CELL/CELL.mag) into Magic as the
+# edit cell, replacing any cell of that name already in memory (a cell just
+# drawn in this session was saved from a staging folder).
+proc eslice::load_built {cell} {
+    set path [file join $eslice::root build $cell $cell]
+    if {![file exists $path.mag]} {error "eslice: no layout $path.mag; build $cell first"}
+    load eslice_scratch -silent
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        cellname delete $cell
+    }
+    load $path -silent
+    if {[cellname list self] ne $cell} {
+        error "eslice: loading $path.mag gave cell '[cellname list self]'"
+    }
+    select top cell
+    return $cell
 }
 
 # ---------------------------------------------------------------------------
@@ -213,20 +232,20 @@ proc eslice::register_check {kinds id name procname} {
     foreach k $kinds {lappend checklist($k) [list $id $name $procname]}
 }
 
-foreach f {pitch.tcl draw.tcl} {
-    if {[file exists [file join $eslice::pkgdir $f]]} {
-        source [file join $eslice::pkgdir $f]
-    }
+# Sources: the numbers and primitives, the public commands, then every
+# slice, view writer and check (each registers itself), then the tile and
+# the block builders.
+foreach f {pitch.tcl draw.tcl commands.tcl} {
+    source [file join $eslice::pkgdir $f]
 }
 foreach sub {slices views checks} {
     foreach f [lsort [glob -nocomplain -directory [file join $eslice::pkgdir $sub] *.tcl]] {
         source $f
     }
 }
-foreach f {tile.tcl commands.tcl} {
-    if {[file exists [file join $eslice::pkgdir $f]]} {
-        source [file join $eslice::pkgdir $f]
-    }
+foreach f [lsort [glob -nocomplain -directory $eslice::pkgdir *.tcl]] {
+    if {[file tail $f] in {eslice.tcl pkgIndex.tcl pitch.tcl draw.tcl commands.tcl}} continue
+    source $f
 }
 
 package provide eslice 0.1

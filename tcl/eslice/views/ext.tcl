@@ -1,0 +1,51 @@
+# Magic extraction of a built cell, written as two netlists under ext/:
+#   ext/CELL.spice      with parasitic capacitance (cthresh 0), flat, for
+#                       simulation; every MOS instance carries pre_layout=0
+#                       (eslice specification, section 7: the extraction
+#                       supplies the parasitics the models would estimate)
+#   ext/CELL_lvs.spice  ext2spice lvs (no parasitics), for netgen
+namespace eval eslice::views {}
+
+proc eslice::views::ext {cell desc stage} {
+    set src [file join [eslice::builddir $cell] $cell.mag]
+    if {![file exists $src]} {error "ext: no layout $src"}
+    set out [file join $stage ext]
+    set work [file join $out work]
+    file mkdir $work
+    set here [pwd]
+    cd $work
+    set code [catch {
+        eslice::load_built $cell
+        extract path $work
+        extract all
+        ext2spice hierarchy off
+        ext2spice lvs
+        ext2spice -p $work -o [file join $out ${cell}_lvs.spice]
+        ext2spice init
+        ext2spice hierarchy off
+        ext2spice cthresh 0
+        ext2spice -p $work -o [file join $out ${cell}_raw.spice]
+    } msg]
+    cd $here
+    if {$code} {error "ext: Magic extraction of $cell failed: $msg"}
+    foreach f [list ${cell}_lvs.spice ${cell}_raw.spice] {
+        if {![file exists [file join $out $f]]} {error "ext: Magic wrote no $f"}
+    }
+    # pre_layout=0 on every kit MOS instance of the simulation netlist.
+    set n 0
+    set lines {}
+    foreach l [split [eslice::slurp [file join $out ${cell}_raw.spice]] \n] {
+        if {[regexp {^X\S+\s.*\ssg13_(lv|hv)_(n|p)mos\s} $l]} {
+            append l " pre_layout=0"
+            incr n
+        }
+        lappend lines $l
+    }
+    if {$n == 0} {error "ext: no MOS device found in the extraction of $cell"}
+    eslice::spit [file join $out ${cell}.spice] [join $lines \n]
+    file delete [file join $out ${cell}_raw.spice]
+    file delete -force $work
+    return [list ext/${cell}.spice ext/${cell}_lvs.spice]
+}
+
+eslice::register_view {leaf tile} ext eslice::views::ext

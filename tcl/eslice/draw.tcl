@@ -123,3 +123,15 @@ proc eslice::draw::port {name layer x1 y1 x2 y2 index use dir} {
     magic::port class [dict get {input input output output inout bidirectional} $dir]
     select clear
 }
+
+# Set the cell's abutment box (FIXED_BBOX) to x1 y1 x2 y2 in um; Magic
+# writes it as the prBoundary and LEF uses it.  Magic reads the property
+# in the current display units (measured here: values given in internal
+# units while units were microns were stored 200 times too large), so the
+# units are set to microns around it.
+proc eslice::draw::fixbbox {x1 y1 x2 y2} {
+    set saved [units]
+    units microns
+    property FIXED_BBOX "[fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]"
+    units {*}$saved
+}

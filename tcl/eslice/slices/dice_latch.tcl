@@ -332,8 +332,7 @@ proc eslice::slice::dice_latch::draw {name opts stage} {
     foreach {pin spec} $pins {
         eslice::draw::port $pin {*}$spec
     }
-    box 0 0 [eslice::draw::fmt $W]um [eslice::draw::fmt $H]um
-    property FIXED_BBOX [box values]
+    eslice::draw::fixbbox 0 0 $W $H
     select clear
     # A new cell is saved to the working folder: save it from the stage.
     set here [pwd]

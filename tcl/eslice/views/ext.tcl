@@ -1,9 +1,11 @@
 # Magic extraction of a built cell, written as two netlists under ext/:
-#   ext/CELL.spice      with parasitic capacitance (cthresh 0), flat, for
-#                       simulation; every MOS instance carries pre_layout=0
-#                       (eslice specification, section 7: the extraction
-#                       supplies the parasitics the models would estimate)
-#   ext/CELL_lvs.spice  ext2spice lvs (no parasitics), for netgen
+#   ext/CELL.spice      a flat .subckt CELL with parasitic capacitance
+#                       (cthresh 0), for simulation; every MOS instance
+#                       carries pre_layout=0 (eslice specification, section
+#                       7: the extraction supplies the parasitics that the
+#                       models would otherwise estimate)
+#   ext/CELL_lvs.spice  ext2spice lvs (hierarchical, no parasitics), for
+#                       netgen
 namespace eval eslice::views {}
 
 proc eslice::views::ext {cell desc stage} {
@@ -18,11 +20,11 @@ proc eslice::views::ext {cell desc stage} {
         eslice::load_built $cell
         extract path $work
         extract all
-        ext2spice hierarchy off
         ext2spice lvs
         ext2spice -p $work -o [file join $out ${cell}_lvs.spice]
         ext2spice init
         ext2spice hierarchy off
+        ext2spice subcircuit top on
         ext2spice cthresh 0
         ext2spice -p $work -o [file join $out ${cell}_raw.spice]
     } msg]
@@ -42,6 +44,9 @@ proc eslice::views::ext {cell desc stage} {
         lappend lines $l
     }
     if {$n == 0} {error "ext: no MOS device found in the extraction of $cell"}
+    if {![regexp -line "^\\.subckt $cell " [join $lines \n]]} {
+        error "ext: the extraction of $cell has no .subckt $cell line"
+    }
     eslice::spit [file join $out ${cell}.spice] [join $lines \n]
     file delete [file join $out ${cell}_raw.spice]
     file delete -force $work

@@ -16,25 +16,22 @@ if {[catch {
                        ? $::env(ESLICE_TESTS) : "*.test"}]
     tcltest::configure -singleproc 1 -testdir $here -file $pattern \
         -verbose {body error} -tmpdir [eslice::builddir tests tmp]
-    # Count every test across files: cleanupTests resets numTests per file,
-    # so the totals are summed from a hook on each file's end.
-    set ::eslice_total {Total 0 Passed 0 Failed 0 Skipped 0}
+    # In a single-process run tcltest keeps one running count over all
+    # files and resets it in the final cleanupTests that runAllTests makes
+    # (argument 1): the totals are read there.
+    set ::eslice_total {}
     rename tcltest::cleanupTests tcltest::_cleanupTests
-    proc tcltest::cleanupTests {args} {
-        # runAllTests calls this once more for the whole run: count files only.
-        if {![string match *.test [info script]]} {
-            return [uplevel 1 [list tcltest::_cleanupTests {*}$args]]
+    proc tcltest::cleanupTests {{calledFromAllFile 0}} {
+        if {$calledFromAllFile} {
+            foreach k {Total Passed Failed Skipped} {
+                dict set ::eslice_total $k $tcltest::numTests($k)
+            }
         }
-        foreach k {Total Passed Failed Skipped} {
-            dict incr ::eslice_total $k $tcltest::numTests($k)
-        }
-        if {$tcltest::numTests(Failed) > 0} {
-            lappend ::eslice_failed_files [file tail [info script]]
-        }
-        uplevel 1 [list tcltest::_cleanupTests {*}$args]
+        uplevel 1 [list tcltest::_cleanupTests $calledFromAllFile]
     }
     set ::eslice_failed_files {}
     tcltest::runAllTests
+    if {![dict exists $::eslice_total Total]} {error "tcltest gave no totals"}
     set p [dict get $::eslice_total Passed]
     set f [dict get $::eslice_total Failed]
     set s [dict get $::eslice_total Skipped]

@@ -53,25 +53,33 @@ proc eslice::slice::dice_latch::defaults {} {
     return {wn 0.30 wp 0.45}
 }
 
-# The limits of -wn / -wp: the kit minimum width (the generator's wmin)
-# and the largest device that fits between the rail and the channel tracks.
+# The limits of -wn / -wp: {kit-minimum slice-least slice-largest}.  The
+# kit minimum is the generator's wmin.  Below the height of a contacted
+# S/D region (Cnt.a 0.16 + 2 x Cnt.c 0.07 = 0.30) the generator draws a
+# dogbone and moves the contacts away from the gate, which the site pitch
+# does not hold: 0.30 is the least width of the slice.  The largest device
+# fits between the rail and the channel tracks.
 proc eslice::slice::dice_latch::limits {} {
-    set wmin_n [dict get [sg13g2::sg13_lv_nmos_defaults] wmin]
-    set wmin_p [dict get [sg13g2::sg13_lv_pmos_defaults] wmin]
+    set least [expr {[eslice::draw::rule contact_size] + 2 * [eslice::draw::rule diff_surround]}]
     set clear [eslice::pitch track_row_clear]
     set wn_max [expr {[eslice::track 0] - $clear - [eslice::pitch nrow_bottom]}]
     set ptop [expr {[eslice::pitch slice_height] - [eslice::pitch prow_top_margin]}]
     set wp_max [expr {$ptop - ([eslice::track 5] + $clear)}]
-    return [dict create wn [list $wmin_n [expr {floor($wn_max / 0.005) * 0.005}]] \
-                        wp [list $wmin_p [expr {floor($wp_max / 0.005) * 0.005}]]]
+    set fl [list apply {{v} {format %.3f [expr {floor($v / 0.005 + 1e-6) * 0.005}]}}]
+    return [dict create \
+        wn [list [dict get [sg13g2::sg13_lv_nmos_defaults] wmin] [{*}$fl $least] [{*}$fl $wn_max]] \
+        wp [list [dict get [sg13g2::sg13_lv_pmos_defaults] wmin] [{*}$fl $least] [{*}$fl $wp_max]]]
 }
 
 proc eslice::slice::dice_latch::check {opts} {
     dict for {k range} [limits] {
         set v [dict get $opts $k]
-        lassign $range lo hi
+        lassign $range kitmin lo hi
+        if {$v < $kitmin - 1e-9} {
+            error "eslice leaf dice_latch: option -$k value $v is below the kit minimum width $kitmin um"
+        }
         if {$v < $lo - 1e-9} {
-            error "eslice leaf dice_latch: option -$k value $v is below the kit minimum width $lo um"
+            error "eslice leaf dice_latch: option -$k value $v is below the least width the slice holds, $lo um (a narrower device has a dogbone contact that the site pitch does not hold)"
         }
         if {$v > $hi + 1e-9} {
             error "eslice leaf dice_latch: option -$k value $v is above the largest width the slice holds, $hi um"

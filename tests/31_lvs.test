@@ -1,0 +1,474 @@
+# Check 7.2 (LVS) and the CDL view of dice_latch (eslice specification,
+# sections 6, 7 and 11).
+#
+#   lvs-1.*  the real check on the leaf built in a copy of the repository
+#   lvs-2.*  the netgen report parser, on reports in tests/cases/lvs/
+#   lvs-3.*  the .subckt port reader and the port-order comparison
+#   lvs-4.*  the CDL view: export of the schematic and its checks
+#   lvs-5.*  F11: one device's W or L just past / just inside the setup's
+#            1 % tolerance (patches to the schematic)
+#   lvs-6.*  F12: two ports swapped (in the CDL, and in the schematic)
+#   lvs-7.*  F2 and F6: patches to the layout code, the leaf rebuilt
+package require tcltest 2
+namespace import -force ::tcltest::*
+source [file join [file dirname [info script]] lib.tcl]
+
+namespace eval ::lvst {
+    variable cases [file join $::etest::root tests cases lvs]
+    variable scratch [file join $::etest::root build tests lvs]
+    variable base ""
+    variable ports {D E Q VDD VSS}
+}
+
+proc ::lvst::case {name} {
+    variable cases
+    return [file join $cases $name]
+}
+
+# A fresh scratch folder for files made by a test.
+proc ::lvst::dir {tag} {
+    variable scratch
+    set d [file join $scratch $tag]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+# Write TEXT as a report (and copy a JSON fixture beside it); returns the
+# pair {report json}.
+proc ::lvst::report {tag text {json match.json}} {
+    set d [::lvst::dir $tag]
+    set r [file join $d lvs.rpt]
+    eslice::spit $r $text
+    set j [file join $d lvs.json]
+    if {$json ne ""} {file copy -force [::lvst::case $json] $j}
+    return [list $r $j]
+}
+
+# A copy of the repository holding the leaf built by lvs-1.1 (its whole
+# build/dice_latch folder), with PATCHES applied after the copy.
+proc ::lvst::variant {tag patches} {
+    variable base
+    if {$base eq "" || ![file isdirectory [file join $base build dice_latch]]} {
+        error "lvst: the leaf of lvs-1.1 was not built"
+    }
+    set d [::etest::copy $tag]
+    file mkdir [file join $d build]
+    file copy [file join $base build dice_latch] [file join $d build]
+    foreach p $patches {::etest::patch $d $p}
+    return $d
+}
+
+# The figure of check 7.2 in Magic output OUT.
+proc ::lvst::figure {out} {
+    foreach l [split $out \n] {
+        if {[regexp {^7\.2\s+lvs\s+\S+\s+(PASS|FAIL)\s+(.*)$} $l -> v f]} {return [string trim $f]}
+    }
+    return ""
+}
+
+proc ::lvst::seconds {t0} {
+    return [format %.1f [expr {([eslice::clock_ms] - $t0) / 1000.0}]]
+}
+
+# ---------------------------------------------------------------------------
+# lvs-1: the real check
+# ---------------------------------------------------------------------------
+
+test lvs-1.1 {the leaf built from source passes 7.2: match, 38 devices, ports in order} -body {
+    set t0 [eslice::clock_ms]
+    set ::lvst::base [::etest::copy lvs_base]
+    set r [::etest::magic $::lvst::base {
+        eslice::leaf dice_latch
+        eslice::views dice_latch -only {cdl ext}
+        eslice::check dice_latch -only 7.2
+    }]
+    puts "lvs-1.1: [::lvst::seconds $t0] s"
+    list [dict get $r code] [::etest::verdict [dict get $r out] 7.2] [::lvst::figure [dict get $r out]]
+} -result {0 PASS {match, 38 devices, ports D E Q VDD VSS}}
+
+test lvs-1.6 {the leaf built at -wn 0.42 -wp 0.60 passes 7.2, and its CDL carries those widths} -body {
+    set t0 [eslice::clock_ms]
+    set d [::etest::copy lvs_widths]
+    set r [::etest::magic $d {
+        eslice::leaf dice_latch -wn 0.42 -wp 0.60
+        eslice::views dice_latch -only {cdl ext}
+        eslice::check dice_latch -only 7.2
+    }]
+    puts "lvs-1.6: [::lvst::seconds $t0] s"
+    set cdl [eslice::slurp [file join $d build dice_latch dice_latch.cdl]]
+    list [::etest::verdict [dict get $r out] 7.2] \
+        [regexp -all -line {^X\S+ .* sg13_lv_nmos w=0\.42u } $cdl] \
+        [regexp -all -line {^X\S+ .* sg13_lv_pmos w=0\.60u } $cdl]
+} -result {PASS 18 18}
+
+# Run BODY with PATH emptied (a tool missing from the machine).
+proc ::lvst::without_path {body} {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $::etest::root build tests lvs nopath]
+    array unset ::auto_execs
+    set code [catch {uplevel 1 $body} res opts]
+    set ::env(PATH) $saved
+    array unset ::auto_execs
+    return -options $opts $res
+}
+
+test lvs-1.7 {netgen missing from PATH fails the run} -body {
+    set d [::lvst::dir nonetgen]
+    ::lvst::without_path {
+        eslice::lvs::run [file join $::lvst::base build dice_latch ext dice_latch_lvs.spice] \
+            [file join $::lvst::base build dice_latch dice_latch.cdl] dice_latch [file join $d run]
+    }
+} -returnCodes error -result {eslice: required tool 'netgen' is not on PATH}
+
+test lvs-1.2 {a missing CDL fails the run} -body {
+    set d [::lvst::dir nocdl]
+    eslice::lvs::run [file join $::lvst::base build dice_latch ext dice_latch_lvs.spice] \
+        [file join $d dice_latch.cdl] dice_latch [file join $d run]
+} -returnCodes error -match glob -result {lvs: no netlist *dice_latch.cdl}
+
+test lvs-1.3 {a missing layout netlist fails the run} -body {
+    set d [::lvst::dir nolayout]
+    eslice::lvs::run [file join $d dice_latch_lvs.spice] \
+        [file join $::lvst::base build dice_latch dice_latch.cdl] dice_latch [file join $d run]
+} -returnCodes error -match glob -result {lvs: no netlist *dice_latch_lvs.spice}
+
+test lvs-1.4 {an empty layout netlist fails the run (netgen writes no report)} -body {
+    set d [::lvst::dir emptylayout]
+    eslice::spit [file join $d dice_latch_lvs.spice] ""
+    eslice::lvs::run [file join $d dice_latch_lvs.spice] \
+        [file join $::lvst::base build dice_latch dice_latch.cdl] dice_latch [file join $d run]
+} -returnCodes error -match glob -result {lvs: no netgen report *}
+
+test lvs-1.5 {a layout netlist cut in half fails (no match, or no report)} -body {
+    set d [::lvst::dir cutlayout]
+    set src [eslice::slurp [file join $::lvst::base build dice_latch ext dice_latch_lvs.spice]]
+    eslice::spit [file join $d dice_latch_lvs.spice] [string range $src 0 [expr {[string length $src] / 2}]]
+    if {[catch {eslice::lvs::run [file join $d dice_latch_lvs.spice] \
+            [file join $::lvst::base build dice_latch dice_latch.cdl] dice_latch [file join $d run]} r]} {
+        return "error: [string range $r 0 3]"
+    }
+    expr {[dict get $r match] ? "match" : "no match"}
+} -match regexp -result {^(no match|error: lvs:)$}
+
+# ---------------------------------------------------------------------------
+# lvs-2: the report parser (fixtures made by netgen, see tests/cases/lvs/README)
+# ---------------------------------------------------------------------------
+
+test lvs-2.1 {a clean report: match, device and net counts from the JSON} -body {
+    set r [eslice::lvs::parse [::lvst::case match.rpt] [::lvst::case match.json] dice_latch]
+    list [dict get $r match] [dict get $r devices] [dict get $r nets]
+} -result {1 38 23}
+
+test lvs-2.2 {a property error (W 1.03 % off) is no match, and names the values} -body {
+    set r [eslice::lvs::parse [::lvst::case properr.rpt] [::lvst::case properr.json] dice_latch]
+    list [dict get $r match] [dict get $r reason]
+} -result {0 {property errors (W or L beyond the setup's 1 % tolerance): w 3.031e-7 (layout sg13_lv_nmos:MN0) against 3e-7 (CDL sg13_lv_nmos:MN0)}}
+
+test lvs-2.3 {a netlist mismatch is no match} -body {
+    set r [eslice::lvs::parse [::lvst::case nomatch.rpt] [::lvst::case nomatch.json] dice_latch]
+    list [dict get $r match] [dict get $r reason]
+} -result {0 {netlists do not match}}
+
+test lvs-2.4 {a pin mismatch is no match} -body {
+    set r [eslice::lvs::parse [::lvst::case pinfail.rpt] [::lvst::case pinfail.json] dice_latch]
+    list [dict get $r match] [dict get $r reason]
+} -result {0 {pins do not match}}
+
+test lvs-2.5 {"match uniquely" before the verdict's last lines does not pass} -body {
+    # properr.rpt says "Netlists match uniquely with property errors." in
+    # the cell section and "Circuits match uniquely." on its final line,
+    # then "Property errors were found."
+    set t [eslice::slurp [::lvst::case properr.rpt]]
+    list [regexp -all {match uniquely} $t] \
+        [dict get [eslice::lvs::parse [::lvst::case properr.rpt] [::lvst::case properr.json] dice_latch] match]
+} -result {2 0}
+
+test lvs-2.6 {a missing report fails} -body {
+    set d [::lvst::dir norpt]
+    eslice::lvs::parse [file join $d lvs.rpt] [::lvst::case match.json] dice_latch
+} -returnCodes error -match glob -result {lvs: no netgen report *}
+
+test lvs-2.7 {an empty report fails} -body {
+    lassign [::lvst::report empty "\n\n"] r j
+    eslice::lvs::parse $r $j dice_latch
+} -returnCodes error -match glob -result {lvs: empty netgen report *}
+
+test lvs-2.8 {a report truncated before its final block fails} -body {
+    set t [eslice::slurp [::lvst::case match.rpt]]
+    set cut [string first "Final result:" $t]
+    lassign [::lvst::report trunc1 [string range $t 0 [expr {$cut - 1}]]] r j
+    eslice::lvs::parse $r $j dice_latch
+} -returnCodes error -match glob -result {lvs: netgen report * has no final result*}
+
+test lvs-2.9 {a report truncated after "Circuits match uniquely." (its "." lost) fails} -body {
+    set t [eslice::slurp [::lvst::case match.rpt]]
+    set end [string first "Circuits match uniquely.\n" $t [string first "Final result:" $t]]
+    lassign [::lvst::report trunc2 [string range $t 0 [expr {$end + 24}]]] r j
+    eslice::lvs::parse $r $j dice_latch
+} -returnCodes error -match glob -result {lvs: the final result of * (truncated)}
+
+test lvs-2.10 {a report truncated inside "Final result:" fails} -body {
+    set t [eslice::slurp [::lvst::case match.rpt]]
+    set at [string first "Final result:" $t]
+    lassign [::lvst::report trunc3 [string range $t 0 [expr {$at + 9}]]] r j
+    eslice::lvs::parse $r $j dice_latch
+} -returnCodes error -match glob -result {lvs: netgen report * has no final result*}
+
+test lvs-2.11 {a garbled line in the final block fails} -body {
+    set t [eslice::slurp [::lvst::case match.rpt]]
+    set t [string map {"Final result: Circuits match uniquely.\n" "Final result: Circuits match uniquely.\n\x01\xfeq%#\n"} $t]
+    lassign [::lvst::report garbled1 $t] r j
+    eslice::lvs::parse $r $j dice_latch
+} -returnCodes error -match glob -result {lvs: unparsed line in the final result of *}
+
+test lvs-2.12 {a misspelt verdict fails} -body {
+    set t [eslice::slurp [::lvst::case match.rpt]]
+    set t [string map {"Final result: Circuits match uniquely." "Final result: Circuits match uniqeuly."} $t]
+    lassign [::lvst::report garbled2 $t] r j
+    eslice::lvs::parse $r $j dice_latch
+} -returnCodes error -match glob -result {lvs: unparsed line in the final result of *}
+
+test lvs-2.13 {two final results (two reports run together) fail} -body {
+    set t [eslice::slurp [::lvst::case match.rpt]]
+    lassign [::lvst::report twice $t$t] r j
+    eslice::lvs::parse $r $j dice_latch
+} -returnCodes error -match glob -result {lvs: netgen report * has 2 final results}
+
+test lvs-2.14 {a missing JSON report fails} -body {
+    lassign [::lvst::report nojson [eslice::slurp [::lvst::case match.rpt]] ""] r j
+    eslice::lvs::parse $r $j dice_latch
+} -returnCodes error -match glob -result {lvs: no netgen JSON report *}
+
+test lvs-2.15 {a truncated JSON report fails} -body {
+    lassign [::lvst::report cutjson [eslice::slurp [::lvst::case match.rpt]]] r j
+    set t [eslice::slurp $j]
+    eslice::spit $j [string range $t 0 [expr {[string length $t] / 2}]]
+    eslice::lvs::parse $r $j dice_latch
+} -returnCodes error -match glob -result {lvs: netgen JSON report * does not parse*}
+
+test lvs-2.16 {a clean report whose JSON lists property errors fails} -body {
+    lassign [::lvst::report mixed [eslice::slurp [::lvst::case match.rpt]] properr.json] r j
+    eslice::lvs::parse $r $j dice_latch
+} -returnCodes error -match glob -result {lvs: * reads 'Circuits match uniquely' but * lists errors for dice_latch}
+
+test lvs-2.17 {a report of another cell fails} -body {
+    eslice::lvs::parse [::lvst::case match.rpt] [::lvst::case match.json] reg1x2
+} -returnCodes error -match glob -result {lvs: netgen JSON report * holds 0 entries for reg1x2, not one}
+
+test lvs-2.18 {an extra unconnected layout port: netgen's final result is clean, the port comparison is not} -body {
+    set r [eslice::lvs::parse [::lvst::case extrapin.rpt] [::lvst::case extrapin.json] dice_latch]
+    list [dict get $r match] [eslice::lvs::port_diff {D E Q VDD VSS EX} $::lvst::ports]
+} -result {1 {port 6: 'EX' against none}}
+
+# ---------------------------------------------------------------------------
+# lvs-3: .subckt ports and their order
+# ---------------------------------------------------------------------------
+
+test lvs-3.1 {ports of a .subckt line continued on a second line, parameters dropped} -body {
+    eslice::lvs::subckt_ports [::lvst::case ports_cont.spice] dice_latch
+} -result {D E Q VDD VSS}
+
+test lvs-3.2 {two .subckt lines of the cell fail} -body {
+    eslice::lvs::subckt_ports [::lvst::case ports_two.spice] dice_latch
+} -returnCodes error -match glob -result {lvs: 2 .subckt dice_latch lines in *}
+
+test lvs-3.3 {no .subckt line of the cell fails} -body {
+    eslice::lvs::subckt_ports [::lvst::case ports_cont.spice] reg1x2
+} -returnCodes error -match glob -result {lvs: no .subckt reg1x2 line in *}
+
+test lvs-3.4 {equal port lists compare equal} -body {
+    eslice::lvs::port_diff $::lvst::ports {D E Q VDD VSS}
+} -result {}
+
+test lvs-3.5 {two ports swapped differ, in both orders of the arguments} -body {
+    list [eslice::lvs::port_diff {D E Q VDD VSS} {E D Q VDD VSS}] \
+         [eslice::lvs::port_diff {E D Q VDD VSS} {D E Q VDD VSS}]
+} -result {{port 1: 'D' against 'E'} {port 1: 'E' against 'D'}}
+
+test lvs-3.6 {the last two ports swapped differ, in both orders} -body {
+    list [eslice::lvs::port_diff {D E Q VDD VSS} {D E Q VSS VDD}] \
+         [eslice::lvs::port_diff {D E Q VSS VDD} {D E Q VDD VSS}]
+} -result {{port 4: 'VDD' against 'VSS'} {port 4: 'VSS' against 'VDD'}}
+
+test lvs-3.7 {a port missing at the end differs, in both orders} -body {
+    list [eslice::lvs::port_diff {D E Q VDD VSS} {D E Q VDD}] \
+         [eslice::lvs::port_diff {D E Q VDD} {D E Q VDD VSS}]
+} -result {{port 5: 'VSS' against none} {port 5: none against 'VSS'}}
+
+# ---------------------------------------------------------------------------
+# lvs-4: the CDL view
+# ---------------------------------------------------------------------------
+
+set ::lvst::sch [file join $::etest::root schematics dice_latch.sch]
+
+test lvs-4.1 {the schematic exports at the default widths: 38 devices, ports in order} -body {
+    set t0 [eslice::clock_ms]
+    set text [eslice::views::cdl_export $::lvst::sch dice_latch {wn 0.30 wp 0.45} [::lvst::dir export1]]
+    puts "lvs-4.1: [::lvst::seconds $t0] s"
+    set devs [regexp -all -line {^X\S+ .* sg13_lv_[np]mos w=\S+ l=0\.13u ng=1 m=1$} $text]
+    list $devs [regexp -inline -line {^\.subckt .*$} $text] [regexp -inline -line {^\*\* sch_path: .*$} $text]
+} -result {38 {{.subckt dice_latch D E Q VDD VSS}} {{** sch_path: schematics/dice_latch.sch}}}
+
+test lvs-4.2 {option widths reach the CDL: -wn 0.50 -wp 0.70} -body {
+    set text [eslice::views::cdl_export $::lvst::sch dice_latch {wn 0.50 wp 0.70} [::lvst::dir export2]]
+    list [regexp -inline -line {^XMN0 .*$} $text] [regexp -inline -line {^XMP3 .*$} $text] \
+         [regexp -inline -line {^XMNQ .*$} $text]
+} -result {{{XMN0 X0 X1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1}} {{XMP3 X3 X2 VDD VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1}} {{XMNQ Q X1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1}}}
+
+test lvs-4.3 {an option the schematic needs and the cell lacks fails} -body {
+    eslice::views::cdl_export $::lvst::sch dice_latch {wn 0.30} [::lvst::dir export3]
+} -returnCodes error -match glob -result {cdl: the schematic uses option 'wp'*}
+
+test lvs-4.4 {a missing schematic fails} -body {
+    set d [::lvst::dir export4]
+    eslice::views::cdl_export [file join $d dice_latch.sch] dice_latch {wn 0.30 wp 0.45} [file join $d work]
+} -returnCodes error -match glob -result {cdl: no schematic *}
+
+test lvs-4.13 {xschem missing from PATH fails the export} -body {
+    set d [::lvst::dir noxschem]
+    ::lvst::without_path {
+        eslice::views::cdl_export $::lvst::sch dice_latch {wn 0.30 wp 0.45} [file join $d work]
+    }
+} -returnCodes error -result {eslice: required tool 'xschem' is not on PATH}
+
+test lvs-4.14 {a schematic cut in half (inside an instance's attributes): the view fails} -body {
+    set d [::lvst::variant lvs_cutsch {}]
+    set f [file join $d schematics dice_latch.sch]
+    set t [eslice::slurp $f]
+    eslice::spit $f [string range $t 0 [expr {[string length $t] / 2}]]
+    set r [::etest::magic $d {
+        eslice::views dice_latch -only cdl
+        eslice::check dice_latch -only 7.2
+    }]
+    list [dict get $r code] [regexp {ESLICE-ERROR: eslice: xschem exited [1-9]} [dict get $r out]]
+} -result {1 1}
+
+test lvs-4.15 {a device lost from the schematic (MNQ; xschem still netlists it): 7.2 fails} -body {
+    set d [::lvst::variant lvs_lostdev {}]
+    set f [file join $d schematics dice_latch.sch]
+    set t [eslice::slurp $f]
+    if {![regexp {C \{sg13g2_pr/sg13_lv_nmos\.sym\} [^\n]*\{name=MNQ\n[^\}]*\}\n} $t inst]} {
+        error "no instance MNQ in the schematic"
+    }
+    eslice::spit $f [string map [list $inst ""] $t]
+    set r [::etest::magic $d {
+        eslice::views dice_latch -only cdl
+        eslice::check dice_latch -only 7.2
+    }]
+    list [dict get $r code] [::etest::verdict [dict get $r out] 7.2] [::lvst::figure [dict get $r out]]
+} -match glob -result {1 FAIL {netgen: * (38 devices in the layout, 37 in the CDL)}}
+
+set ::lvst::good [join {
+    {** sch_path: schematics/dice_latch.sch}
+    {.subckt dice_latch D E Q VDD VSS}
+    {*.PININFO D:I E:I Q:O VDD:B VSS:B}
+    {XMP0 X0 X3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1}
+    {XMN0 X0 X1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1}
+    {.ends}
+    {.end}
+} \n]
+
+test lvs-4.5 {a well-formed netlist passes the CDL checks} -body {
+    eslice::views::cdl_verify $::lvst::good dice_latch $::lvst::ports 2
+} -result 2
+
+test lvs-4.6 {an empty netlist fails} -body {
+    eslice::views::cdl_verify "" dice_latch $::lvst::ports 2
+} -returnCodes error -result {cdl: no .subckt line for dice_latch}
+
+test lvs-4.7 {ports out of order fail} -body {
+    eslice::views::cdl_verify [string map {{D E Q VDD VSS} {D E Q VSS VDD}} $::lvst::good] dice_latch $::lvst::ports 2
+} -returnCodes error -result {cdl: .subckt dice_latch has ports 'D E Q VSS VDD'; the port order must be 'D E Q VDD VSS'}
+
+test lvs-4.8 {an unset width (xschem writes "w=?") fails} -body {
+    eslice::views::cdl_verify [string map {w=0.30u w=?} $::lvst::good] dice_latch $::lvst::ports 2
+} -returnCodes error -match glob -result {cdl: line 5 is not a kit MOS device with numeric w and l: XMN0*}
+
+test lvs-4.9 {a device lost between schematic and netlist fails} -body {
+    eslice::views::cdl_verify $::lvst::good dice_latch $::lvst::ports 3
+} -returnCodes error -result {cdl: the netlist holds 2 devices, the schematic places 3}
+
+test lvs-4.10 {a netlist without .ends fails} -body {
+    eslice::views::cdl_verify [string map {.ends\n {}} $::lvst::good] dice_latch $::lvst::ports 2
+} -returnCodes error -match glob -result {cdl: .end inside the .subckt*}
+
+test lvs-4.11 {a .subckt of another name fails} -body {
+    eslice::views::cdl_verify [string map {{.subckt dice_latch} {.subckt dice_dffr}} $::lvst::good] dice_latch $::lvst::ports 2
+} -returnCodes error -result {cdl: the .subckt line names 'dice_dffr', not 'dice_latch'}
+
+test lvs-4.12 {a device of another model fails} -body {
+    eslice::views::cdl_verify [string map {sg13_lv_nmos sg13_hv_nmos} $::lvst::good] dice_latch $::lvst::ports 2
+} -returnCodes error -match glob -result {cdl: line 5 uses model 'sg13_hv_nmos'*}
+
+# ---------------------------------------------------------------------------
+# lvs-5: F11, W and L at the setup's tolerance (schematic patches)
+# ---------------------------------------------------------------------------
+
+foreach {n patch want} {
+    1 F11_w_above_past.patch   FAIL
+    2 F11_w_above_inside.patch PASS
+    3 F11_w_below_past.patch   FAIL
+    4 F11_w_below_inside.patch PASS
+    5 F11_l_above_past.patch   FAIL
+    6 F11_l_above_inside.patch PASS
+    7 F11_l_below_past.patch   FAIL
+    8 F11_l_below_inside.patch PASS
+} {
+    test lvs-5.$n "$patch: 7.2 $want" -body {
+        set t0 [eslice::clock_ms]
+        set d [::lvst::variant lvs_f11_$n [list $patch]]
+        set r [::etest::magic $d {
+            eslice::views dice_latch -only cdl
+            eslice::check dice_latch -only 7.2
+        }]
+        puts "lvs-5.$n: [::lvst::seconds $t0] s"
+        set v [::etest::verdict [dict get $r out] 7.2]
+        set f [::lvst::figure [dict get $r out]]
+        # A FAIL must come from netgen's property check, not from a run
+        # that could not be judged.
+        list $v [expr {$v eq "PASS" || [string match "netgen: property errors*" $f]}]
+    } -result [list $want 1]
+}
+
+# ---------------------------------------------------------------------------
+# lvs-6: F12, two ports swapped
+# ---------------------------------------------------------------------------
+
+test lvs-6.1 {F12: D and E swapped on the CDL .subckt line: netgen matches, 7.2 fails on the port order} -body {
+    set t0 [eslice::clock_ms]
+    set d [::lvst::variant lvs_f12_cdl [list F12_cdl_ports_swapped.patch]]
+    set r [::etest::magic $d {eslice::check dice_latch -only 7.2}]
+    puts "lvs-6.1: [::lvst::seconds $t0] s"
+    list [::etest::verdict [dict get $r out] 7.2] [::lvst::figure [dict get $r out]]
+} -match glob -result {FAIL {netgen match; port order of the .subckt lines differs, layout against CDL, port 1: 'D' against 'E'*}}
+
+test lvs-6.2 {F12: D and E swapped in the schematic's port numbers: the CDL view refuses} -body {
+    set d [::lvst::variant lvs_f12_sch [list F12_sch_ports_swapped.patch]]
+    set r [::etest::magic $d {eslice::views dice_latch -only cdl}]
+    list [dict get $r code] [regexp {cdl: \.subckt dice_latch has ports 'E D Q VDD VSS'; the port order must be 'D E Q VDD VSS'} [dict get $r out]]
+} -result {1 1}
+
+# ---------------------------------------------------------------------------
+# lvs-7: F2 and F6, patches to the layout code; the leaf is rebuilt
+# ---------------------------------------------------------------------------
+
+foreach {n patch} {
+    1 F2_ring_link_cut.patch
+    2 F6_gate_contact_removed.patch
+} {
+    test lvs-7.$n "$patch: the leaf rebuilt, 7.2 FAIL (netgen mismatch)" -body {
+        set t0 [eslice::clock_ms]
+        set d [::etest::copy lvs_layout_$n]
+        ::etest::patch $d $patch
+        set r [::etest::magic $d {
+            eslice::leaf dice_latch
+            eslice::views dice_latch -only {cdl ext}
+            eslice::check dice_latch -only 7.2
+        }]
+        puts "lvs-7.$n: [::lvst::seconds $t0] s"
+        list [::etest::verdict [dict get $r out] 7.2] [::lvst::figure [dict get $r out]]
+    } -match glob -result {FAIL {netgen: netlists do not match*}}
+}
+
+cleanupTests

@@ -1,14 +1,45 @@
-# The main job (make): builds the default design and prints one verdict
-# line per check.  Magic exits 0 after a script error, so every step runs
-# inside catch and the script exits 1 itself on any failure.
+# The main job (`make`): builds the default design and prints one verdict
+# line per check (eslice specification, section 7, in CI order): the
+# dice_latch slice and its abutment array, the two-bit macro reg1x2, and
+# the OpenROAD block around it.  A step that fails is reported and the job
+# goes on, so that every check prints its line; the job exits 1 when any
+# step or check failed.  Magic exits 0 after a script error, so every step
+# runs inside catch and the exit code is set here.
 if {[catch {
     lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
     package require eslice
-    set failed 0
-    eslice::leaf dice_latch -wn 0.30 -wp 0.45
-    eslice::views dice_latch
-    if {[catch {eslice::check dice_latch} err]} {puts $err; incr failed}
-    if {$failed} {exit 1}
+    set failed {}
+    # Reports of an earlier run are never shown as this run's.
+    foreach c {dice_latch reg1x2 block} {
+        file delete -force [file join $eslice::root build $c check.rpt]
+    }
+    proc step {what body} {
+        upvar failed failed
+        puts "== $what"
+        flush stdout
+        if {[catch {uplevel 1 $body} err]} {
+            puts "FAILED: $what: $err"
+            lappend failed $what
+        }
+    }
+    step "leaf dice_latch"   {eslice::leaf dice_latch -wn 0.30 -wp 0.45}
+    step "views dice_latch"  {eslice::views dice_latch}
+    step "check dice_latch"  {eslice::check dice_latch}
+    step "tile reg1x2"       {eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch}
+    step "views reg1x2"      {eslice::views reg1x2}
+    step "check reg1x2"      {eslice::check reg1x2}
+    step "block"             {eslice::block::build reg1x2}
+    step "check block"       {eslice::check block}
+    puts "== summary"
+    foreach c {dice_latch reg1x2 block} {
+        set rpt [file join $eslice::root build $c check.rpt]
+        if {[file exists $rpt]} {puts -nonewline [eslice::slurp $rpt]}
+    }
+    if {[llength $failed]} {
+        puts "main: [llength $failed] step(s) failed: [join $failed {; }]"
+        exit 1
+    }
+    puts "main: every check passed"
 } err]} {
     puts "main: $err"
     puts $::errorInfo

@@ -50,8 +50,11 @@ proc eslice::leaf {name args} {
     return $name
 }
 
-# Every view writer registered for a kind; each writes into a staging
-# folder, and all are published together.
+# Every view writer registered for a kind, in registration order.  Each
+# writes into a staging folder that is published (renamed into build/CELL)
+# when that writer has finished, so a later view can read an earlier one
+# (Liberty reads the extraction) and a failing writer leaves the earlier
+# files of its view untouched.
 proc eslice::views {name args} {
     variable viewlist
     set only [dict get [eslice::options "views $name" {only {}} $args] only]
@@ -60,14 +63,23 @@ proc eslice::views {name args} {
     if {![info exists viewlist($kind)]} {
         error "eslice views: no view writers for a $kind"
     }
-    set stage [eslice::staging $name]
     set written {}
+    set known {}
     foreach w $viewlist($kind) {
         lassign $w view procname
+        lappend known $view
         if {$only ne "" && $view ni $only} continue
-        lappend written {*}[$procname $name $desc $stage]
+        set stage [eslice::staging $name]
+        if {[catch {$procname $name $desc $stage} files opts]} {
+            file delete -force $stage
+            return -options $opts $files
+        }
+        lappend written {*}$files
+        eslice::publish $stage [eslice::builddir $name]
     }
-    eslice::publish $stage [eslice::builddir $name]
+    foreach v $only {
+        if {$v ni $known} {error "eslice views: no view '$v' for a $kind; known: [join $known {, }]"}
+    }
     return $written
 }
 

@@ -86,4 +86,24 @@ test tile-2.8 {every refused call above left the earlier outputs untouched} -bod
     expr {[tile_outputs] eq $::tbefore}
 } -result 1
 
+
+
+test tile-3.1 {7.2 on the tile: the extraction matches the tile CDL, ports in order} -setup {
+    eslice::views dice_latch -only {ext cdl}
+    eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
+    eslice::views reg1x2 -only ext
+} -body {
+    eslice::check reg1x2 -only 7.2
+} -match glob -result {7.2 *lvs *reg1x2 *PASS  match*ports E D\[1\] D\[0\] Q\[1\] Q\[0\] VDD VSS}
+
+test tile-3.2 {7.2 on the tile fails when two ports are swapped in the tile's .subckt line} -body {
+    set dir [file join $::etest::root build reg1x2]
+    set cdl [file join [temporaryDirectory] reg1x2_swapped.cdl]
+    set t [eslice::slurp [file join $dir reg1x2.cdl]]
+    regsub -line {^\.subckt reg1x2 E D\[1\] D\[0\]} $t {.subckt reg1x2 E D[0] D[1]} t
+    eslice::spit $cdl $t
+    set r [eslice::lvs::run [file join $dir ext reg1x2_lvs.spice] $cdl reg1x2 \
+               [file join [temporaryDirectory] lvs-swap]]
+    list [dict get $r match] [expr {[dict get $r port_error] ne ""}]
+} -result {1 1}
 cleanupTests

@@ -1,7 +1,8 @@
 # Check 7.2: LVS (eslice specification, section 7): netgen with the kit's
 # setup, the Magic-extracted layout netlist (build/CELL/ext/CELL_lvs.spice,
 # ext2spice lvs) against the CDL exported from the schematic
-# (build/CELL/CELL.cdl).
+# (build/CELL/CELL.cdl).  For a tile, the CDL is the one eslice::tile
+# writes: its structure over the leaf's exported schematic.
 #
 #   netgen -batch lvs "LAYOUT CELL" "CDL CELL" \
 #          $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl \
@@ -257,7 +258,13 @@ proc eslice::checks::lvs {cell desc} {
     set layout [file join $dir ext ${cell}_lvs.spice]
     set cdl [file join $dir $cell.cdl]
     set r [eslice::lvs::run $layout $cdl $cell [file join $dir check lvs]]
-    set want [eslice::views::cdl_ports $cell]
+    # A leaf's port order is its schematic's; a tile's is the one its
+    # builder gave its ports (eslice::tile, written to cell.dict).
+    if {[dict get $desc kind] eq "tile"} {
+        set want [dict get $desc ports]
+    } else {
+        set want [eslice::views::cdl_ports $cell]
+    }
     set ports [join [dict get $r ports_cdl] " "]
     set problems {}
     if {![dict get $r match]} {lappend problems "netgen: [dict get $r reason]"}
@@ -279,4 +286,4 @@ proc eslice::checks::lvs {cell desc} {
     return [eslice::result 7.2 lvs $cell 0 [join $problems "; "]]
 }
 
-eslice::register_check {leaf} 7.2 lvs eslice::checks::lvs
+eslice::register_check {leaf tile} 7.2 lvs eslice::checks::lvs

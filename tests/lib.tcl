@@ -72,3 +72,40 @@ proc ::etest::verdict {out id} {
     }
     return ""
 }
+
+# The default design, built once per test run in this process: the leaf
+# dice_latch with every view, then the tile reg1x2 with every view.  Test
+# files that check the real design call this first; it is a no-op after
+# the first call.  A failure is an error in every test that needs it.
+proc ::etest::build_design {} {
+    variable built
+    if {[info exists built]} {
+        if {$built ne "ok"} {error "the default design did not build: $built"}
+        return
+    }
+    if {[catch {
+        eslice::leaf dice_latch -wn 0.30 -wp 0.45
+        eslice::views dice_latch
+        eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
+        eslice::views reg1x2
+    } err]} {
+        set built $err
+        error "the default design did not build: $err"
+    }
+    set built ok
+}
+
+# The OpenROAD block around reg1x2, built once per test run.
+proc ::etest::build_block {} {
+    variable block_built
+    ::etest::build_design
+    if {[info exists block_built]} {
+        if {$block_built ne "ok"} {error "the block did not build: $block_built"}
+        return
+    }
+    if {[catch {eslice::block::build reg1x2} err]} {
+        set block_built $err
+        error "the block did not build: $err"
+    }
+    set block_built ok
+}

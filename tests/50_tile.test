@@ -47,10 +47,12 @@ print(" ".join(sorted(out)))
 } -result {D[0]:10/25 D[1]:10/25 E:10/25 Q[0]:10/25 Q[1]:10/25 VDD:30/25 VSS:30/25}
 
 test tile-1.4 {the macro boundary holds the slices and their NWell overhang} -body {
-    lassign [dict get [eslice::describe reg1x2] bbox] x1 y1 x2 y2
-    list [expr {$x2 - $x1}] [expr {$y1 <= -[eslice::pitch nwell_top_ext]}] \
-        [expr {$y2 >= [eslice::pitch slice_height] + [eslice::pitch nwell_top_ext]}]
-} -result [list [expr {2 * [eslice::pitch bit_pitch]}] 1 1]
+    set d [eslice::describe reg1x2]
+    lassign [dict get $d bbox] x1 y1 x2 y2
+    set y0 [dict get $d slice_y]
+    list $x1 $y1 [expr {$x2 - $x1}] [expr {$y0 >= [eslice::pitch nwell_top_ext]}] \
+        [expr {$y2 >= $y0 + [eslice::pitch slice_height] + [eslice::pitch nwell_top_ext]}]
+} -result [list 0 0 [expr {2 * [eslice::pitch bit_pitch]}] 1 1]
 
 test tile-2.1 {-words 0 names the option, the value and the limit} -setup {
     set ::tbefore [tile_outputs]

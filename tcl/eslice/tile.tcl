@@ -13,7 +13,7 @@
 #            Via1/Via2 stacks: the supply enters on Metal3 only
 #            (eslice specification, section 3).
 # The macro boundary adds a margin above and below the slices that holds
-# the NWell overhang and the rails.
+# the NWell overhang and the rails; its lower-left corner is the origin.
 
 namespace eval eslice::tile_impl {
     # Sites of each slice carrying a supply via stack (rail sites: no
@@ -91,63 +91,66 @@ proc eslice::tile_impl::draw {name leafname leafdesc bits stage} {
     }
     load $name -silent
     catch {random seed 1}
-    # Bit i at x = i W; odd bits mirrored about their left edge.
-    set xs {}
+    # The slices stand on y = margin, so the macro's boundary starts at the
+    # origin (its LEF then needs no ORIGIN offset).  Bit i at x = i W; odd
+    # bits mirrored about their left edge.
+    set y0 $margin
     for {set i 0} {$i < $bits} {incr i} {
         box 0 0 0 0
         if {$i % 2 == 0} {
-            getcell $leafname child 0 0 parent [eslice::draw::fmt [expr {$i * $W}]]um 0
+            getcell $leafname child 0 0 parent [eslice::draw::fmt [expr {$i * $W}]]um [eslice::draw::fmt $y0]um
         } else {
-            getcell $leafname h child 0 0 parent [eslice::draw::fmt [expr {($i + 1) * $W}]]um 0
+            getcell $leafname h child 0 0 parent [eslice::draw::fmt [expr {($i + 1) * $W}]]um [eslice::draw::fmt $y0]um
         }
     }
     set TW [expr {$bits * $W}]
-    set ybot [expr {-$margin}]
-    set ytop [expr {$H + $margin}]
-    # Leaf x of a site, for bit i.
+    set ytop [expr {$H + 2 * $margin}]
+    # Tile x of a leaf site, for bit i.
     set sx [list apply {{s i W} {
         set x [eslice::slice::dice_latch::x $s]
         expr {$i % 2 == 0 ? $i * $W + $x : ($i + 1) * $W - $x}
     }}]
+    set yvss $y0
+    set yvdd [expr {$y0 + $H}]
 
     # Supply: Metal3 straps over the rails, Via1/Via2 stacks at rail sites.
-    eslice::draw::rect m3 0 [expr {-$rw/2}] $TW [expr {$rw/2}]
-    eslice::draw::rect m3 0 [expr {$H - $rw/2}] $TW [expr {$H + $rw/2}]
+    eslice::draw::rect m3 0 [expr {$yvss - $rw/2}] $TW [expr {$yvss + $rw/2}]
+    eslice::draw::rect m3 0 [expr {$yvdd - $rw/2}] $TW [expr {$yvdd + $rw/2}]
     # Metal2 of a stack stands alone: least area M2.d.
     set m2h [expr {ceil($::eslice::draw::m2_min_area / $m2w / 0.005) * 0.005 + 0.02}]
     for {set i 0} {$i < $bits} {incr i} {
         foreach s $supply_sites {
             set x [{*}$sx $s $i $W]
-            foreach y [list 0 $H] {
+            foreach y [list $yvss $yvdd] {
                 eslice::draw::via1 $x $y x
                 eslice::draw::via2 $x $y
                 eslice::draw::crect m2 $x $y $m2w $m2h
             }
         }
     }
-    # Signal pins at the lower edge on Metal2.
+    # Signal pins at the lower edge on Metal2: the pin is the part of the
+    # Metal2 below the slice.
     set pins {}
     set half [expr {$m2w / 2}]
-    set pinh [expr {$margin}]
     for {set i 0} {$i < $bits} {incr i} {
         set xd [{*}$sx 1 $i $W]
         set xq [{*}$sx 0 $i $W]
         # D: the slice's bit line extended down to the edge.
-        eslice::draw::rect m2 [expr {$xd - $half}] $ybot [expr {$xd + $half}] 0
+        eslice::draw::rect m2 [expr {$xd - $half}] 0 [expr {$xd + $half}] $y0
         # Q: the output strap extended down to the edge.
-        set qtop [expr {[lindex [dict get $leafdesc pins Q] 2] + $vlong}]
-        eslice::draw::rect m2 [expr {$xq - $half}] $ybot [expr {$xq + $half}] $qtop
-        lappend pins "D\[$i\]" [list m2 [expr {$xd - $half}] $ybot [expr {$xd + $half}] 0 input]
-        lappend pins "Q\[$i\]" [list m2 [expr {$xq - $half}] $ybot [expr {$xq + $half}] 0 output]
+        set qtop [expr {$y0 + [lindex [dict get $leafdesc pins Q] 2] + $vlong}]
+        eslice::draw::rect m2 [expr {$xq - $half}] 0 [expr {$xq + $half}] $qtop
+        lappend pins "D\[$i\]" [list m2 [expr {$xd - $half}] 0 [expr {$xd + $half}] $y0 input]
+        lappend pins "Q\[$i\]" [list m2 [expr {$xq - $half}] 0 [expr {$xq + $half}] $y0 output]
     }
     # E: a Via1 on track T0 and a Metal2 stub down to the edge (bit 0).
     set xe [{*}$sx $e_site 0 $W]
-    set T0 [eslice::track 0]
+    set T0 [expr {$y0 + [eslice::track 0]}]
     eslice::draw::via1 $xe $T0 x
-    eslice::draw::rect m2 [expr {$xe - $half}] $ybot [expr {$xe + $half}] [expr {$T0 + $vlong/2}]
-    set pins [linsert $pins 0 E [list m2 [expr {$xe - $half}] $ybot [expr {$xe + $half}] 0 input]]
-    lappend pins VDD [list m3 0 [expr {$H - $rw/2}] $TW [expr {$H + $rw/2}] inout]
-    lappend pins VSS [list m3 0 [expr {-$rw/2}] $TW [expr {$rw/2}] inout]
+    eslice::draw::rect m2 [expr {$xe - $half}] 0 [expr {$xe + $half}] [expr {$T0 + $vlong/2}]
+    set pins [linsert $pins 0 E [list m2 [expr {$xe - $half}] 0 [expr {$xe + $half}] $y0 input]]
+    lappend pins VDD [list m3 0 [expr {$yvdd - $rw/2}] $TW [expr {$yvdd + $rw/2}] inout]
+    lappend pins VSS [list m3 0 [expr {$yvss - $rw/2}] $TW [expr {$yvss + $rw/2}] inout]
 
     # Ports in the order of the CDL .subckt line.
     set order [port_order $bits]
@@ -158,7 +161,7 @@ proc eslice::tile_impl::draw {name leafname leafdesc bits stage} {
         set use [expr {$p eq "VDD" ? "power" : ($p eq "VSS" ? "ground" : "signal")}]
         eslice::draw::port $p $layer $x1 $y1 $x2 $y2 $idx $use $dir
     }
-    eslice::draw::fixbbox 0 $ybot $TW $ytop
+    eslice::draw::fixbbox 0 0 $TW $ytop
     select clear
     set here [pwd]
     cd $stage
@@ -168,7 +171,7 @@ proc eslice::tile_impl::draw {name leafname leafdesc bits stage} {
     foreach f [list $name.mag $name.gds] {
         if {![file exists [file join $stage $f]]} {error "tile: Magic wrote no $f"}
     }
-    return [dict create bbox [list 0 $ybot $TW $ytop] pins $pins ports $order]
+    return [dict create bbox [list 0 0 $TW $ytop] pins $pins ports $order slice_y $y0]
 }
 
 # Port order: E, D[bits-1..0], Q[bits-1..0], VDD, VSS.

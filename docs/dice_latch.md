@@ -1,0 +1,88 @@
+# dice_latch
+
+A DICE latch slice for IHP SG13G2, transparent while E is high (eslice
+specification, section 4).  Pins D, E, Q, VDD, VSS, in this order in every
+`.subckt` line.  Built by
+
+    eslice::leaf dice_latch -wn 0.30 -wp 0.45
+
+## Options
+
+| option | meaning | default | accepted |
+|---|---|---|---|
+| `-wn` | NMOS width (um) of the storage ring, the write drivers and the buffers | 0.30 | 0.30 to 0.475, on the 0.005 um grid |
+| `-wp` | PMOS width (um) of the same devices | 0.45 | 0.30 to 0.615, on the 0.005 um grid |
+
+Channel length is the kit minimum for 1.2 V devices, 0.13 um.  Below the
+kit minimum width (0.15 um, the generator's `wmin`) the error names the kit
+minimum; from 0.15 to 0.30 um it names the slice's own least width, 0.30 um,
+because the kit generator then draws a dogbone S/D contact that moves the
+contacts away from the gate and off the slice's site pitch.  The largest
+widths are those that fit between the rail and the Metal1 channel tracks.
+
+## Circuit
+
+The schematic is `schematics/dice_latch.sch` (xschem 3.4, the kit's
+symbols); its export is the CDL view.
+
+- **Storage**: four nodes X0..X3 in a DICE ring.  X_i has a PMOS pull-up
+  gated by X_(i-1) and an NMOS pull-down gated by X_(i+1) (indices mod 4).
+  A stored D gives X0 = X2 = D and X1 = X3 = not D.
+- **Write path, one per node.**  Node i has its own enable inverter
+  (EN_i = not E) and its own write driver: an inverter from its data input
+  to W_i and a transmission gate from W_i to X_i (NMOS gated by E, PMOS by
+  EN_i).  The odd nodes take D itself; the even nodes take DN_i = not D from
+  their own data inverter.  No single node outside the ring can open the
+  write of more than one storage node.  The design notes (DICE latch) report
+  that a write path shared by the four nodes flipped a sketch latch at 10 to
+  16 fC on its buffered enable, and that a split path held to 500 fC; the
+  split path is what this slice draws.  Its strike figures on this layout
+  belong to the hardening study, which is not built yet (see `UNMET.md`).
+- **Sizes**: every ring, write and buffer device is `-wn` / `-wp` wide.  With
+  all four nodes written at once, drivers as wide as the ring overwrite it.
+  Run: the transistor list of this circuit at the default widths (schematic
+  level, `pre_layout=1`, 5 fF on Q, ngspice with the kit's models), a write
+  of 1 then of 0 through 1.5 ns E pulses, at mos_tt 1.20 V 25 C, mos_ss
+  1.08 V 125 C, mos_ff 1.32 V -40 C, mos_sf and mos_fs at 1.08 V 125 C and
+  at 1.32 V -40 C: Q held the written value at every one of them.  This
+  was a design run, not a gate; the gates on the extracted cell are 7.3 and
+  the Liberty checks.
+- **Output**: Q = not X1 through one inverter, NMOS 0.45 um and PMOS 0.90 um.
+  A strike on X1 can glitch Q while the ring restores X1; the stored value
+  holds.
+
+38 devices: 19 sg13_lv_nmos and 19 sg13_lv_pmos.
+
+## Layout
+
+One row of sites at the generator's contact-to-contact pitch (0.51 um),
+left to right:
+
+    OUT | DN0 | EN0 | column 0 | EN1 | column 1 | DN2 | EN2 | column 2 | EN3 | column 3
+
+A column is a three-gate strip in each row (rail | data gate | W_i |
+transmission gate | X_i | storage gate | rail).  The storage nodes stand 6,
+8 and 6 sites apart, so the least edge-to-edge distance between the drain
+diffusions of two storage nodes is 2.68 um (X0-X1 and X2-X3), above the
+2.0 um of eslice specification, section 7.10; check 7.10 measures it from
+the layout.
+
+- Metal1 rails (0.44 um) centred on the lower (VSS) and upper (VDD) edges,
+  with the substrate tie (Activ under pSD) and the NWell tie (Activ in
+  NWell) beneath them; half of each rail lies in the slice, so mirrored
+  slices share it.
+- Six Metal1 tracks in the channel between the rows; Metal2 straps join
+  the rows at W_i, X_i, EN_i, DN_i and Q; two Metal3 links close the ring
+  (X0 to column 3, X3 to column 0).
+- Pins: D is a full-height Metal2 line (a bit line), E is Metal1 track T0
+  running edge to edge (a word line), Q is the output strap on Metal2, VDD
+  and VSS the rails.
+
+Size: 15.84 um x 4.62 um (33 Metal2 pitches by 11 Metal1 pitches of the
+kit's technology LEF), 73.2 um2.  The kit's sg13g2_dlhq_1 is 8.16 um x
+3.78 um (30.8 um2) and sg13g2_dfrbp_1 13.92 um x 3.78 um (52.6 um2)
+(`sg13g2_stdcell.lef`, SIZE).
+
+Every shared number (bit pitch, slice height, rail width, tracks, NWell
+and pSD edges, guard-ring width) is in `tcl/eslice/pitch.tcl` with the
+rule it comes from.

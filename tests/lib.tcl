@@ -41,10 +41,12 @@ proc ::etest::patch {dir patchfile} {
 
 # Run BODY (Tcl) in a new Magic process on the package of DIR.  Returns a
 # dict: code (exit status), out (all output).  BODY runs inside catch; an
-# error exits 1 after printing it.
+# error exits 1 after printing it.  In BODY, @DIR@ is the copy and @MAIN@
+# the repository the tests run from.
 proc ::etest::magic {dir body {tag run}} {
     set script [file join $dir ${tag}.tcl]
-    eslice::spit $script [string map [list @DIR@ $dir @BODY@ $body] {
+    variable root
+    eslice::spit $script [string map [list @DIR@ $dir @MAIN@ $root] [string map [list @BODY@ $body] {
 if {[catch {
     lappend auto_path [file join {@DIR@} tcl]
     package require eslice
@@ -54,7 +56,7 @@ if {[catch {
     exit 1
 }
 exit 0
-}]
+}]]
     set log [file join $dir ${tag}.out]
     set code [catch {exec magic -dnull -noconsole -rcfile [::etest::magicrc] $script >& $log} msg opts]
     set status 0

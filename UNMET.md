@@ -2,7 +2,90 @@
 
 The one list of every row, slice, view, check, study figure and fault of the
 eslice specification that is not built or not met yet, and every failing
-test case kept as a listed miss.  `.ci/run` prints it.  It is empty only
-when all are built and met; no release is cut while it holds a row.
+test case kept as a listed miss (eslice specification, section 12).  CI
+prints it.  It is empty only when all are built and met; no release is cut
+while it holds a row.
 
-(being filled in as the spine is built)
+Built and checked so far: the slice dice_latch (sections 4, 6, 7.1 to 7.10),
+the one-word two-bit macro reg1x2 (7.1 to 7.8 as listed in
+`tcl/eslice/checks/`), and the OpenROAD block around it (7.11), with the
+faults listed as caught below.
+
+## Slices (section 4)
+
+| item | section | reason |
+|---|---|---|
+| dice_dffr (DICE flip-flop, rising edge, asynchronous active-low reset) | 4 | not built yet; the next central slice |
+| colclk (column clock driver) | 4 | not built yet |
+| write-enable gate (glitch-free clock gate per word) | 4 | not built yet |
+| tri-state read bit | 4 | not built yet |
+| word-line driver | 4 | not built yet |
+| tap slice | 4 | not built yet; dice_latch carries its own ties |
+| MOS decap slice | 4 | not built yet |
+| end slice with guard ring | 4 | not built yet (the guard-ring width is in the pitch file, unused) |
+| corner strap slice | 4 | not built yet |
+| TMR voter slice | 13 | phase 2 |
+
+## The tile (section 5) and its interface (section 2)
+
+| item | section | reason |
+|---|---|---|
+| `eslice::tile cfgreg -words 16 -bits 8 -leaf dice_dffr` | 2, 5 | needs dice_dffr and the driver, read-bit, tap, decap, end and corner slices; today a tile holds one word of dice_latch slices (reg1x2) |
+| pins CLK, RESET_B, WEN[15:0], REN[15:0] | 5 | as above |
+| write into the word whose WEN is high at the rising CLK edge; reset clears every bit | 5 | as above |
+| read through tri-state read bits; Q held by a keeper when no REN is high | 5 | as above |
+| the macro's own decap | 5 | needs the decap slice |
+| wider words (at least 32 bits), other word counts | 5, 13 | phase 2; `-bits` is limited to 8 and `-words` to 1 for a dice_latch tile |
+
+## Views (section 6)
+
+| item | section | reason |
+|---|---|---|
+| every view of the slices and of the 16 x 8 tile above | 6 | those cells are not built |
+| Liberty at the fast corner (mos_ff, 1.32 V, -40 C) | 9 | "later" in the specification; not characterized |
+
+## Checks (section 7)
+
+| item | section | reason |
+|---|---|---|
+| 7.1 on tapless slices between tap slices | 7.1 | no tapless or tap slice exists yet |
+| 7.1 to 7.10 on dice_dffr, colclk and the other slices; 7.1, 7.2, 7.3 on the 16 x 8 tile | 7 | those cells are not built |
+| sequential slices with their Liberty arcs (CI order, second group) | 7 | dice_dffr is not built |
+| 7.9 and 7.10 run on dice_latch only | 7.9, 7.10 | the only slice so far (a tile is not a slice) |
+
+## Hardening study (section 8)
+
+| item | section | reason |
+|---|---|---|
+| critical charge per storage node and per node pair, both stored values, tr/tf 5/50 ps and 2/20 ps, bisection 0 to 500 fC in 13 steps, on the extracted netlist at typ | 8 | not built |
+| "a DICE slice must not flip on any single-node strike on a storage node up to 500 fC" | 8 | not measured on the layout; only design sketches (design notes) |
+| the same figures for sg13g2_dlhq_1 and sg13g2_dfrbp_1 | 8 | not built |
+| figures of every other internal node (write path, enable, output) | 8 | not built |
+| node spacing per pair from the layout | 8 | built as check 7.10 (all six pairs in build/dice_latch/check/spacing/spacing.rpt); listed here only because the study report that sets it beside the critical charges is not built |
+
+## Supply-noise study (section 10)
+
+| item | section | reason |
+|---|---|---|
+| peak supply current, peak di/dt, rail bounce, charge, over the full-word clock edge of the extracted 16 x 8 tile at typ, with the supply model of section 10 | 10 | needs the 16 x 8 tile |
+| the same for the register of kit cells (dfrbp_1, lgcp_1, ebufn_2), routed and extracted | 10 | not built |
+| baseline edge with every write enable low, both registers | 10 | not built |
+
+## Corners (section 9)
+
+| item | section | reason |
+|---|---|---|
+| fast corner (mos_ff, 1.32 V, -40 C) in Liberty and the block | 9 | "later" in the specification |
+| -40 C to 125 C sweep of every Liberty and study figure | 9, 13 | phase 2 |
+
+## Faults (section 11)
+
+| fault | section | reason |
+|---|---|---|
+| F1 the tap slice loses its Activ under pSD | 11 | no tap slice yet |
+| F2, strike part: a single-node strike on the cut latch must flip | 11 | needs the hardening study (the LVS part is caught: tests/31_lvs.test) |
+| F4 the Liberty setup arc of dice_dffr halved | 11 | dice_dffr is not built |
+
+## Failing test cases kept as listed misses
+
+None at present.

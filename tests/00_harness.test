@@ -25,4 +25,16 @@ test harness-0.5 {an unknown leaf names itself and the known leaves} -body {
     eslice::leaf no_such_leaf
 } -returnCodes error -match glob -result {*unknown leaf 'no_such_leaf'*}
 
+test harness-0.6 {-env reaches the child and is restored; the environment stays linked} -body {
+    set ::env(ESLICE_T1) before
+    set log [file join [eslice::builddir tests] env.log]
+    eslice::run $log -env {ESLICE_T1 during ESLICE_T2 set} sh -c {echo "$ESLICE_T1 $ESLICE_T2"}
+    set a [string trim [eslice::slurp $log]]
+    set ::env(ESLICE_T3) later
+    eslice::run $log sh -c {echo "$ESLICE_T1 $ESLICE_T3 ${ESLICE_T2:-unset}"}
+    list $a [string trim [eslice::slurp $log]]
+} -cleanup {
+    unset -nocomplain ::env(ESLICE_T1) ::env(ESLICE_T3)
+} -result {{during set} {before later unset}}
+
 cleanupTests

@@ -88,14 +88,21 @@ proc eslice::run {log args} {
         set args [lrange $args 2 end]
     }
     file mkdir [file dirname $log]
-    set saved [array get ::env]
-    foreach {k v} $extra {set ::env($k) $v}
+    # Only the names given are set and then restored: unsetting the whole
+    # ::env array would cut it off from the process environment.
+    set saved {}
+    foreach {k v} $extra {
+        if {[info exists ::env($k)]} {dict set saved $k [list 1 $::env($k)]} else {dict set saved $k [list 0 {}]}
+        set ::env($k) $v
+    }
     set here [pwd]
     cd $dir
     set code [catch {exec {*}$args >& $log} msg opts]
     cd $here
-    array unset ::env
-    array set ::env $saved
+    dict for {k sv} $saved {
+        lassign $sv had old
+        if {$had} {set ::env($k) $old} else {unset -nocomplain ::env($k)}
+    }
     set status 0
     if {$code} {
         set ec [dict get $opts -errorcode]

@@ -1,0 +1,223 @@
+"""Decks of the characterizer: the cell netlist instantiated by its
+.subckt ports, ideal supplies, one PWL source per input, loads on the
+outputs, a transient (or a DC sweep) and the waveforms written with
+wrdata for the measurements in Python.
+"""
+import os
+import re
+
+import chardefs
+import edges
+
+NS = 1e-9
+
+
+def subckt_ports(netlist, cell):
+    """Port names of `.subckt cell ...` in netlist (continuation lines
+    joined).  An error when the subcircuit is not there."""
+    with open(netlist) as fh:
+        text = fh.read()
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    found = None
+    for l in lines:
+        f = l.split()
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1].lower() == cell.lower():
+            if found is not None:
+                raise RuntimeError("%s defines .subckt %s twice" % (netlist, cell))
+            found = [x for x in f[2:] if "=" not in x]
+    if found is None:
+        raise RuntimeError("%s holds no .subckt %s" % (netlist, cell))
+    return found
+
+
+class Cell:
+    """The per-cell description (pins and arcs), checked against the
+    netlist's ports."""
+
+    def __init__(self, desc, netlist):
+        self.name = desc["cell"]
+        if desc.get("function") != "latch_high":
+            raise RuntimeError("cell %s: only function latch_high is known, not %r"
+                               % (self.name, desc.get("function")))
+        self.enable = desc["enable"]
+        self.power = desc["power"]
+        self.ground = desc["ground"]
+        self.bits = [(b["d"], b["q"]) for b in desc["bits"]]
+        if not self.bits:
+            raise RuntimeError("cell %s has no bits" % self.name)
+        self.buses = desc.get("buses", {})
+        self.ties = {k.lower(): v for k, v in desc.get("ties", {}).items()}
+        self.netlist = os.path.abspath(netlist)
+        self.ports = subckt_ports(self.netlist, self.name)
+        known = {self.enable.lower(), self.power.lower(), self.ground.lower()}
+        for d, q in self.bits:
+            known |= {d.lower(), q.lower()}
+        low = [p.lower() for p in self.ports]
+        missing = sorted(k for k in known if k not in low)
+        extra = sorted(p for p in self.ports
+                       if p.lower() not in known and p.lower() not in self.ties)
+        if missing or extra:
+            raise RuntimeError("cell %s: netlist ports %s do not match the description"
+                               " (missing %s, unknown %s)"
+                               % (self.name, " ".join(self.ports), missing, extra))
+        self.nbits = len(self.bits)
+
+    def instance(self, name, nets):
+        """An X line; nets maps the role names e, vdd, vss, d<i>, q<i> to
+        deck nets."""
+        role = {self.enable.lower(): "e", self.power.lower(): "vdd",
+                self.ground.lower(): "vss"}
+        for i, (d, q) in enumerate(self.bits):
+            role[d.lower()] = "d%d" % i
+            role[q.lower()] = "q%d" % i
+        conn = []
+        for p in self.ports:
+            r = role.get(p.lower())
+            if r is None:
+                tie = self.ties[p.lower()].lower()
+                r = {self.power.lower(): "vdd", self.ground.lower(): "vss"}.get(tie)
+                if r is None:
+                    raise RuntimeError("port %s is tied to %s, which is neither %s nor %s"
+                                       % (p, tie, self.power, self.ground))
+            conn.append(nets[r])
+        return wrap("X%s %s %s" % (name, " ".join(conn), self.name))
+
+
+def wrap(line, width=100):
+    out = []
+    cur = ""
+    for w in line.split(" "):
+        if cur and len(cur) + 1 + len(w) > width:
+            out.append(cur)
+            cur = "+ " + w
+        else:
+            cur = (cur + " " + w) if cur else w
+    out.append(cur)
+    return "\n".join(out)
+
+
+class Bench:
+    """One transient deck: sources E and D<i>, instances with loads.
+
+    Every instance shares the sources; instance k drives load loads[k] (pF)
+    on each of its outputs."""
+
+    def __init__(self, ctx, title, loads, tmax_ns=None):
+        self.ctx = ctx
+        self.tmax = chardefs.TMAX_NS if tmax_ns is None else tmax_ns
+        self.title = title
+        self.loads = list(loads)
+        self.src = {"e": edges.Source(1)}
+        for i in range(ctx.cell.nbits):
+            self.src["d%d" % i] = edges.Source(0)
+        self.t = 0.2 * NS
+        self.evals = []
+
+    # -- time helpers (s) --------------------------------------------------
+    def pre(self, slew, rising, shaped=True):
+        return self.ctx.shapes.span(slew, rising, shaped)[0]
+
+    def post(self, slew, rising, shaped=True):
+        return self.ctx.shapes.span(slew, rising, shaped)[1]
+
+    def edge(self, name, level, t50, slew, shaped=True):
+        """An edge of source name to level with 50 % at t50.  Returns the
+        time the edge ends (t50 when no edge was needed)."""
+        rising = level == 1
+        if self.src[name].to(level, t50, slew, shaped):
+            return t50 + self.post(slew, rising, shaped)
+        return t50
+
+    def level(self, name):
+        return self.src[name].level
+
+    def qnet(self, bit, inst):
+        return "q%d_%d" % (bit, inst)
+
+    # -- deck ---------------------------------------------------------------
+    def deck(self, out):
+        ctx = self.ctx
+        c = ctx.corner
+        tstop = self.t
+        for s in self.src.values():
+            for t50, slew, rising, shaped in s.edges:
+                tstop = max(tstop, t50 + ctx.shapes.span(slew, rising, shaped)[1])
+        tstop += 0.1 * NS
+        vdd = c["vdd"]
+        L = ["* eslice characterization: %s (%s, %s)" % (self.title, ctx.cell.name, ctx.cname),
+             ".lib cornerMOSlv.lib %s" % c["model"],
+             ".include %s" % ctx.cell.netlist,
+             ".temp %g" % c["temp"],
+             "VVDD vdd 0 %g" % vdd,
+             "VVSS vss 0 0"]
+        for name in sorted(self.src):
+            pts = self.src[name].pwl(ctx.shapes, vdd, tstop)
+            L.append(wrap("V%s %s 0 PWL(%s)" % (name.upper(), name, edges.pwl_text(pts))))
+        for k, cl in enumerate(self.loads):
+            nets = {"e": "e", "vdd": "vdd", "vss": "vss"}
+            for i in range(ctx.cell.nbits):
+                nets["d%d" % i] = "d%d" % i
+                nets["q%d" % i] = self.qnet(i, k)
+                L.append("CL%d_%d %s 0 %.6gp" % (i, k, self.qnet(i, k), cl))
+            L.append(ctx.cell.instance("C%d" % k, nets))
+        vecs = ["v(%s)" % n for n in sorted(self.src)]
+        vecs += ["i(v%s)" % n for n in sorted(self.src)]
+        for k in range(len(self.loads)):
+            vecs += ["v(%s)" % self.qnet(i, k) for i in range(ctx.cell.nbits)]
+        L += [".control",
+              "tran %gp %.6gn 0 %gp" % (self.tmax * 1e3, tstop / NS, self.tmax * 1e3),
+              "set wr_singlescale",
+              "set wr_vecnames",
+              wrap("wrdata %s %s" % (out, " ".join(vecs))),
+              ".endc", ".end", ""]
+        self.tstop = tstop
+        return "\n".join(L)
+
+
+def leak_deck(ctx, states, out):
+    """DC deck for static leakage: one instance per state, each with its own
+    supply.  A swept source S drives, through behavioural sources, every
+    instance from a transparent start (E high, D = the state's Q) to the
+    state: E falls while S goes 0..0.2, then D moves to the state's D while
+    S goes 0.2..2, in small steps.  The sweep carries the stored value
+    along (each point starts from the last), so the latch keeps its Q; Q is
+    checked at the end."""
+    c = ctx.corner
+    vdd = c["vdd"]
+    cell = ctx.cell
+    L = ["* eslice characterization: leakage (%s, %s)" % (cell.name, ctx.cname),
+         ".lib cornerMOSlv.lib %s" % c["model"],
+         ".include %s" % cell.netlist,
+         ".temp %g" % c["temp"],
+         "VS s 0 0",
+         "VVSS vss 0 0"]
+    vecs = []
+    for k, st in enumerate(states):
+        e, ds, qs = st
+        L.append("VVDD%d vdd%d 0 %g" % (k, k, vdd))
+        ea, eb = 1, e
+        L.append("BE%d e%d 0 V = %g * (%d + (%d - %d) * min(1, max(0, V(s) / 0.2)))"
+                 % (k, k, vdd, ea, eb, ea))
+        nets = {"e": "e%d" % k, "vdd": "vdd%d" % k, "vss": "vss"}
+        for i in range(cell.nbits):
+            a, b = qs[i], ds[i]
+            L.append("BD%d_%d d%d_%d 0 V = %g * (%d + (%d - %d) * min(1, max(0, (V(s) - 0.2) / 1.8)))"
+                     % (i, k, i, k, vdd, a, b, a))
+            nets["d%d" % i] = "d%d_%d" % (i, k)
+            nets["q%d" % i] = "q%d_%d" % (i, k)
+            vecs.append("v(q%d_%d)" % (i, k))
+        L.append(cell.instance("L%d" % k, nets))
+        vecs.append("i(vvdd%d)" % k)
+    n = chardefs.LEAK_SWEEP_POINTS
+    L += [".control",
+          "dc VS 0 2 %g" % (2.0 / n),
+          "set wr_singlescale",
+          "set wr_vecnames",
+          wrap("wrdata %s %s" % (out, " ".join(vecs))),
+          ".endc", ".end", ""]
+    return "\n".join(L)

@@ -99,7 +99,8 @@ proc eslice::check {name args} {
         error "eslice check: no checks for a $kind"
     }
     set results {}
-    foreach c $checklist($kind) {
+    # In the order of the specification's numbering (7.1, 7.2, ... 7.10).
+    foreach c [lsort -dictionary -index 0 $checklist($kind)] {
         lassign $c id cname procname
         if {$only ne "" && $id ni $only && $cname ni $only} continue
         if {[catch {$procname $name $desc} rs]} {

@@ -30,6 +30,16 @@ if {[catch {
     step "check reg1x2"      {eslice::check reg1x2}
     step "block"             {eslice::block::build reg1x2}
     step "check block"       {eslice::check block}
+    # Area, delay and power beside the kit's own latch and flip-flop, read
+    # from the Liberty files (not a check: the figures are gated by 7.5,
+    # 7.6 and the tests of the characterizer).
+    step "datasheet" {
+        set ds [exec python3 [file join $eslice::root scripts datasheet.py] \
+                    [file join $eslice::root build] \
+                    [eslice::kitfile libs.ref sg13g2_stdcell lib]]
+        eslice::spit [file join $eslice::root build dice_latch datasheet.md] $ds\n
+        puts $ds
+    }
     puts "== summary"
     foreach c {dice_latch reg1x2 block} {
         set rpt [file join $eslice::root build $c check.rpt]

@@ -86,3 +86,41 @@ kit's technology LEF), 73.2 um2.  The kit's sg13g2_dlhq_1 is 8.16 um x
 Every shared number (bit pitch, slice height, rail width, tracks, NWell
 and pSD edges, guard-ring width) is in `tcl/eslice/pitch.tcl` with the
 rule it comes from.
+
+## Beside the kit's cells
+
+Run: `make` (the main job), which ends with `python3 scripts/datasheet.py
+build $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`; dice_latch's
+figures come from its Liberty files (the project's characterizer on the
+Magic extraction with parasitic capacitance, typ = mos_tt 1.20 V 25 C, slow
+= mos_ss 1.08 V 125 C), the kit cells' from the kit's Liberty files at the
+same corners.  Input capacitance of dice_latch is the greatest charge per
+volt over the states tried (the characterizer's method, which gave 20 to
+40 % more than the kit's own values when run on sg13g2_dlhq_1).
+
+Delays at input slew 0.0186 ns and load 0.039 pF; constraints at 0.0186 ns on both pins (index points of the kit's tables).
+
+| figure | corner | dice_latch | sg13g2_dlhq_1 | sg13g2_dfrbp_1 |
+|---|---|---|---|---|
+| area (um2) |  | 73.18 | 30.84 | 52.62 |
+| leakage (pW, cell mean) | typ | 361.3 | 368.5 | 567.0 |
+| E/GATE/CLK -> Q, rise / fall (ns) | typ | 0.318 / 0.343 | 0.261 / 0.252 | 0.292 / 0.258 |
+| D -> Q transparent, rise / fall (ns) | typ | 0.344 / 0.390 | 0.287 / 0.248 | - |
+| setup, D rise / fall (ns) | typ | 0.158 / 0.200 | 0.103 / 0.046 | 0.112 / 0.115 |
+| hold, D rise / fall (ns) | typ | -0.140 / -0.168 | -0.095 / -0.037 | -0.056 / -0.032 |
+| input capacitance D, E/GATE/CLK (pF) | typ | 0.0119, 0.0123 | 0.0023, 0.0023 | 0.0015, 0.0028 |
+| leakage (pW, cell mean) | slow | 2087.3 | 1700.6 | 2633.7 |
+| E/GATE/CLK -> Q, rise / fall (ns) | slow | 0.510 / 0.565 | 0.404 / 0.400 | 0.453 / 0.412 |
+| D -> Q transparent, rise / fall (ns) | slow | 0.556 / 0.639 | 0.444 / 0.391 | - |
+| setup, D rise / fall (ns) | slow | 0.255 / 0.325 | 0.159 / 0.076 | 0.188 / 0.183 |
+| hold, D rise / fall (ns) | slow | -0.224 / -0.270 | -0.147 / -0.061 | -0.093 / -0.046 |
+| input capacitance D, E/GATE/CLK (pF) | slow | 0.0117, 0.0120 | 0.0021, 0.0021 | 0.0015, 0.0026 |
+
+What the figures say: the hardened latch is 2.4 times the area of the
+kit's latch and 1.4 times that of its flip-flop; its enable-to-Q and
+D-to-Q delays are 20 to 65 % longer than dlhq_1's (the falling edges most);
+its leakage is within 2 % of dlhq_1's at typ and 23 % higher at slow; its D
+and E pins load their drivers about five times as much as dlhq_1's by these
+numbers (about four times once the 20 to 40 % by which the method reads
+high is allowed for), because each of the four storage nodes has its own
+data and enable inputs.

@@ -1,0 +1,40 @@
+# The committed views under views/ (one folder per view, named like the
+# kit's) against the ones the build writes: CDL and Verilog text-equal here;
+# LEF by check 7.7, Liberty within tolerance by check 7.5, specify delays
+# by check 7.8 (eslice specification, sections 6 and 7).
+package require tcltest 2
+namespace import -force ::tcltest::*
+source [file join [file dirname [info script]] lib.tcl]
+
+namespace eval ::t36 {}
+proc ::t36::same {view cell ext} {
+    ::etest::build_design
+    set built [file join $::etest::root build $cell $cell.$ext]
+    set committed [file join $::etest::root views $view $cell.$ext]
+    foreach f [list $built $committed] {
+        if {![file exists $f]} {return "missing [file tail [file dirname $f]]/[file tail $f]"}
+    }
+    expr {[eslice::slurp $built] eq [eslice::slurp $committed] ? "equal" : "differs"}
+}
+
+test views-1.1 {the committed CDL views equal the regenerated ones} -body {
+    list [::t36::same cdl dice_latch cdl] [::t36::same cdl reg1x2 cdl]
+} -result {equal equal}
+
+test views-1.2 {the committed Verilog models equal the regenerated ones} -body {
+    list [::t36::same verilog dice_latch v] [::t36::same verilog reg1x2 v]
+} -result {equal equal}
+
+test views-1.3 {every committed view file names no folder of this machine} -body {
+    set hits {}
+    foreach f [glob -directory [file join $::etest::root views] */*] {
+        if {[regexp {/work/|/tmp/|/root/|/home/} [eslice::slurp $f]]} {lappend hits [file tail $f]}
+    }
+    set hits
+} -result {}
+
+test views-1.4 {each view folder holds the files of both cells, Liberty at typ and slow} -body {
+    lsort [lmap f [glob -directory [file join $::etest::root views] -tails */*] {set f}]
+} -result {cdl/dice_latch.cdl cdl/reg1x2.cdl lef/dice_latch.lef lef/reg1x2.lef lib/dice_latch_slow_1p08V_125C.lib lib/dice_latch_typ_1p20V_25C.lib lib/reg1x2_slow_1p08V_125C.lib lib/reg1x2_typ_1p20V_25C.lib verilog/dice_latch.v verilog/reg1x2.v}
+
+cleanupTests

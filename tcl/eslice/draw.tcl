@@ -135,3 +135,17 @@ proc eslice::draw::fixbbox {x1 y1 x2 y2} {
     property FIXED_BBOX "[fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]"
     units {*}$saved
 }
+
+# Save the edit cell NAME as STAGE/NAME.mag and write STAGE/NAME.gds.  A
+# cell made in this session is saved to the working folder, so both are
+# written from the stage; a missing file afterwards is an error.
+proc eslice::draw::save_cell {name stage} {
+    set here [pwd]
+    cd $stage
+    set code [catch {save $name; gds write $name.gds} msg]
+    cd $here
+    if {$code} {error "eslice: Magic could not write $name: $msg"}
+    foreach f [list $name.mag $name.gds] {
+        if {![file exists [file join $stage $f]]} {error "eslice: Magic wrote no $f for $name"}
+    }
+}

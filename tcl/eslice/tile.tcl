@@ -163,14 +163,7 @@ proc eslice::tile_impl::draw {name leafname leafdesc bits stage} {
     }
     eslice::draw::fixbbox 0 0 $TW $ytop
     select clear
-    set here [pwd]
-    cd $stage
-    set code [catch {save $name; gds write $name.gds} msg]
-    cd $here
-    if {$code} {error "tile: Magic could not write $name: $msg"}
-    foreach f [list $name.mag $name.gds] {
-        if {![file exists [file join $stage $f]]} {error "tile: Magic wrote no $f"}
-    }
+    eslice::draw::save_cell $name $stage
     return [dict create bbox [list 0 0 $TW $ytop] pins $pins ports $order slice_y $y0]
 }
 

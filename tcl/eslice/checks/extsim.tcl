@@ -171,21 +171,9 @@ proc eslice::checks::extsim::level {v vdd} {
 # ngspice on the extracted netlist
 # ---------------------------------------------------------------------------
 
-# The ports of .subckt CELL in a netlist (continuation lines joined).
+# The ports of .subckt CELL in a netlist: the reader of check 7.2.
 proc eslice::checks::extsim::subckt_ports {netlist cell} {
-    set text [regsub -all {\n\+} [eslice::slurp $netlist] { }]
-    foreach l [split $text \n] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
-            set ports {}
-            foreach p [lrange $w 2 end] {
-                if {[string first = $p] >= 0} break
-                lappend ports $p
-            }
-            return $ports
-        }
-    }
-    error "extsim: no .subckt $cell in $netlist"
+    return [eslice::lvs::subckt_ports $netlist $cell]
 }
 
 # Write the ngspice deck of one corner; returns the list of measure names

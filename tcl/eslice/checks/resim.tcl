@@ -392,21 +392,10 @@ proc eslice::checks::resim::bench_info {deck} {
                 slew [lindex $pt 1] load [lindex $pt 3] pins $pins]
 }
 
-# The ports of .subckt CELL in a netlist.
+# The ports of .subckt CELL in a netlist: the reader of check 7.2 (not
+# the characterizer's code).
 proc eslice::checks::resim::subckt_ports {netlist cell} {
-    set text [regsub -all {\n\+} [eslice::slurp $netlist] { }]
-    foreach l [split $text \n] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
-            set ports {}
-            foreach p [lrange $w 2 end] {
-                if {[string first = $p] >= 0} break
-                lappend ports $p
-            }
-            return $ports
-        }
-    }
-    error "resim: no .subckt $cell in $netlist"
+    return [eslice::lvs::subckt_ports $netlist $cell]
 }
 
 # Run the bench once with driver width W (um); returns a dict of the

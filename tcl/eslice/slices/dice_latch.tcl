@@ -342,14 +342,6 @@ proc eslice::slice::dice_latch::draw {name opts stage} {
     }
     eslice::draw::fixbbox 0 0 $W $H
     select clear
-    # A new cell is saved to the working folder: save it from the stage.
-    set here [pwd]
-    cd $stage
-    set code [catch {save $name; gds write $name.gds} msg]
-    cd $here
-    if {$code} {error "dice_latch: Magic could not write the cell: $msg"}
-    foreach f [list $name.mag $name.gds] {
-        if {![file exists [file join $stage $f]]} {error "dice_latch: Magic wrote no $f"}
-    }
+    eslice::draw::save_cell $name $stage
     return [dict create bbox [list 0 0 $W $H] pins $pins]
 }

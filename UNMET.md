@@ -6,10 +6,12 @@ test case kept as a listed miss (eslice specification, section 12).  CI
 prints it.  It is empty only when all are built and met; no release is cut
 while it holds a row.
 
-Built and checked so far: the slice dice_latch (sections 4, 6, 7.1 to 7.10),
-the one-word two-bit macro reg1x2 (7.1 to 7.8 as listed in
-`tcl/eslice/checks/`), and the OpenROAD block around it (7.11), with the
-faults listed as caught below.
+Built and checked so far: the slice dice_latch (sections 4 and 6; checks
+7.1 to 7.10, 7.1 also on its 2x2 abutment array), the one-word two-bit
+macro reg1x2 (7.1 to 7.8, without 7.9 and 7.10, which are slice checks),
+the OpenROAD block around it (7.11) and the CI time (7.12).  Faults F2 (its
+LVS part), F3, F5, F6, F7, F8, F9, F10, F11 and F12 are planted and caught
+by the tests; the rest are listed below.
 
 ## Slices (section 4)
 
@@ -86,6 +88,14 @@ faults listed as caught below.
 | F2, strike part: a single-node strike on the cut latch must flip | 11 | needs the hardening study (the LVS part is caught: tests/31_lvs.test) |
 | F4 the Liberty setup arc of dice_dffr halved | 11 | dice_dffr is not built |
 
+## Test coverage of the project's own rules, not yet complete
+
+| item | reason |
+|---|---|
+| each Liberty entry type against an independent simulation, at the slow corner and for reg1x2 | tests/33_liberty.test runs its own decks for dice_latch at typ only (one table point, slew 0.0186 ns); the slow corner and reg1x2 are covered by check 7.6 (one arc, both corners) and by 7.5 only |
+| the Verilog model's `$setuphold` and `$width` timing checks | Icarus Verilog ignores them, so no simulation here exercises them; 7.8 compares their values with the Liberty |
+
 ## Failing test cases kept as listed misses
 
-None at present.
+None at present: the last full run of `make test` passed every case (see
+README, CI time).

@@ -87,6 +87,19 @@ Every shared number (bit pitch, slice height, rail width, tracks, NWell
 and pSD edges, guard-ring width) is in `tcl/eslice/pitch.tcl` with the
 rule it comes from.
 
+## Views
+
+`eslice::views dice_latch` writes, into `build/dice_latch/`: the Magic
+extraction (`ext/`, with parasitic capacitance for simulation and without
+for LVS), the CDL (the exported schematic), the LEF cell abstract (`lef
+write -pinonly`, CLASS CORE), Liberty at typ and slow (the project's
+characterizer, `char/`, on the extraction: delay and transition tables of
+E->Q and D->Q, setup and hold of D against the falling E, the minimum
+pulse width of E, pin capacitance and leakage; 3 x 3 tables on a subset of
+the kit's indices, as the Liberty header states; internal power is not
+characterized), and a Verilog model whose `specify` delays are the typ
+tables' middle point.  The committed copies are under `views/`.
+
 ## Beside the kit's cells
 
 Run: `make` (the main job), which ends with `python3 scripts/datasheet.py

@@ -34,16 +34,12 @@
 import re
 import sys
 
+import os
 import klayout.db as db
 
-# Connectivity of the kit's layers (GDS layer numbers, drawing purpose 0).
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50,
-          "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
-CUTS = [("Metal1", 19, "Metal2"), ("Metal2", 29, "Metal3"),
-        ("Metal3", 49, "Metal4"), ("Metal4", 66, "Metal5"),
-        ("Metal5", 125, "TopMetal1"), ("TopMetal1", 133, "TopMetal2")]
-ACTIV, GATPOLY, CONT = 1, 5, 6
-TEXT_PURPOSES = (0, 2, 25)      # drawing, pin, text
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from gdsnet import METALS, CUTS, ACTIV, GATPOLY, CONT, TEXT_PURPOSES, connectivity  # noqa: E402,F401
 PIN_PURPOSE = 2
 BOUNDARY = (189, 4)
 
@@ -260,47 +256,6 @@ def read_lyp(path):
 # Connectivity
 # ---------------------------------------------------------------------------
 
-def connectivity(layout, top):
-    """A LayoutToNetlist of TOP with the kit's conducting layers.  Returns
-    (l2n, metal regions by GDS layer number, every conductor's region by
-    GDS layer number: GatPoly, Cont, the metals and the vias)."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    regs = {}
-    conductors = {}
-
-    def mk(num_, name):
-        li = layout.find_layer(num_, 0)
-        if li is None:
-            li = layout.layer(num_, 0)   # empty layer: nothing to connect
-        r = l2n.make_layer(li, name)
-        conductors[num_] = r
-        return r
-
-    activ = l2n.make_layer(layout.find_layer(ACTIV, 0) if layout.find_layer(ACTIV, 0) is not None
-                           else layout.layer(ACTIV, 0), "activ")
-    poly = mk(GATPOLY, "gatpoly")
-    cont = mk(CONT, "cont")
-    sd = activ - poly                    # diffusion outside the gates
-    l2n.register(sd, "sd")
-    for name, n in METALS.items():
-        regs[n] = mk(n, name)
-    l2n.connect(sd)
-    l2n.connect(poly)
-    l2n.connect(cont)
-    l2n.connect(sd, cont)
-    l2n.connect(poly, cont)
-    l2n.connect(cont, regs[8])
-    for lo, via, hi in CUTS:
-        v = mk(via, "via%d" % via)
-        l2n.connect(v)
-        l2n.connect(regs[METALS[lo]], v)
-        l2n.connect(v, regs[METALS[hi]])
-    for n in regs.values():
-        l2n.connect(n)
-    l2n.extract_netlist()
-    return l2n, regs, conductors
-
-
 def top_texts(layout, top):
     """(string, metal GDS layer number, point) of every text in TOP on a
     metal layer's drawing, pin or text purpose."""
@@ -371,7 +326,7 @@ def main(argv):
     for name in sorted(ports - set(pins)):
         errors.append("layout port %s is not a LEF pin" % name)
 
-    l2n, regs, conductors = connectivity(layout, top)
+    l2n, regs, conductors, _sd = connectivity(layout, top)
 
     def layer_region(lname):
         if lname not in lmap:

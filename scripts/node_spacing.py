@@ -36,15 +36,12 @@ import itertools
 import math
 import sys
 
+import os
 import klayout.db as db
 
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50,
-          "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
-CUTS = [("Metal1", 19, "Metal2"), ("Metal2", 29, "Metal3"),
-        ("Metal3", 49, "Metal4"), ("Metal4", 66, "Metal5"),
-        ("Metal5", 125, "TopMetal1"), ("TopMetal1", 133, "TopMetal2")]
-ACTIV, GATPOLY, CONT = 1, 5, 6
-TEXT_PURPOSES = (0, 2, 25)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from gdsnet import METALS, CUTS, ACTIV, GATPOLY, CONT, TEXT_PURPOSES, connectivity  # noqa: E402,F401
 
 
 class CannotRun(Exception):
@@ -165,37 +162,6 @@ def cross_check(ra, rb, d2, a, b):
 # Connectivity
 # ---------------------------------------------------------------------------
 
-def connectivity(layout, top):
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    regs = {}
-
-    def mk(num_, name):
-        li = layout.find_layer(num_, 0)
-        if li is None:
-            li = layout.layer(num_, 0)
-        return l2n.make_layer(li, name)
-
-    activ = mk(ACTIV, "activ")
-    poly = mk(GATPOLY, "gatpoly")
-    cont = mk(CONT, "cont")
-    sd = activ - poly
-    l2n.register(sd, "sd")
-    for name, n in METALS.items():
-        regs[n] = mk(n, name)
-    for r in [sd, poly, cont] + list(regs.values()):
-        l2n.connect(r)
-    l2n.connect(sd, cont)
-    l2n.connect(poly, cont)
-    l2n.connect(cont, regs[8])
-    for lo, via, hi in CUTS:
-        v = mk(via, "via%d" % via)
-        l2n.connect(v)
-        l2n.connect(regs[METALS[lo]], v)
-        l2n.connect(v, regs[METALS[hi]])
-    l2n.extract_netlist()
-    return l2n, regs, sd
-
-
 def labels(layout, top, name):
     out = []
     metal_nums = set(METALS.values())
@@ -225,7 +191,7 @@ def main(argv):
         raise CannotRun("no cell %s in %s" % (topname, gds))
     top = layout.cell(topname)
     dbu = layout.dbu
-    l2n, regs, sd = connectivity(layout, top)
+    l2n, regs, _cond, sd = connectivity(layout, top)
 
     polys = {}
     regions = {}

@@ -8,7 +8,7 @@ test harness-0.1 {eslice loads and names the kit} -body {
 } -result ihp-sg13g2
 
 test harness-0.2 {PDK is set to ihp-sg13g2 by the project} -body {
-    set ::env(PDK) sky130A
+    set ::env(PDK) nokit
     eslice::kit
     set ::env(PDK)
 } -result ihp-sg13g2

@@ -73,8 +73,8 @@ value and the limit) leaves earlier outputs untouched.
 
 `.ci/run` on a clean clone of main with an empty HOME, on this machine
 with its processes held to 2 cores (`git clone` into a new folder, then
-`HOME=<empty folder> taskset -c 0,1 bash .ci/run`): 355 tests passed, 0
-failed, wall time 13 min 30 s, within the 60 minutes of eslice
+`HOME=<empty folder> taskset -c 0,1 bash .ci/run`): 359 tests passed, 0
+failed, wall time 13 min 53 s, within the 60 minutes of eslice
 specification, section 7.12 (CI fails itself past them:
 `scripts/ci_time.sh`).  About half of it is the characterization of the two
 cells at both corners and the block flow with its DRC.

@@ -76,5 +76,6 @@ with its processes held to 2 cores (`git clone` into a new folder, then
 `HOME=<empty folder> taskset -c 0,1 bash .ci/run`): 359 tests passed, 0
 failed, wall time 13 min 53 s, within the 60 minutes of eslice
 specification, section 7.12 (CI fails itself past them:
-`scripts/ci_time.sh`).  About half of it is the characterization of the two
-cells at both corners and the block flow with its DRC.
+`scripts/ci_time.sh`).  Separate runs here put the largest parts at about
+1.5 min (characterization of dice_latch at both corners), 3 min
+(reg1x2) and 3 min (the block flow with its DRC, LVS and STA).

@@ -37,4 +37,19 @@ test harness-0.6 {-env reaches the child and is restored; the environment stays 
     unset -nocomplain ::env(ESLICE_T1) ::env(ESLICE_T3)
 } -result {{during set} {before later unset}}
 
+test harness-0.7 {measures are read by name; a missing or non-numeric one is an error} -body {
+    set t "a = 1.5e-09\nb = failed\n"
+    list [eslice::measures t $t a] [catch {eslice::measures t $t b} m1] $m1 \
+        [catch {eslice::measures t $t c} m2] $m2
+} -result {{a 1.5e-09} 1 {t: no measure b} 1 {t: no measure c}}
+
+test harness-0.8 {ngspice: a failed run and a log line that reports an error are errors} -body {
+    set d [eslice::builddir tests ngspice-bad]
+    eslice::spit [file join $d bad.sp] "* bad deck\nX1 a b nosuchmodel\n.tran 1p 10p\n.end\n"
+    # a run that ngspice ends with 0 but whose measure failed
+    eslice::spit [file join $d meas.sp] "* rc\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.tran 10p 2n\n.control\nrun\nmeas tran t1 when v(b)=5\n.endc\n.end\n"
+    list [catch {eslice::ngspice harness $d bad.sp bad} m1] [string match {*ngspice exited*} $m1] \
+        [catch {eslice::ngspice harness $d meas.sp meas} m2] [string match {harness: ngspice reported: *} $m2]
+} -result {1 1 1 1}
+
 cleanupTests

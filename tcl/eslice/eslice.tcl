@@ -118,6 +118,37 @@ proc eslice::run {log args} {
     return $status
 }
 
+# Run ngspice in batch on DIR/DECK (one thread: the kit's .spiceinit
+# copied beside the deck with num_threads=1; PDK given to the process, as
+# the kit's .spiceinit reads it).  Returns the text of DIR/TAG.log; a
+# failed run, or a log line that reports an error, is an error naming WHAT.
+proc eslice::ngspice {what dir deck tag} {
+    set init [eslice::kitfile libs.tech ngspice .spiceinit]
+    eslice::spit [file join $dir .spiceinit] "[eslice::slurp $init]\nset num_threads=1\n"
+    set log [file join $dir $tag.log]
+    eslice::run $log -dir $dir -env {PDK ihp-sg13g2} [eslice::tool ngspice] -b $deck
+    set text [eslice::slurp $log]
+    foreach l [split $text \n] {
+        if {[regexp -nocase {error|failed|abort|singular|timestep too small} $l]} {
+            error "$what: ngspice reported: [string trim $l] (log $log)"
+        }
+    }
+    return $text
+}
+
+# The values of ngspice measures NAMES ("name = value" lines) in TEXT, as a
+# dict; a missing or non-numeric one is an error naming WHAT.
+proc eslice::measures {what text names} {
+    set vals {}
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
+            error "$what: no measure $name"
+        }
+        dict set vals $name $v
+    }
+    return $vals
+}
+
 # Read a whole text file; a missing file is an error.
 proc eslice::slurp {f} {
     if {![file readable $f]} {error "eslice: cannot read $f"}

@@ -251,40 +251,14 @@ proc eslice::checks::extsim::write_deck {deck cell netlist vec corner} {
     return $names
 }
 
-# The value of every measure in an ngspice log; an error line, a failed
-# measure or a missing one is an error.
-proc eslice::checks::extsim::read_meas {log names} {
-    set text [eslice::slurp $log]
-    foreach l [split $text \n] {
-        if {[regexp -nocase {error|failed|abort|singular|timestep too small} $l]} {
-            error "extsim: ngspice reported: [string trim $l] (log $log)"
-        }
-    }
-    set vals {}
-    foreach n $names {
-        set name [lindex $n 3]
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
-            error "extsim: no sample $name in $log"
-        }
-        dict set vals $name $v
-    }
-    return $vals
-}
-
 # Run one corner; returns a list of {row time_ps pin level volts}.
 proc eslice::checks::extsim::spice {cell netlist vec corner dir} {
     variable corners
     file mkdir $dir
-    set init [eslice::kitfile libs.tech ngspice .spiceinit]
-    eslice::spit [file join $dir .spiceinit] "[eslice::slurp $init]\nset num_threads=1\n"
     set deck [file join $dir extsim.sp]
     set names [write_deck $deck $cell $netlist $vec $corner]
-    set log [file join $dir extsim.log]
-    # PDK is given on the command line through env(1): the kit's .spiceinit
-    # reads it, and the process environment may carry another PDK.
-    eslice::run $log -dir $dir [eslice::tool env] PDK=ihp-sg13g2 \
-        [eslice::tool ngspice] -b extsim.sp
-    set vals [read_meas $log $names]
+    set text [eslice::ngspice extsim $dir extsim.sp extsim]
+    set vals [eslice::measures "extsim ($corner)" $text [lmap n $names {lindex $n 3}]]
     set vdd [dict get $corners $corner vdd]
     set out {}
     foreach n $names {

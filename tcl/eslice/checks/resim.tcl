@@ -38,6 +38,10 @@ namespace eval eslice::checks::resim {
 # ---------------------------------------------------------------------------
 # Liberty reader
 # ---------------------------------------------------------------------------
+# Not eslice::lib (check 7.5): this reader keeps the file offset of every
+# table row (rows_at), which the planted-value cases of tests/34_resim.test
+# edit in place, and it resolves table templates and units to ns and pF.
+# The datasheet test uses it as the second reader beside char/libparse.py.
 
 # Tokens of a Liberty text: {kind text start end}; kind is word, string or
 # one of ( ) { } : ; ,.  Comments and line continuations are dropped.
@@ -404,23 +408,8 @@ proc eslice::checks::resim::bench_run {dir tag template fields w} {
     set deck [string map [concat $fields [list @WDRV@ ${w}u]] $template]
     if {[regexp {@[A-Z]+@} $deck m]} {error "resim: bench field $m not filled"}
     eslice::spit [file join $dir $tag.sp] $deck
-    set log [file join $dir $tag.log]
-    eslice::run $log -dir $dir [eslice::tool env] PDK=ihp-sg13g2 \
-        [eslice::tool ngspice] -b $tag.sp
-    set text [eslice::slurp $log]
-    foreach l [split $text \n] {
-        if {[regexp -nocase {error|failed|abort|singular|timestep too small} $l]} {
-            error "resim: ngspice reported: [string trim $l] (log $log)"
-        }
-    }
-    set m {}
-    foreach k {slew delay ebefore qbefore eafter qafter} {
-        if {![regexp -line "^$k\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
-            error "resim: no measure $k in $log"
-        }
-        dict set m $k $v
-    }
-    return $m
+    set text [eslice::ngspice resim $dir $tag.sp $tag]
+    return [eslice::measures "resim ($tag)" $text {slew delay ebefore qbefore eafter qafter}]
 }
 
 # Simulate the arc at one corner.  The driver width is found by a secant
@@ -451,8 +440,6 @@ proc eslice::checks::resim::simulate {cell netlist deckfile corner dir} {
                     @XDUT@ "XDUT $conn $cell"]
     set template [eslice::slurp $deckfile]
     file mkdir $dir
-    set init [eslice::kitfile libs.tech ngspice .spiceinit]
-    eslice::spit [file join $dir .spiceinit] "[eslice::slurp $init]\nset num_threads=1\n"
     set target [expr {[dict get $info slew] * 1e-9}]
     # a first width of 0.5 um, a step that takes the slew as proportional
     # to 1/w, then secant steps in x = 1/w

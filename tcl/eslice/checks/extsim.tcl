@@ -171,11 +171,6 @@ proc eslice::checks::extsim::level {v vdd} {
 # ngspice on the extracted netlist
 # ---------------------------------------------------------------------------
 
-# The ports of .subckt CELL in a netlist: the reader of check 7.2.
-proc eslice::checks::extsim::subckt_ports {netlist cell} {
-    return [eslice::lvs::subckt_ports $netlist $cell]
-}
-
 # Write the ngspice deck of one corner; returns the list of measure names
 # in sample order, each {row time_ps pin name}.
 proc eslice::checks::extsim::write_deck {deck cell netlist vec corner} {
@@ -186,7 +181,7 @@ proc eslice::checks::extsim::write_deck {deck cell netlist vec corner} {
     set vdd [dict get $c vdd]
     set ins [dict get $vec inputs]
     set outs [dict get $vec outputs]
-    set ports [subckt_ports $netlist $cell]
+    set ports [eslice::lvs::subckt_ports $netlist $cell]
     set conn {}
     foreach p $ports {
         if {$p in $ins} {

@@ -396,12 +396,6 @@ proc eslice::checks::resim::bench_info {deck} {
                 slew [lindex $pt 1] load [lindex $pt 3] pins $pins]
 }
 
-# The ports of .subckt CELL in a netlist: the reader of check 7.2 (not
-# the characterizer's code).
-proc eslice::checks::resim::subckt_ports {netlist cell} {
-    return [eslice::lvs::subckt_ports $netlist $cell]
-}
-
 # Run the bench once with driver width W (um); returns a dict of the
 # measures.  A failed run or measure is an error.
 proc eslice::checks::resim::bench_run {dir tag template fields w} {
@@ -425,7 +419,7 @@ proc eslice::checks::resim::simulate {cell netlist deckfile corner dir} {
     set c [dict get $corners $corner]
     set vdd [dict get $c vdd]
     set info [bench_info $deckfile]
-    set ports [subckt_ports $netlist $cell]
+    set ports [eslice::lvs::subckt_ports $netlist $cell]
     set map [dict get $info pins]
     set conn {}
     foreach p $ports {

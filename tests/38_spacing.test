@@ -9,6 +9,11 @@
 #                drain side of a gate counts; a node reached through Metal2
 #   spacing-3.*  missing or garbled inputs fail
 #   spacing-4.*  the least value, on unequal inputs in both orders
+#   spacing-5.*  nothing to judge is never a pass: a cell description with
+#                no storage node or one alone fails 7.10; node_spacing.py
+#                output with a pair repeated in place of another, a pair of
+#                nodes not asked for, a distance that disagrees with its
+#                squared value, or no PAIR lines fails
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
@@ -186,5 +191,75 @@ test spacing-4.6 {the figure names the least of six unequal pairs: the first pai
     # X0-X1 is the nearest pair (2.3 um), X2-X3 next (2.6 um).
     ::spt::run six_first [::spt::nodes {X0 0 0 X1 2.8 0 X2 0 10 X3 3.1 10}]
 } -result {PASS {least 2.300 um (X0-X1), limit 2.0 um}}
+
+# ---------------------------------------------------------------------------
+# spacing-5: nothing to judge
+# ---------------------------------------------------------------------------
+
+# A planted cell: DESC written as build/tests/spacing/NAME/cell.dict, and
+# 7.10 run on it through eslice::check: {error-raised verdict-line}.
+proc ::spt::check_planted {name desc} {
+    set d [::spt::dir $name]
+    eslice::spit [file join $d cell.dict] $desc\n
+    set cell tests/spacing/$name
+    set code [catch {eslice::check $cell -only 7.10} out]
+    set rpt [string trim [eslice::slurp [file join $::etest::root build $cell check.rpt]]]
+    return [list $code [regsub -all {\s+} $rpt " "]]
+}
+
+test spacing-5.1 {a cell description with no storage nodes fails 7.10, never "no storage nodes" PASS} -body {
+    ::spt::check_planted nonodes {kind leaf slice dice_latch nodes {}}
+} -result {1 {7.10 spacing tests/spacing/nonodes FAIL no storage nodes in the cell description (nodes {}): no pair to judge}}
+
+test spacing-5.2 {a cell description with one storage node fails 7.10} -body {
+    ::spt::check_planted onenode {kind leaf slice dice_latch nodes X0}
+} -result {1 {7.10 spacing tests/spacing/onenode FAIL one storage node in the cell description (X0): no pair to judge}}
+
+# node_spacing.py output for X0..X3 (all pairs 3.0 um apart, dbu 0.001 um),
+# with the PAIR lines replaced by PAIRS when given.
+proc ::spt::out {{pairs {}}} {
+    if {$pairs eq {}} {
+        foreach {a b} {X0 X1 X0 X2 X0 X3 X1 X2 X1 X3 X2 X3} {lappend pairs [list $a $b 3.0000 9000000]}
+    }
+    set t "NODE X0 1 0.25\nNODE X1 1 0.25\nNODE X2 1 0.25\nNODE X3 1 0.25\nDBU 0.001\n"
+    foreach p $pairs {
+        lassign $p a b um d2
+        append t "PAIR $a $b $um $d2 0.0000 0.0000 3.0000 0.0000\n"
+    }
+    append t "RESULT nodes 4 pairs 6\n"
+    return $t
+}
+
+test spacing-5.3 {the planted output of six good pairs reads (the cases below differ from it in one line)} -body {
+    set m [eslice::spacing::parse [::spt::out] {X0 X1 X2 X3} planted]
+    list [llength [dict get $m pairs]] [dict get $m dbu]
+} -result {6 0.001}
+
+test spacing-5.4 {a pair given twice in place of another (X2-X3 missing) fails} -body {
+    set pairs {}
+    foreach {a b} {X0 X1 X0 X2 X0 X3 X1 X2 X1 X3 X0 X1} {lappend pairs [list $a $b 3.0000 9000000]}
+    eslice::spacing::parse [::spt::out $pairs] {X0 X1 X2 X3} planted
+} -returnCodes error -result {node_spacing.py gave the pair X0-X1 twice (log planted)}
+
+test spacing-5.5 {a pair of a node not asked for fails} -body {
+    set pairs {}
+    foreach {a b} {X0 X1 X0 X2 X0 X3 X1 X2 X1 X3 X2 X9} {lappend pairs [list $a $b 3.0000 9000000]}
+    eslice::spacing::parse [::spt::out $pairs] {X0 X1 X2 X3} planted
+} -returnCodes error -result {node_spacing.py gave a pair X2-X9 of nodes not asked for (log planted)}
+
+test spacing-5.6 {a distance that is not the root of its squared value fails} -body {
+    set pairs {}
+    foreach {a b} {X0 X1 X0 X2 X0 X3 X1 X2 X1 X3} {lappend pairs [list $a $b 3.0000 9000000]}
+    lappend pairs {X2 X3 3.0000 1000000}
+    eslice::spacing::parse [::spt::out $pairs] {X0 X1 X2 X3} planted
+} -returnCodes error -result {node_spacing.py: pair X2-X3 is 3.0000 um but its squared distance 1000000 gives 1.0000 um (log planted)}
+
+test spacing-5.7 {output with a RESULT line and no PAIR line fails} -body {
+    eslice::spacing::parse [regsub -all -line {^PAIR .*\n} [::spt::out] ""] {X0 X1 X2 X3} planted
+} -returnCodes error -result {node_spacing.py gave 0 pairs, not 6 (log planted)}
+
+test spacing-5.8 {a garbled PAIR line fails} -body {
+    eslice::spacing::parse [string map {"PAIR X1 X3 3.0000" "PAIR X1 X3 3.0 um"} [::spt::out]] {X0 X1 X2 X3} planted
+} -returnCodes error -match glob -result {node_spacing.py: cannot read 'PAIR X1 X3 3.0 um *' (log planted)}
 
 cleanupTests

@@ -7,8 +7,11 @@
 # six pairs in the sketches of the design notes, "DICE latch"), so all six
 # are judged: each at least 2.0 um (eslice specification, section 7).
 # The figure is the least spacing and its pair; all six go to
-# build/<cell>/check/spacing/spacing.rpt.  A missing label, a node with no
-# diffusion, a missing or short pair list, or a missing RESULT line fails.
+# build/<cell>/check/spacing/spacing.rpt.  A cell description with no
+# storage nodes (nothing to judge), a missing label, a node with no
+# diffusion, a missing, short or repeated pair list, a pair of names not
+# asked for, a distance that disagrees with its squared value, or a
+# missing RESULT line fails.
 
 namespace eval eslice::spacing {
     # eslice specification, section 7, check 7.10: every sensitive node
@@ -42,7 +45,16 @@ proc eslice::spacing::measure {gds top nodes dir} {
         if {$why eq ""} {set why "see $log"}
         error "node_spacing.py cannot run: $why"
     }
+    return [eslice::spacing::parse $out $nodes $log]
+}
+
+# Read the output OUT of node_spacing.py run on NODES (LOG names it in
+# errors); returns a dict: dbu, pairs {{a b um d2} ...}, log.  Each pair of
+# NODES must be given exactly once, and each distance in um must be the
+# square root of its squared distance in database units.
+proc eslice::spacing::parse {out nodes log} {
     set n [llength $nodes]
+    if {$n < 2} {error "spacing: [llength $nodes] storage node(s) give no pair"}
     set want [expr {$n * ($n - 1) / 2}]
     if {![regexp -line {^RESULT nodes (\d+) pairs (\d+)$} $out -> rn rp]
             || $rn != $n || $rp != $want} {
@@ -52,10 +64,24 @@ proc eslice::spacing::measure {gds top nodes dir} {
         error "node_spacing.py printed no database unit (log $log)"
     }
     set pairs {}
-    foreach {line a b um d2} [regexp -all -inline -line \
-            {^PAIR (\S+) (\S+) (\S+) (\S+) .*$} $out] {
-        if {![string is double -strict $um] || ![string is double -strict $d2]} {
-            error "node_spacing.py: cannot read '$line'"
+    set seen {}
+    foreach line [regexp -all -inline -line {^PAIR .*$} $out] {
+        if {![regexp {^PAIR (\S+) (\S+) (\S+) (\S+) \S+ \S+ \S+ \S+$} $line -> a b um d2]
+                || ![string is double -strict $um] || ![string is double -strict $d2]
+                || $d2 < 0} {
+            error "node_spacing.py: cannot read '$line' (log $log)"
+        }
+        if {$a ni $nodes || $b ni $nodes || $a eq $b} {
+            error "node_spacing.py gave a pair $a-$b of nodes not asked for (log $log)"
+        }
+        set key [lsort [list $a $b]]
+        if {$key in $seen} {error "node_spacing.py gave the pair $a-$b twice (log $log)"}
+        lappend seen $key
+        # The figure (um) and the judged value (squared database units)
+        # must be one distance: printed to 0.1 nm.
+        if {abs(sqrt($d2) * $dbu - $um) > 0.00006} {
+            error "node_spacing.py: pair $a-$b is $um um but its squared distance $d2 gives\
+                   [format %.4f [expr {sqrt($d2) * $dbu}]] um (log $log)"
         }
         lappend pairs [list $a $b $um $d2]
     }
@@ -94,16 +120,19 @@ proc eslice::spacing::judge {cell m report} {
 }
 
 # The storage nodes are the builder's "nodes" entry of the cell
-# description when it has one, else X0..X3.  A slice whose description
-# declares no storage nodes (nodes {}) has no sensitive pair.
+# description when it has one, else X0..X3.  A description that lists no
+# storage node, or one alone, leaves no pair to judge: the check fails
+# (7.10 never passes with nothing measured).
 proc eslice::checks::spacing {cell desc} {
     if {[dict exists $desc nodes]} {
         set nodes [dict get $desc nodes]
         if {[llength $nodes] == 0} {
-            return [eslice::result 7.10 spacing $cell 1 "no storage nodes (cell description: nodes {})"]
+            return [eslice::result 7.10 spacing $cell 0 \
+                        "no storage nodes in the cell description (nodes {}): no pair to judge"]
         }
         if {[llength $nodes] < 2} {
-            error "spacing: cell description lists one storage node ($nodes)"
+            return [eslice::result 7.10 spacing $cell 0 \
+                        "one storage node in the cell description ($nodes): no pair to judge"]
         }
     } else {
         set nodes $::eslice::spacing::nodes

@@ -4,7 +4,9 @@
 #   drc-1.*  the .lyrdb reader, on reports in tests/cases/drc/: a clean one,
 #            one with a planted error, a truncated, an empty and a missing
 #            one, reports of another top cell, without the extra-rules
-#            deck, with a garbled item; the worst rules in both orders
+#            deck, with a garbled item, an item of an undeclared category,
+#            an item tag in another form, two items sections; the worst
+#            rules in both orders
 #   drc-2.*  the kit's run_drc.py on test layouts made at test time by
 #            tests/cases/drc/metal1_pair.py: two Metal1 lines 0.175 um apart
 #            (fails M1.b, 0.18 um) and 0.180 um apart (passes); a wrong top
@@ -109,7 +111,7 @@ test drc-1.7 {a report without the extra-rules deck (no M1.d category) is an err
 
 test drc-1.8 {an item with a garbled category tag is an error} -body {
     eslice::drc::parse [::drct::case garbled_item.lyrdb] m1pair
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -match glob -result {drc: */tests/cases/drc/garbled_item.lyrdb has an item without a category}
 
 test drc-1.9 {worst rules first: M1.b 1 then M1.d 3 in the file} -body {
     set r [eslice::drc::parse [::drct::case b_then_d.lyrdb] m1pair]
@@ -122,6 +124,22 @@ test drc-1.10 {worst rules first: M1.d 3 then M1.b 1 in the file} -body {
     list [dict get $r errors] [dict get $r rules] \
         [dict get [eslice::drc::verdict m1pair m1pair $r] figure]
 } -result {4 {{M1.d 3} {M1.b 1}} {4 errors (M1.d 3, M1.b 1)}}
+
+test drc-1.11 {an item of a category the report does not declare is an error} -body {
+    eslice::drc::parse [::drct::case undeclared_category.lyrdb] m1pair
+} -returnCodes error -match glob -result {drc: */undeclared_category.lyrdb has an item of category 'M9.z', which it does not declare}
+
+test drc-1.12 {an item tag in another form than <item> is an error, never an item left uncounted} -body {
+    eslice::drc::parse [::drct::case item_form.lyrdb] m1pair
+} -returnCodes error -match glob -result {drc: */item_form.lyrdb has 1 item tag(s) not in KLayout's form <item>}
+
+test drc-1.13 {a report with two items sections (the error in the second) is an error} -body {
+    eslice::drc::parse [::drct::case two_items.lyrdb] m1pair
+} -returnCodes error -match glob -result {drc: */two_items.lyrdb has no single items section}
+
+test drc-1.14 {a reader told to require no category is an error, never a check of nothing} -body {
+    eslice::drc::parse [::drct::case clean.lyrdb] m1pair {}
+} -returnCodes error -match glob -result {drc: no category named that */clean.lyrdb must declare}
 
 # ---------------------------------------------------------------------------
 # drc-2: the kit's run_drc.py on test layouts

@@ -143,9 +143,12 @@ proc eslice::drc::collect {gds top rundir} {
 # Read a KLayout report database (.lyrdb) and count its items.  Returns a
 # dict: errors N, rules {{rule count} ...} sorted by count (most first, then
 # by name), lyrdb FILE.  A missing, empty, truncated or unparsable file, an
-# item without a category, a report of another top cell, or a report that
-# lacks a category of either deck raises an error.
-proc eslice::drc::parse {lyrdb top} {
+# item without a category or of a category the report does not declare, an
+# item or items tag in another form than KLayout writes, a report of
+# another top cell, or a report that lacks a category of NEED (by default
+# one of each deck of 7.1: M1.b of the main deck, M1.d of the extra rules)
+# raises an error.
+proc eslice::drc::parse {lyrdb top {need {M1.b M1.d}}} {
     if {![file isfile $lyrdb]} {error "drc: no report $lyrdb"}
     set text [string trim [eslice::slurp $lyrdb]]
     if {$text eq ""} {error "drc: empty report $lyrdb"}
@@ -163,20 +166,33 @@ proc eslice::drc::parse {lyrdb top} {
     set cats [regexp -all -inline {<category>\s*<name>([^<]*)</name>} $body]
     set names {}
     foreach {- n} $cats {lappend names [string trim $n]}
-    foreach need {M1.b M1.d} {
-        if {$need ni $names} {
-            error "drc: $lyrdb lacks category $need (a deck did not run)"
+    if {[llength $need] == 0} {error "drc: no category named that $lyrdb must declare"}
+    foreach cat $need {
+        if {$cat ni $names} {
+            error "drc: $lyrdb lacks category $cat (a deck did not run)"
         }
     }
-    # The items section: <items/> (none) or <items> ... </items>, once.
-    if {[regexp -all {<items\s*/>} $body] == 1 && [regexp -all {<items>} $body] == 0} {
+    # The items section: <items/> (none) or <items> ... </items>, once, and
+    # no other tag that begins with "<items" (one KLayout never writes
+    # would hide its items from the count).
+    if {[regexp -all {<items[\s/>]} $body] != 1} {
+        error "drc: $lyrdb has no single items section"
+    }
+    if {[regexp -all {<items\s*/>} $body] == 1} {
         set items ""
-    } elseif {[regexp -all {<items>} $body] == 1 && [regexp {<items>(.*)</items>} $body -> items]} {
+    } elseif {[regexp -all {<items>} $body] == 1 && [regexp -all {</items>} $body] == 1
+              && [regexp {<items>(.*)</items>} $body -> items]} {
     } else {
         error "drc: $lyrdb has no single items section"
     }
     set opens [regexp -all {<item>} $items]
     set closes [regexp -all {</item>} $items]
+    # Every tag that begins with "<item" must be a plain <item>: an item
+    # written <item ...> or <item/> would not be counted.
+    set anyopen [regexp -all {<item[\s/>]} $items]
+    if {$anyopen != $opens} {
+        error "drc: $lyrdb has [expr {$anyopen - $opens}] item tag(s) not in KLayout's form <item>"
+    }
     if {$opens != $closes} {
         error "drc: $lyrdb has unbalanced item tags ($opens open, $closes closed)"
     }
@@ -197,6 +213,9 @@ proc eslice::drc::parse {lyrdb top} {
         }
         set cat [string trim [string map {' "" &apos; ""} $cat]]
         if {$cat eq ""} {error "drc: $lyrdb has an item with an empty category"}
+        if {$cat ni $names} {
+            error "drc: $lyrdb has an item of category '$cat', which it does not declare"
+        }
         set mult 1
         if {[regexp {<multiplicity>\s*([^<]*?)\s*</multiplicity>} $item -> m]} {
             if {![string is integer -strict $m] || $m < 0} {
@@ -213,6 +232,108 @@ proc eslice::drc::parse {lyrdb top} {
     # lsort is a stable merge sort: equal counts keep the name order.
     set rules [lsort -index 1 -integer -decreasing $rules]
     return [dict create errors $total rules $rules lyrdb $lyrdb]
+}
+
+# ---------------------------------------------------------------------------
+# The kit's antenna rules (check 7.11 on the block's merged GDS)
+# ---------------------------------------------------------------------------
+#
+#   eslice::drc::antenna GDS TOPCELL RUNDIR
+#       -> dict: errors N, rules {{rule count} ...}, lyrdb FILE, seconds S
+#
+# The deck is the one run_drc.py adds with --antenna
+# (rule_decks/antenna.drc, rule values from the kit's JSON rule files); it
+# runs alone here (--antenna_only: the same deck, same switches, without
+# the main and extra-rules decks, which block-drc runs), in one process
+# (--mp=1) with one thread (--density_thr=1, which run_drc.py passes to the
+# deck as its thread count).  Its report is <gds>_<top>_antenna.lyrdb.
+#
+# The deck prints no completion line of its own, so a run counts only when
+#   - run_drc.py's log says "Completed running Antenna checks." (it is
+#     written after KLayout exited 0) and shows no traceback;
+#   - the deck's log reaches its last rule (Ant.i) and read Activ and
+#     GatPoly polygons (a layout without a gate has nothing to check);
+#   - the report reads as 7.1's (eslice::drc::parse) with every category
+#     of the deck declared (each rule's output writes its category, with or
+#     without items);
+#   - run_drc.py's exit status and its summary agree with the report:
+#     status 0 with "Check Passed" and no item, or status 1 with "Violated
+#     rules are : {...}" naming exactly the categories that hold items.
+namespace eval eslice::drc {
+    # The categories of rule_decks/antenna.drc: Ant.a, Ant.c; Ant.b and
+    # Ant.e at each metal (cumulative); Ant.d and Ant.f at each via
+    # (cumulative); Ant.g, Ant.h, Ant.i.
+    variable antenna_rules [concat {Ant.a Ant.c} \
+        [lmap m {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} {list Ant.b_$m Ant.e_$m}] \
+        [lmap v {Via1 Via2 Via3 Via4 TopVia1 TopVia2} {list Ant.d_$v Ant.f_$v}] \
+        {Ant.g Ant.h Ant.i}]
+    set antenna_rules [concat {*}$antenna_rules]
+}
+
+proc eslice::drc::antenna {gds top rundir} {
+    if {![file isfile $gds]} {error "antenna: no GDS $gds"}
+    set gds [file normalize $gds]
+    set rundir [file normalize $rundir]
+    # A fresh folder: a report left by an earlier run is never read.
+    file delete -force $rundir
+    file mkdir $rundir
+    set log [file join $rundir run_drc.out]
+    set t0 [eslice::clock_ms]
+    # run_drc.py exits 1 on violations (and on a crash): its status is
+    # judged against the reports below.
+    set status [eslice::run $log -dir $rundir -ok {0 1} [eslice::python] [eslice::drc::runner] \
+                    --path=$gds --topcell=$top --run_dir=$rundir \
+                    --antenna_only --mp=1 --density_thr=1]
+    set r [eslice::drc::antenna_collect $gds $top $rundir $status]
+    dict set r seconds [expr {([eslice::clock_ms] - $t0) / 1000.0}]
+    return $r
+}
+
+# Judge a finished antenna run in RUNDIR that exited STATUS.
+proc eslice::drc::antenna_collect {gds top rundir status} {
+    variable antenna_rules
+    set log [file join $rundir run_drc.out]
+    set stem [file rootname [file tail $gds]]
+    set out [eslice::slurp $log]
+    foreach bad {"Traceback" "generated an exception" "Error parsing"} {
+        if {[string first $bad $out] >= 0} {
+            error "antenna: run_drc.py reported '$bad' (log $log)"
+        }
+    }
+    if {[string first "Completed running Antenna checks." $out] < 0} {
+        error "antenna: the antenna deck did not complete (log $log)"
+    }
+    set dlog [file join $rundir ${stem}_${top}_antenna.log]
+    if {![file isfile $dlog]} {error "antenna: no deck log $dlog"}
+    set dtext [eslice::slurp $dlog]
+    if {[string first "Executing rule Ant.i" $dtext] < 0} {
+        error "antenna: the deck did not reach its last rule, Ant.i ($dlog)"
+    }
+    foreach layer {activ_drw gatpoly_drw} {
+        if {![regexp -line "\\m$layer has (\\d+) polygons\$" $dtext -> n]} {
+            error "antenna: the deck log gives no polygon count of $layer ($dlog)"
+        }
+        if {$n == 0} {error "antenna: the deck read no $layer polygons from $gds (cell $top): no gate to check"}
+    }
+    set r [eslice::drc::parse [file join $rundir ${stem}_${top}_antenna.lyrdb] $top $antenna_rules]
+    # run_drc.py's own summary, against the report.
+    set viol [regexp -all -inline -line {Violated rules are : \{(.*)\}\s*$} $out]
+    set passed [regexp -all {KLayout DRC Check Passed} $out]
+    set have [lsort [lmap x [dict get $r rules] {lindex $x 0}]]
+    if {$status == 0} {
+        if {$passed != 1 || [llength $viol] || [dict get $r errors] != 0} {
+            error "antenna: run_drc.py exited 0, its summary and the report ([dict get $r errors] items) disagree (log $log)"
+        }
+    } else {
+        if {$passed || [llength $viol] != 2} {
+            error "antenna: run_drc.py exited $status without one list of violated rules (log $log)"
+        }
+        set named [lsort [regexp -all -inline {[^\s',]+} [lindex $viol 1]]]
+        if {[llength $have] == 0 || $named ne $have} {
+            error "antenna: run_drc.py names violated rules {$named}, the report holds items of {$have} (log $log)"
+        }
+    }
+    return $r
 }
 
 # The verdict line of one DRC run: zero errors passes.  The figure names

@@ -171,6 +171,138 @@ test extsim-4.7 {a netlist carrying pre_layout=1 (not extracted) is refused} -bo
     list $v $code $fig
 } -match glob -result {FAIL 1 {cannot run: a MOS of * is not marked pre_layout=0}}
 
+# --- logs read line by line -------------------------------------------------
+
+# A vvp log of the dice_latch vectors: one sample line per sampled row
+# (Q = 1 each), END, and vvp's $finish line at 64000 ps; EXTRA is put
+# before END.  NAMES: the samples asked for.
+proc ::t32::vvp_case {{extra {}}} {
+    set vec [eslice::checks::extsim::read_vectors [file join $::etest::root bench vectors dice_latch.vec]]
+    set names {}
+    set t ""
+    foreach s [eslice::checks::extsim::samples $vec] {
+        lassign $s row time
+        lappend names [list $row $time Q]
+        append t "S $row Q 1\n"
+    }
+    append t $extra "END\n/x/eslice_extsim_tb.v:240: \$finish called at [dict get $vec end_ps] (1ps)\n"
+    return [list $names $t [dict get $vec end_ps]]
+}
+
+test extsim-7.1 {the planted vvp log reads (the cases below differ from it in one line)} -body {
+    lassign [::t32::vvp_case] names text end
+    set r [eslice::checks::extsim::read_vvp $text $names $end planted]
+    list [expr {[llength $r] == [llength $names]}] [lsort -unique [lmap x $r {lindex $x 3}]]
+} -result {1 1}
+
+test extsim-7.2 {an unparsed line in the vvp log fails} -body {
+    lassign [::t32::vvp_case "VCD info: dumping is off\n"] names text end
+    eslice::checks::extsim::read_vvp $text $names $end planted
+} -returnCodes error -match glob -result {extsim: unparsed line * of the Verilog run: VCD info: dumping is off (log planted)}
+
+test extsim-7.3 {a sample not asked for in the vvp log fails} -body {
+    lassign [::t32::vvp_case "S 9999 Q 1\n"] names text end
+    eslice::checks::extsim::read_vvp $text $names $end planted
+} -returnCodes error -result {extsim: the Verilog run gave sample Q at row 9999, not asked for (log planted)}
+
+test extsim-7.4 {a vvp log without one sample fails, naming it} -body {
+    lassign [::t32::vvp_case] names text end
+    set first [lindex $names 0 0]
+    eslice::checks::extsim::read_vvp [regsub -line "^S $first Q 1\n" $text ""] $names $end planted
+} -returnCodes error -match glob -result {extsim: Verilog gave no sample Q at row * (log planted)}
+
+test extsim-7.5 {a vvp log that ends before the vectors' end time fails} -body {
+    lassign [::t32::vvp_case] names text end
+    eslice::checks::extsim::read_vvp [string map [list "called at $end" "called at 2000"] $text] $names $end planted
+} -returnCodes error -result {extsim: the Verilog run did not reach its end once at 64000 ps (log planted)}
+
+test extsim-7.6 {a model that prints a line of its own fails 7.3, naming the line} -body {
+    set dir [::t32::copy extsim_chatty]
+    set f [file join $dir build dice_latch dice_latch.v]
+    set text [eslice::slurp $f]
+    set at [string last endmodule $text]
+    set extra [eslice::slurp [file join $::t32::cases chatty_display.v]]
+    eslice::spit $f [string replace $text $at $at+8 "${extra}endmodule"]
+    lassign [::t32::check $dir] v fig code
+    list $v $code $fig
+} -match glob -result {FAIL 1 {cannot run: extsim: unparsed line 1 of the Verilog run: dice_latch model: ready (log *vvp.log)}}
+
+# An ngspice log of the deck's measures S0 and S1 (values 1.2 and 0),
+# with EXTRA lines put after the circuit title.
+proc ::t32::spice_log {{extra {}} {meas {}}} {
+    if {$meas eq {}} {set meas "s0_q                =  1.200000e+00\ns1_q                =  7.108154e-08\n"}
+    return [string cat "\nNote: No compatibility mode selected!\n\n\n" \
+        "Circuit: * eslice check 7.3 (extracted simulation): dice_latch at typ\n\n" $extra \
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n\n" \
+        "Using SPARSE 1.3 as Direct Linear Solver\n\nInitial Transient Solution\n--------------------------\n\n" \
+        "Node                                   Voltage\n----                                   -------\n" \
+        "vdd                                        1.2\nout_q                              7.10815e-08\n\n" \
+        " Reference value :  0.00000e+00\r Reference value :  5.97000e-09\r\n" \
+        "No. of Data Rows : 3599\n\n  Measurements for Transient Analysis\n\n" $meas "\n\n" \
+        "Total analysis time (seconds) = 3.89113\n\nTotal elapsed time (seconds) = 4.461 \n\n" \
+        "Total DRAM available = 24103.629 MB.\nDRAM currently available = 21178.133 MB.\n" \
+        "Maximum ngspice program size =   23.629 MB.\nCurrent ngspice program size =   17.043 MB.\n\n" \
+        "Shared ngspice pages =   10.484 MB.\nText (code) pages =    6.340 MB.\nStack = 0 bytes.\n" \
+        "Library pages =    6.781 MB.\n\n"]
+}
+
+test extsim-7.7 {the planted ngspice log reads (the cases below differ from it in one part)} -body {
+    eslice::checks::extsim::read_log planted [::t32::spice_log] {s0_q s1_q}
+} -result {s0_q 1.200000e+00 s1_q 7.108154e-08}
+
+test extsim-7.8 {a warning in the ngspice log fails, naming the line} -body {
+    eslice::checks::extsim::read_log planted \
+        [::t32::spice_log "Warning: Value of resistor r9 is too small, set to 1.000000e-12\n"] {s0_q s1_q}
+} -returnCodes error -result {planted: unparsed line 7 of the ngspice log: Warning: Value of resistor r9 is too small, set to 1.000000e-12}
+
+test extsim-7.9 {an ngspice log without one measure (a missing sample) fails} -body {
+    eslice::checks::extsim::read_log planted [::t32::spice_log {} "s0_q                =  1.200000e+00\n"] {s0_q s1_q}
+} -returnCodes error -result {planted: no measure s1_q in the ngspice log (a missing sample)}
+
+test extsim-7.10 {a measure twice, a measure not in the deck, and a measure that is not a number fail} -body {
+    set out {}
+    foreach meas [list "s0_q = 1.2\ns1_q = 0.0\ns1_q = 1.2\n" "s0_q = 1.2\ns1_q = 0.0\ns7_q = 1.2\n" \
+                      "s0_q = 1.2\ns1_q = failed\n"] {
+        catch {eslice::checks::extsim::read_log planted [::t32::spice_log {} $meas] {s0_q s1_q}} e
+        lappend out $e
+    }
+    join $out \n
+} -result {planted: measure s1_q twice in the ngspice log (line 26)
+planted: ngspice log line 26 measures 's7_q', not one of the deck's
+planted: measure s1_q is 'failed', not a number (line 25)}
+
+test extsim-7.11 {an ngspice log with no data rows (the transient did not run) fails} -body {
+    eslice::checks::extsim::read_log planted \
+        [regsub -line {^No\. of Data Rows : 3599$} [::t32::spice_log] ""] {s0_q s1_q}
+} -returnCodes error -result {planted: the ngspice log gives no count of data rows (the transient did not run)}
+
+test extsim-7.12 {a garbled progress line and a garbled initial-solution row fail} -body {
+    set a [catch {eslice::checks::extsim::read_log planted \
+        [string map {"Reference value :  5.97000e-09" "Reference value :  5.97 e-09"} [::t32::spice_log]] {s0_q s1_q}} e1]
+    set b [catch {eslice::checks::extsim::read_log planted \
+        [string map {"out_q                              7.10815e-08" "out_q   7.1 V"} [::t32::spice_log]] {s0_q s1_q}} e2]
+    list $a $e1 $b $e2
+} -result {1 {planted: unparsed line 19 of the ngspice log: Reference value :  5.97 e-09} 1 {planted: unparsed line 17 in the initial solution of the ngspice log: out_q   7.1 V}}
+
+test extsim-7.13 {an extracted netlist that makes ngspice warn fails 7.3, naming the warning} -body {
+    set dir [::t32::copy extsim_warn]
+    set f [file join $dir build dice_latch ext dice_latch.spice]
+    set text [eslice::slurp $f]
+    set extra [eslice::slurp [file join $::t32::cases zero_resistor.spice]]
+    if {[regsub -nocase {\n\.ends} $text "\n$extra.ends" text] != 1} {error "no .ends in $f"}
+    eslice::spit $f $text
+    lassign [::t32::check $dir] v fig code
+    list $v $code $fig
+} -match glob -result {FAIL 1 {cannot run: extsim (typ): unparsed line 1 of the ngspice log: Warning: Value of resistor * is too small, set to 1.000000e-12}}
+
+test extsim-7.14 {a comparison of no samples, or without a corner, is an error, never all equal} -body {
+    set a [catch {eslice::checks::extsim::judge [eslice::checks::extsim::compare {typ {} slow {}} {}] {typ slow}} e1]
+    set one {{0 999 Q 1 1.2}}
+    set b [catch {eslice::checks::extsim::judge [eslice::checks::extsim::compare [list typ $one] {{0 999 Q 1}}] {typ slow}} e2]
+    set c [eslice::checks::extsim::judge [eslice::checks::extsim::compare [list typ $one slow $one] {{0 999 Q 1}}] {typ slow}]
+    list $a $e1 $b $e2 $c
+} -result {1 {extsim: 0 samples compared at typ and slow, not at typ and slow} 1 {extsim: 1 samples compared at typ, not at typ and slow} {1 {1/1 samples equal at typ and slow}}}
+
 # --- F8: an inner node cut (eslice specification, section 11) -------------
 
 test extsim-5.1 {F8: X1 cut from the output inverter, leaf rebuilt and extracted: FAIL} -body {

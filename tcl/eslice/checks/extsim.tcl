@@ -9,8 +9,10 @@
 # specify delays are check 7.8's.
 #
 # Fails closed: a missing file, a failed run, an error line in a log, a
-# missing sample, an X or Z from Verilog, or an analog level between 20 %
-# and 80 % of VDD (undecided) is a FAIL, never a pass.
+# line of the ngspice, iverilog or vvp log that the check does not know, a
+# missing, repeated or foreign sample, an X or Z from Verilog, or an
+# analog level between 20 % and 80 % of VDD (undecided) is a FAIL, never a
+# pass.
 #
 # Work files: build/<cell>/check/extsim/{typ,slow,verilog}/.
 namespace eval eslice::checks {}
@@ -246,6 +248,80 @@ proc eslice::checks::extsim::write_deck {deck cell netlist vec corner} {
     return $names
 }
 
+# Read the log of an ngspice batch run of a deck written by write_deck:
+# every line must be one ngspice prints on a clean run of such a deck
+# (banner notes, the circuit title, the analysis and solver lines, the
+# initial solution table, progress, the measure lines, the run statistics).
+# Any other line (a warning, a note not known here, a garbled or cut line)
+# is an error naming its number.  Each of NAMES must have exactly one
+# measure line with a number, and no other measure may appear.  Returns a
+# dict name -> value.  WHAT names the run in errors.
+proc eslice::checks::extsim::read_log {what text names} {
+    set known {
+        {^Note: No compatibility mode selected!$}
+        {^Circuit: \* eslice check 7\.3 \(extracted simulation\): \S+ at \S+$}
+        {^Doing analysis at TEMP = -?[0-9.]+ and TNOM = -?[0-9.]+$}
+        {^Using SPARSE 1\.3 as Direct Linear Solver$}
+        {^Initial Transient Solution$}
+        {^-+$}
+        {^No\. of Data Rows : [1-9][0-9]*$}
+        {^\s*Measurements for Transient Analysis$}
+        {^Total analysis time \(seconds\) = [0-9.]+$}
+        {^Total elapsed time \(seconds\) = [0-9.]+\s*$}
+        {^Total DRAM available = [0-9.]+ [KMG]B\.$}
+        {^DRAM currently available = [0-9.]+ [KMG]B\.$}
+        {^Maximum ngspice program size = +[0-9.]+ [KMG]B\.$}
+        {^Current ngspice program size = +[0-9.]+ [KMG]B\.$}
+        {^Shared ngspice pages = +[0-9.]+ [KMG]B\.$}
+        {^Text \(code\) pages = +[0-9.]+ [KMG]B\.$}
+        {^Stack = [0-9]+ bytes\.$}
+        {^Library pages = +[0-9.]+ [KMG]B\.$}
+    }
+    set vals [dict create]
+    set table 0
+    set rows 0
+    set n 0
+    foreach l [split $text \n] {
+        incr n
+        set l [string trimright $l]
+        if {$l eq ""} {set table 0; continue}
+        # Progress: "Reference value : <time>" pieces joined by carriage returns.
+        if {[string first "Reference value" $l] >= 0} {
+            foreach piece [split $l \r] {
+                if {[string trim $piece] ne ""
+                        && ![regexp {^\s*Reference value :\s+\S+$} $piece]} {
+                    error "$what: unparsed line $n of the ngspice log: [string trim $piece]"
+                }
+            }
+            continue
+        }
+        if {[regexp {^Node\s+Voltage$} $l]} {set table 1; continue}
+        if {$table} {
+            if {[regexp {^----\s+-------$} $l]} continue
+            if {[regexp {^(\S+)\s+(\S+)$} $l -> node v] && [string is double -strict $v]} continue
+            error "$what: unparsed line $n in the initial solution of the ngspice log: $l"
+        }
+        if {[regexp {^(\S+)\s+=\s+(\S+)$} $l -> name v] && ![regexp {^(Total|Stack)$} $name]} {
+            if {$name ni $names} {error "$what: ngspice log line $n measures '$name', not one of the deck's"}
+            if {[dict exists $vals $name]} {error "$what: measure $name twice in the ngspice log (line $n)"}
+            if {![string is double -strict $v]} {error "$what: measure $name is '$v', not a number (line $n)"}
+            dict set vals $name $v
+            continue
+        }
+        set ok 0
+        foreach re $known {
+            if {[regexp $re $l]} {set ok 1; break}
+        }
+        if {!$ok} {error "$what: unparsed line $n of the ngspice log: $l"}
+        if {[regexp {^No\. of Data Rows : (\d+)$} $l -> k]} {set rows $k}
+    }
+    if {$rows == 0} {error "$what: the ngspice log gives no count of data rows (the transient did not run)"}
+    foreach name $names {
+        if {![dict exists $vals $name]} {error "$what: no measure $name in the ngspice log (a missing sample)"}
+    }
+    return $vals
+}
+
 # Run one corner; returns a list of {row time_ps pin level volts}.
 proc eslice::checks::extsim::spice {cell netlist vec corner dir} {
     variable corners
@@ -253,7 +329,7 @@ proc eslice::checks::extsim::spice {cell netlist vec corner dir} {
     set deck [file join $dir extsim.sp]
     set names [write_deck $deck $cell $netlist $vec $corner]
     set text [eslice::ngspice extsim $dir extsim.sp extsim]
-    set vals [eslice::measures "extsim ($corner)" $text [lmap n $names {lindex $n 3}]]
+    set vals [read_log "extsim ($corner)" $text [lmap n $names {lindex $n 3}]]
     set vdd [dict get $corners $corner vdd]
     set out {}
     foreach n $names {
@@ -374,24 +450,53 @@ proc eslice::checks::extsim::verilog {cell vfiles vec dir} {
     set clog [file join $dir iverilog.log]
     eslice::run $clog -dir $dir [eslice::tool iverilog] -g2012 -o extsim.vvp \
         -s eslice_extsim_tb $tbf {*}$vfiles
+    # iverilog prints nothing on a clean compile: any line is a finding.
     foreach l [split [eslice::slurp $clog] \n] {
-        if {[regexp -nocase {error|warning} $l]} {error "extsim: iverilog: [string trim $l] (log $clog)"}
+        if {[string trim $l] ne ""} {error "extsim: iverilog: [string trim $l] (log $clog)"}
     }
     set rlog [file join $dir vvp.log]
     eslice::run $rlog -dir $dir [eslice::tool vvp] -n extsim.vvp
     set text [eslice::slurp $rlog]
-    if {![regexp -line {^END$} $text]} {error "extsim: the Verilog run did not reach its end (log $rlog)"}
+    return [read_vvp $text $names [dict get $vec end_ps] $rlog]
+}
+
+# Read the log of the Verilog run: every line is a sample "S ROW PIN
+# VALUE" asked for (NAMES, each {row time_ps pin}), the line END, the
+# line vvp prints at $finish (at END_PS), or empty.  Any other line, a
+# sample twice, a sample not asked for, a missing sample, or a run that
+# did not reach END at END_PS is an error.  Returns the samples in the
+# order of NAMES, each {row time_ps pin level}.
+proc eslice::checks::extsim::read_vvp {text names end_ps rlog} {
+    set want [dict create]
+    foreach n $names {dict set want [lindex $n 0],[lindex $n 2] 1}
     set got [dict create]
+    set ends 0
+    set finish ""
+    set k 0
     foreach l [split $text \n] {
+        incr k
         if {[regexp {^S (\d+) (\S+) (\S+)$} $l -> row p v]} {
+            if {![dict exists $want $row,$p]} {error "extsim: the Verilog run gave sample $p at row $row, not asked for (log $rlog)"}
             if {[dict exists $got $row,$p]} {error "extsim: sample $row $p twice in $rlog"}
             dict set got $row,$p $v
+            continue
         }
+        if {$l eq "END"} {incr ends; continue}
+        if {[regexp {^\S+:\d+: \$finish called at (\d+) \(1ps\)$} $l -> t]} {
+            if {$finish ne ""} {error "extsim: \$finish twice in $rlog"}
+            set finish $t
+            continue
+        }
+        if {[string trim $l] eq ""} continue
+        error "extsim: unparsed line $k of the Verilog run: $l (log $rlog)"
+    }
+    if {$ends != 1 || $finish ne $end_ps} {
+        error "extsim: the Verilog run did not reach its end once at $end_ps ps (log $rlog)"
     }
     set out {}
     foreach n $names {
         lassign $n row t p
-        if {![dict exists $got $row,$p]} {error "extsim: Verilog gave no sample $p at row $row"}
+        if {![dict exists $got $row,$p]} {error "extsim: Verilog gave no sample $p at row $row (log $rlog)"}
         set v [string tolower [dict get $got $row,$p]]
         if {$v ni {0 1}} {set v [string toupper $v]}
         lappend out [list $row $t $p $v]
@@ -455,8 +560,20 @@ proc eslice::checks::extsim::run {cell netlist vfiles vecfile dir} {
     foreach corner [dict keys $corners] {
         dict set spice $corner [spice $cell [file normalize $netlist] $vec $corner [file join $dir $corner]]
     }
-    set cmp [compare $spice $ver]
+    lassign [judge [compare $spice $ver] [dict keys $corners]] pass fig
+    eslice::spit [file join $dir result.txt] "$fig\n"
+    return [eslice::result 7.3 extsim $cell $pass $fig]
+}
+
+# The verdict of a comparison CMP (from compare) over CORNERS: {pass
+# figure}.  Nothing compared (no sample, or a corner missing) is an error,
+# never "all equal".
+proc eslice::checks::extsim::judge {cmp corners} {
     set total [dict get $cmp total]
+    if {$total == 0 || [lsort [dict keys [dict get $cmp equal]]] ne [lsort $corners]} {
+        set have [dict keys [dict get $cmp equal]]
+        error "extsim: $total samples compared at [expr {[llength $have] ? [join $have { and }] : {no corner}}], not at [join $corners { and }]"
+    }
     set pass 1
     set parts {}
     set firsts {}
@@ -467,13 +584,12 @@ proc eslice::checks::extsim::run {cell netlist vfiles vecfile dir} {
         if {$f ne ""} {lappend firsts $f}
     }
     if {$pass} {
-        set fig "$total/$total samples equal at [join [dict keys $corners] { and }]"
+        set fig "$total/$total samples equal at [join $corners { and }]"
     } else {
         set fig "samples equal: [join $parts {, }]; outputs that differ:\
                  [join [dict get $cmp pins] {, }]; first difference: [join $firsts {; }]"
     }
-    eslice::spit [file join $dir result.txt] "$fig\n"
-    return [eslice::result 7.3 extsim $cell $pass $fig]
+    return [list $pass $fig]
 }
 
 # The registered check: the cell's extracted netlist, Verilog view and

@@ -2,12 +2,15 @@
 # specification, sections 7 and 9).
 #
 #   block-1.*  the block built (eslice::block::build, when build/block/ is
-#              missing or older than its inputs) and its five checks run:
-#              block-sdc, block-drc, block-lvs, block-sta-typ, block-sta-slow
+#              missing or older than its inputs) and its six checks run:
+#              block-sdc, block-drc, block-antenna, block-lvs,
+#              block-sta-typ, block-sta-slow
 #   block-2.*  the SDC, derates, limits and corner-to-Liberty/RC pairs in
 #              use, read by this file's own code against section 9 (its own
 #              copy of the values); SDC and configuration faults (patches
-#              B1 to B5 applied to copies) fail block-sdc
+#              B1 to B5 applied to copies) fail block-sdc; "one RC set, no
+#              worst-case RC in the kit" read from the kit and the
+#              platform, and false on planted copies of them
 #   block-3.*  STA: a missing or garbled SPEF or Liberty fails; a violation
 #              at one corner only (typ only, slow only), for each term of
 #              the verdict (setup, hold, slew, capacitance, fanout), just
@@ -22,6 +25,16 @@
 #              verdict disagrees with run_lvs.py's, and one wrong net in
 #              the CDL (patch B6) fail
 #   block-6.*  DRC: a report with one error fails, a clean one passes
+#   block-7.*  antenna: the kit's antenna deck on test layouts made at test
+#              time by tests/cases/block/antenna_gate.py (a gate with its
+#              Metal1 at 200.8 times its area fails Ant.b, at 199.2 passes;
+#              Metal1 at 100 and Metal1 plus Metal2 at 200.8 fails at
+#              Metal2 alone), through eslice::check on a planted cell; a
+#              missing GDS, a layout without a gate, and a garbled,
+#              truncated or missing report, a deck cut short or a summary
+#              that disagrees with the report fail; the block's merged GDS
+#              with a planted antenna on one input net fails block-antenna
+#              while block-drc passes on the same GDS
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
@@ -354,8 +367,8 @@ test block-1.1 {the block builds and passes every check of 7.11} -body {
     set code [catch {eslice::check block} out]
     set text [eslice::slurp [file join $::blockt::root build block check.rpt]]
     puts $text
-    list $code [lmap n {block-sdc block-drc block-lvs block-sta-typ block-sta-slow} {::blockt::verdict_of $text $n}]
-} -result {0 {PASS PASS PASS PASS PASS}}
+    list $code [lmap n {block-sdc block-drc block-antenna block-lvs block-sta-typ block-sta-slow} {::blockt::verdict_of $text $n}]
+} -result {0 {PASS PASS PASS PASS PASS PASS}}
 
 test block-1.2 {the block's outputs are where eslice::check finds them, kind block} -body {
     set d [::blockt::desc]
@@ -490,10 +503,36 @@ test block-2.3 {each corner pairs the kit's Liberty of section 9 with the macro'
     lappend out [llength $spefs] [expr {[lindex $spefs 0] eq [lindex $spefs 1]}]
 } -result {1 1 1 1 {typ slow} 1 2 1}
 
-test block-2.4 {the STA verdicts say that the kit ships no worst-case RC} -body {
+test block-2.4 {"one RC set, no worst-case RC in the kit" is read from the kit and the platform, and the verdicts say it} -body {
+    set para [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech parasitics]
+    set plat [dict get [::blockt::desc] make PLATFORM_DIR]
     set text [eslice::slurp [file join $::blockt::root build block check.rpt]]
-    regexp -all {no worst-case RC} $text
-} -result 3
+    list [eslice::block::one_rc_set $para $plat] \
+        [llength [regexp -all -inline -line {^7\.11 +block-(sdc|sta-typ|sta-slow) .* PASS .*no worst-case RC.*$} $text]]
+} -result {{} 3}
+
+test block-2.11 {a kit with worst-case RC data, a platform with two RC rule sets, or RC per corner is not "one RC set"} -body {
+    set para [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech parasitics]
+    set plat [dict get [::blockt::desc] make PLATFORM_DIR]
+    set d [::blockt::dir rc-plant]
+    # A copy of the kit's parasitic data with a worst-case file added.
+    file copy $para [file join $d parasitics]
+    eslice::spit [file join $d parasitics itf sg13g2_cworst.itf] "planted: a worst-case RC file\n"
+    set out [eslice::block::one_rc_set [file join $d parasitics] $plat]
+    # A copy of the platform's RC files with a second, different rules file.
+    file mkdir [file join $d plat2]
+    file copy [file join $plat rcx_patterns.rules] [file join $plat setRC.tcl] [file join $d plat2]
+    eslice::spit [file join $d plat2 rcx_patterns_max.rules] "planted: other RC rules\n"
+    lappend out {*}[eslice::block::one_rc_set $para [file join $d plat2]]
+    # A copy of the platform's RC files whose setRC.tcl sets RC per corner.
+    file mkdir [file join $d plat3]
+    file copy [file join $plat rcx_patterns.rules] [file join $d plat3]
+    eslice::spit [file join $d plat3 setRC.tcl] "[eslice::slurp [file join $plat setRC.tcl]]set_layer_rc -corner slow -layer Metal2 -resistance 3E-03\n"
+    lappend out {*}[eslice::block::one_rc_set $para [file join $d plat3]]
+    join $out \n
+} -result {the kit ships RC data other than typical (sg13g2_cworst.itf): section 9's one RC set no longer holds
+the platform holds two RC rule sets (rcx_patterns.rules, rcx_patterns_max.rules)
+the platform's setRC.tcl sets RC per corner}
 
 # A copy of the repository with PATCH applied; block-sdc run in it.
 proc ::blockt::sdc_fault {tag patch} {
@@ -791,5 +830,144 @@ test block-6.2 {a clean DRC report passes block-drc} -body {
 test block-6.3 {a DRC report of another top cell fails} -body {
     eslice::drc::parse [file join $::blockt::cases drc_one_error.lyrdb] other_top
 } -returnCodes error -match glob -result {*not 'other_top'*}
+
+# ===========================================================================
+# block-7: the kit's antenna rules
+# ===========================================================================
+
+# The antenna_gate test layout (top cell "ant") with M1 um of Metal1 and
+# M2 um of Metal2, as build/tests/block/TAG/ant.gds.
+proc ::blockt::ant_gds {tag m1 {m2 0}} {
+    set d [::blockt::dir $tag]
+    set gds [file join $d ant.gds]
+    eslice::run [file join $d make.log] [eslice::python] \
+        [file join $::blockt::cases antenna_gate.py] $gds ant $m1 $m2
+    return $gds
+}
+
+# The antenna check of a test layout: {verdict figure-without-time rules}.
+proc ::blockt::ant_run {tag m1 {m2 0}} {
+    set gds [::blockt::ant_gds $tag $m1 $m2]
+    set r [eslice::drc::antenna $gds ant [file join [file dirname $gds] run]]
+    set v [eslice::block::antenna_result ant $r]
+    return [list [dict get $v verdict] [regsub { in \d+ s$} [dict get $v figure] ""] \
+                [lsort [lmap x [dict get $r rules] {lindex $x 0}]]]
+}
+
+set ::blockt::above {Ant.b_Metal3 Ant.b_Metal4 Ant.b_Metal5 Ant.b_TopMetal1 Ant.b_TopMetal2}
+
+test block-7.1 {a gate with Metal1 at 200.8 times its area (Ant.b 200) fails, at Metal1 and each metal above} -body {
+    ::blockt::ant_run ant_m1_past 52.2
+} -result [list FAIL {7 errors in 31 antenna rules (Ant.b_Metal1 1, Ant.b_Metal2 1, Ant.b_Metal3 1, Ant.b_Metal4 1)} \
+               [concat Ant.b_Metal1 Ant.b_Metal2 $::blockt::above]]
+
+test block-7.2 {the same gate with Metal1 at 199.2 times its area passes} -body {
+    ::blockt::ant_run ant_m1_inside 51.8
+} -result {PASS {0 errors in 31 antenna rules} {}}
+
+test block-7.3 {Metal1 at 100 times the gate area passes Metal1; with Metal2 the sum, 200.8, fails at Metal2 alone} -body {
+    ::blockt::ant_run ant_m2_past 26.0 26.2
+} -result [list FAIL {6 errors in 31 antenna rules (Ant.b_Metal2 1, Ant.b_Metal3 1, Ant.b_Metal4 1, Ant.b_Metal5 1)} \
+               [concat Ant.b_Metal2 $::blockt::above]]
+
+test block-7.4 {block-antenna through eslice::check on a planted cell whose GDS has the antenna of block-7.1} -body {
+    set gds [::blockt::ant_gds ant_cell_in 52.2]
+    set cell [::blockt::plant_cell ant_cell [dict create kind block top ant gds $gds]]
+    set code [catch {eslice::check $cell -only block-antenna} out]
+    set text [eslice::slurp [file join $::blockt::root build $cell check.rpt]]
+    list $code [::blockt::verdict_of $text block-antenna] \
+        [regexp {FAIL  7 errors in 31 antenna rules \(Ant\.b_Metal1 1,} $text]
+} -result {1 FAIL 1}
+
+test block-7.5 {a missing GDS fails the antenna run} -body {
+    set d [::blockt::dir ant_nogds]
+    eslice::drc::antenna [file join $d none.gds] ant [file join $d run]
+} -returnCodes error -match glob -result {antenna: no GDS */none.gds}
+
+test block-7.6 {a layout with metal and no gate fails: nothing to check is never a pass} -body {
+    set d [::blockt::dir ant_nogate]
+    set gds [file join $d ant.gds]
+    eslice::run [file join $d make.log] [eslice::python] -c \
+        "import klayout.db as db; ly = db.Layout(); ly.dbu = 0.001; c = ly.create_cell('ant'); c.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 50000, 500)); ly.write('$gds')"
+    eslice::drc::antenna $gds ant [file join $d run]
+} -returnCodes error -match glob -result {antenna: the deck read no activ_drw polygons from */ant.gds (cell ant): no gate to check}
+
+# A copy of the run folder of block-7.1 (a run with violations, status 1)
+# or block-7.2 (clean, status 0), for planted report cases: {gds rundir}.
+proc ::blockt::ant_copy {tag from} {
+    set src [file join $::blockt::scratch $from]
+    if {![file isdirectory [file join $src run]]} {error "no run of $from (block-7.1 and 7.2 make them)"}
+    set d [::blockt::dir $tag]
+    file delete -force $d
+    file copy $src $d
+    return [list [file join $d ant.gds] [file join $d run]]
+}
+
+proc ::blockt::ant_edit {f from to} {
+    set t [eslice::slurp $f]
+    if {[string first $from $t] < 0} {error "no '$from' in $f"}
+    eslice::spit $f [string map [list $from $to] $t]
+}
+
+test block-7.7 {the planted copies read as their runs did (the cases below differ from them in one file)} -body {
+    lassign [::blockt::ant_copy ant_copy_p ant_m1_past] gp rp
+    lassign [::blockt::ant_copy ant_copy_i ant_m1_inside] gi ri
+    list [dict get [eslice::drc::antenna_collect $gp ant $rp 1] errors] \
+        [dict get [eslice::drc::antenna_collect $gi ant $ri 0] errors]
+} -result {7 0}
+
+test block-7.8 {an antenna report cut short fails} -body {
+    lassign [::blockt::ant_copy ant_cut ant_m1_past] g r
+    set f [file join $r ant_ant_antenna.lyrdb]
+    set t [eslice::slurp $f]
+    eslice::spit $f [string range $t 0 [expr {[string length $t] / 2}]]
+    eslice::drc::antenna_collect $g ant $r 1
+} -returnCodes error -match glob -result {drc: */ant_ant_antenna.lyrdb is truncated or not a KLayout report (no closing </report-database>)}
+
+test block-7.9 {a missing antenna report fails} -body {
+    lassign [::blockt::ant_copy ant_noreport ant_m1_inside] g r
+    file delete [file join $r ant_ant_antenna.lyrdb]
+    eslice::drc::antenna_collect $g ant $r 0
+} -returnCodes error -match glob -result {drc: no report */ant_ant_antenna.lyrdb}
+
+test block-7.10 {a report without one rule's category (a rule that did not run) fails} -body {
+    lassign [::blockt::ant_copy ant_nocat ant_m1_inside] g r
+    ::blockt::ant_edit [file join $r ant_ant_antenna.lyrdb] <name>Ant.i</name> <name>Ant.x</name>
+    eslice::drc::antenna_collect $g ant $r 0
+} -returnCodes error -match glob -result {drc: */ant_ant_antenna.lyrdb lacks category Ant.i (a deck did not run)}
+
+test block-7.11 {a garbled item in the antenna report fails} -body {
+    lassign [::blockt::ant_copy ant_garbled ant_m1_past] g r
+    ::blockt::ant_edit [file join $r ant_ant_antenna.lyrdb] "<category>'Ant.b_Metal1'</category>" "<categry>'Ant.b_Metal1'</category>"
+    eslice::drc::antenna_collect $g ant $r 1
+} -returnCodes error -match glob -result {drc: */ant_ant_antenna.lyrdb has an item without a category}
+
+test block-7.12 {a deck log that stops before the last rule fails} -body {
+    lassign [::blockt::ant_copy ant_cutlog ant_m1_inside] g r
+    ::blockt::ant_edit [file join $r ant_ant_antenna.log] "Executing rule Ant.i" "Executing rule"
+    eslice::drc::antenna_collect $g ant $r 0
+} -returnCodes error -match glob -result {antenna: the deck did not reach its last rule, Ant.i (*ant_ant_antenna.log)}
+
+test block-7.13 {run_drc.py's log without its completion line fails} -body {
+    lassign [::blockt::ant_copy ant_nodone ant_m1_inside] g r
+    ::blockt::ant_edit [file join $r run_drc.out] "Completed running Antenna checks." "Running Antenna checks."
+    eslice::drc::antenna_collect $g ant $r 0
+} -returnCodes error -match glob -result {antenna: the antenna deck did not complete (log */run_drc.out)}
+
+test block-7.14 {a summary naming other rules than the report's items fails} -body {
+    lassign [::blockt::ant_copy ant_names ant_m1_past] g r
+    set f [file join $r run_drc.out]
+    set t [eslice::slurp $f]
+    if {[regsub {'Ant\.b_Metal1',? ?} $t "" t] != 1} {error "no Ant.b_Metal1 in $f"}
+    eslice::spit $f $t
+    eslice::drc::antenna_collect $g ant $r 1
+} -returnCodes error -match glob -result {antenna: run_drc.py names violated rules {*}, the report holds items of {Ant.b_Metal1 *} (log */run_drc.out)}
+
+test block-7.15 {an exit status 0 over a report with items, and status 1 over a clean report, fail} -body {
+    lassign [::blockt::ant_copy ant_st0 ant_m1_past] gp rp
+    lassign [::blockt::ant_copy ant_st1 ant_m1_inside] gi ri
+    list [catch {eslice::drc::antenna_collect $gp ant $rp 0} e1] [string match {antenna: run_drc.py exited 0, its summary and the report (7 items) disagree*} $e1] \
+        [catch {eslice::drc::antenna_collect $gi ant $ri 1} e2] [string match {antenna: run_drc.py exited 1 without one list of violated rules*} $e2]
+} -result {1 1 1 1}
 
 cleanupTests

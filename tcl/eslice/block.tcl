@@ -647,6 +647,48 @@ proc eslice::block::corner_compare {vars macro mdir} {
     foreach f [list $platrcx [file join [dict get $vars PLATFORM_DIR] setRC.tcl]] {
         if {![file isfile $f]} {lappend d "the platform's RC set lacks $f"}
     }
+    lappend d {*}[eslice::block::one_rc_set [file join [eslice::kit] libs.tech parasitics] \
+                      [dict get $vars PLATFORM_DIR]]
+    return $d
+}
+
+# The verdicts say "one RC set, no worst-case RC in the kit" (section 9:
+# both corners use the one RC set, and reports say that the kit ships no
+# worst-case RC).  That is read here, not assumed: the kit's parasitic
+# data (PARADIR, libs.tech/parasitics) must be of the typical corner alone
+# (every file named *typ*), every RC rules file of the platform
+# (PLATDIR/*rcx*.rules) must hold the same rules, and the platform's
+# setRC.tcl must set no RC per corner.  Returns a list of differences.
+proc eslice::block::one_rc_set {paradir platdir} {
+    set d {}
+    if {![file isdirectory $paradir]} {
+        return [list "no folder of the kit's parasitic data $paradir"]
+    }
+    set files {}
+    set todo [list $paradir]
+    while {[llength $todo]} {
+        set todo [lassign $todo dir]
+        foreach f [lsort [glob -nocomplain -directory $dir *]] {
+            if {[file isdirectory $f]} {lappend todo $f} else {lappend files $f}
+        }
+    }
+    if {[llength $files] == 0} {lappend d "the kit's parasitic data $paradir is empty"}
+    foreach f $files {
+        if {![string match -nocase *typ* [file tail $f]]} {
+            lappend d "the kit ships RC data other than typical ([file tail $f]): section 9's one RC set no longer holds"
+        }
+    }
+    set rules [lsort [glob -nocomplain -directory $platdir *rcx*.rules]]
+    if {[llength $rules] == 0} {lappend d "no RC rules file in $platdir"}
+    foreach f [lrange $rules 1 end] {
+        if {[eslice::slurp $f] ne [eslice::slurp [lindex $rules 0]]} {
+            lappend d "the platform holds two RC rule sets ([file tail [lindex $rules 0]], [file tail $f])"
+        }
+    }
+    set setrc [file join $platdir setRC.tcl]
+    if {[file isfile $setrc] && [regexp -- {-corner\M} [eslice::slurp $setrc]]} {
+        lappend d "the platform's setRC.tcl sets RC per corner"
+    }
     return $d
 }
 

@@ -6,6 +6,8 @@
 #                   (the flow's own make variables) against section 9
 #   block-drc       the kit's run_drc.py --no_density, extra rules on
 #                   (eslice::drc::run), on the merged GDS: zero errors
+#   block-antenna   the kit's antenna rules (run_drc.py's antenna deck,
+#                   eslice::drc::antenna) on the merged GDS: zero errors
 #   block-lvs       the kit's run_lvs.py --run_mode=deep on the merged GDS
 #                   against build/block/block.cdl: match (read from the
 #                   .lvsdb and from run_lvs.py's summary, which must agree;
@@ -65,6 +67,23 @@ proc eslice::block::drc_result {cell r} {
     }
     if {[dict exists $r seconds]} {append fig [format " in %.0f s" [dict get $r seconds]]}
     return [eslice::result 7.11 block-drc $cell [expr {$n == 0}] $fig]
+}
+
+# block-antenna: the kit's antenna rules on the merged GDS.
+proc eslice::checks::block_antenna {cell desc} {
+    set gds [eslice::block::path $cell [dict get $desc gds]]
+    set r [eslice::drc::antenna $gds [dict get $desc top] [eslice::builddir $cell check antenna]]
+    return [eslice::block::antenna_result $cell $r]
+}
+
+proc eslice::block::antenna_result {cell r} {
+    set n [dict get $r errors]
+    set fig "$n errors in [llength $::eslice::drc::antenna_rules] antenna rules"
+    if {$n > 0} {
+        append fig " ([join [lmap x [lrange [dict get $r rules] 0 3] {join $x { }}] {, }])"
+    }
+    if {[dict exists $r seconds]} {append fig [format " in %.0f s" [dict get $r seconds]]}
+    return [eslice::result 7.11 block-antenna $cell [expr {$n == 0}] $fig]
 }
 
 # block-lvs: the kit's run_lvs.py, deep mode.
@@ -138,6 +157,12 @@ proc eslice::block::sta {cell desc corner} {
             lappend why "SDC in use: $d"
         }
     }
+    # The figure says that one RC set serves both corners: read, not assumed.
+    if {![dict exists $desc rc setrc]} {error "STA: the block's description names no RC set"}
+    foreach x [eslice::block::one_rc_set [file join [eslice::kit] libs.tech parasitics] \
+                   [file dirname [dict get $desc rc setrc]]] {
+        lappend why "RC: $x"
+    }
     set fig "[dict get $j figure]; one RC set, no worst-case RC in the kit"
     if {[llength $why]} {
         return [eslice::result 7.11 $name $cell 0 "[join [lrange $why 0 2] {; }] -- $fig"]
@@ -155,6 +180,7 @@ proc eslice::checks::block_sta_slow {cell desc} {
 
 eslice::register_check {block} 7.11 block-sdc eslice::checks::block_sdc
 eslice::register_check {block} 7.11 block-drc eslice::checks::block_drc
+eslice::register_check {block} 7.11 block-antenna eslice::checks::block_antenna
 eslice::register_check {block} 7.11 block-lvs eslice::checks::block_lvs
 eslice::register_check {block} 7.11 block-sta-typ eslice::checks::block_sta_typ
 eslice::register_check {block} 7.11 block-sta-slow eslice::checks::block_sta_slow

@@ -12,6 +12,9 @@
 #            character off the regenerated one, CR LF line ends, a truncated
 #            LEF, a pin with no shapes, an unknown layer, a layout port
 #            missing from the LEF, a wrong ORIGIN, missing files
+#   lef-4.*  lef_pins.py output read line by line: counts that disagree
+#            with the lines, an unknown line, two RESULT lines, an exit
+#            status that disagrees
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
@@ -216,5 +219,42 @@ test lef-3.11 {a missing layout fails the pin term} -body {
     set r [eslice::lef::judge dice_latch [::left::built dice_latch.lef] [::left::built dice_latch.lef] [file join $d none.gds] $d]
     list [dict get $r verdict] [dict get $r figure]
 } -match glob -result {FAIL {equal to regenerated; pins cannot be checked: lef: no *none.gds}}
+
+# ---------------------------------------------------------------------------
+# lef-4: lef_pins.py output read line by line
+# ---------------------------------------------------------------------------
+
+# lef_pins.py output for three pins, one shape each, all on; EXTRA lines
+# go before RESULT, which is RESULT when given.
+proc ::left::out {{extra {}} {result "RESULT pins 3 shapes 3 off 0 errors 0"}} {
+    return "SHAPE D Metal2 0.935 0.000 1.135 4.620 ON 0.000000\nSHAPE E Metal1 0.000 1.160 15.840 1.320 ON 0.000000\nSHAPE Q Metal2 0.425 0.575 0.625 3.820 ON 0.000000\n$extra$result\n"
+}
+
+test lef-4.1 {the planted output reads (the cases below differ from it in one line)} -body {
+    set p [eslice::lef::read_pins [::left::out] 0 planted.lef planted]
+    list [dict get $p pins] [dict get $p shapes] [dict get $p off] [dict get $p errors]
+} -result {3 3 0 0}
+
+test lef-4.2 {a RESULT that counts more shapes than the SHAPE lines fails} -body {
+    eslice::lef::read_pins [::left::out {} "RESULT pins 3 shapes 4 off 0 errors 0"] 0 planted.lef planted
+} -returnCodes error -result {lef_pins.py RESULT (pins 3 shapes 4 off 0 errors 0) disagrees with its lines (pins 3 shapes 3 off 0 errors 0) (log planted)}
+
+test lef-4.3 {an OFF shape that the RESULT line does not count fails} -body {
+    eslice::lef::read_pins [::left::out "SHAPE Q Metal1 0.4 0.5 0.6 0.7 OFF 0.040000\n" "RESULT pins 3 shapes 4 off 0 errors 0"] 0 planted.lef planted
+} -returnCodes error -result {lef_pins.py RESULT (pins 3 shapes 4 off 0 errors 0) disagrees with its lines (pins 3 shapes 4 off 1 errors 0) (log planted)}
+
+test lef-4.4 {a line of another kind fails} -body {
+    eslice::lef::read_pins [::left::out "WARNING layer Metal9 skipped\n"] 0 planted.lef planted
+} -returnCodes error -result {lef_pins.py: unparsed line 'WARNING layer Metal9 skipped' (log planted)}
+
+test lef-4.5 {two RESULT lines fail} -body {
+    eslice::lef::read_pins [::left::out "RESULT pins 3 shapes 3 off 0 errors 0\n"] 0 planted.lef planted
+} -returnCodes error -result {lef_pins.py printed two RESULT lines (log planted)}
+
+test lef-4.6 {an ERROR line with exit 0 fails; with exit 1 it is a finding} -body {
+    set t [::left::out "ERROR layout port X is not a LEF pin\n" "RESULT pins 3 shapes 3 off 0 errors 1"]
+    list [catch {eslice::lef::read_pins $t 0 planted.lef planted} e] $e \
+        [dict get [eslice::lef::read_pins $t 1 planted.lef planted] lines]
+} -result {1 {lef_pins.py exit 0 disagrees with its RESULT line (log planted)} {{ERROR layout port X is not a LEF pin}}}
 
 cleanupTests

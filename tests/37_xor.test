@@ -9,6 +9,9 @@
 #            copies (XOR 0.09 and 0.36 um2), in both orders, pass and name
 #            the smaller
 #   xor-3.*  missing or garbled inputs fail
+#   xor-4.*  xor_kit.py output read line by line: counts of cells and
+#            placements, the least value and the EQUAL lines against the
+#            RESULT line; an unknown line
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
@@ -117,5 +120,41 @@ test xor-3.5 {a missing slice top cell fails} -body {
     eslice::xor::judge dice_latch [::xort::slice] nokit_cell \
         [eslice::kitfile libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds] $d
 } -returnCodes error -match glob -result {*no cell nokit_cell in *}
+
+# ---------------------------------------------------------------------------
+# xor-4: xor_kit.py output read line by line
+# ---------------------------------------------------------------------------
+
+# xor_kit.py output for two library cells (XOR 0.09 and 0.36 um2); the
+# RESULT line is RESULT when given, EXTRA lines go before it.
+proc ::xort::out {{extra {}} {result "RESULT cells 2 placements 80 least 0.090000 small R0 origin equal 0"}} {
+    return "CELL small 0.090000 R0 origin\nCELL big 0.360000 R0 origin\n$extra$result\n"
+}
+
+test xor-4.1 {the planted output reads (the cases below differ from it in one line)} -body {
+    lrange [eslice::xor::read [::xort::out] 0 planted] 0 5
+} -result {2 80 0.090000 small R0 origin}
+
+test xor-4.2 {a RESULT that counts a cell with no CELL line fails} -body {
+    eslice::xor::read [::xort::out {} "RESULT cells 3 placements 120 least 0.090000 small R0 origin equal 0"] 0 planted
+} -returnCodes error -result {xor_kit.py RESULT (3 cells, 120 placements) disagrees with its 2 CELL lines (8 orientations x 5 alignments each) (log planted)}
+
+test xor-4.3 {fewer placements than eight orientations times five alignments per cell fail} -body {
+    eslice::xor::read [::xort::out {} "RESULT cells 2 placements 2 least 0.090000 small R0 origin equal 0"] 0 planted
+} -returnCodes error -result {xor_kit.py RESULT (2 cells, 2 placements) disagrees with its 2 CELL lines (8 orientations x 5 alignments each) (log planted)}
+
+test xor-4.4 {a RESULT least that is not the least CELL line fails} -body {
+    eslice::xor::read [::xort::out {} "RESULT cells 2 placements 80 least 0.360000 big R0 origin equal 0"] 0 planted
+} -returnCodes error -result {xor_kit.py RESULT least 0.360000 is not the least of its CELL lines (0.090000) (log planted)}
+
+test xor-4.5 {an unknown line fails} -body {
+    eslice::xor::read [::xort::out "SKIP sg13g2_logo no layers\n"] 0 planted
+} -returnCodes error -result {xor_kit.py: unparsed line 'SKIP sg13g2_logo no layers' (log planted)}
+
+test xor-4.6 {an EQUAL line that the RESULT does not count, or exit 0 with an equal placement, fails} -body {
+    set a [catch {eslice::xor::read [::xort::out "EQUAL small R0 origin\n"] 1 planted} e1]
+    set b [catch {eslice::xor::read [::xort::out "EQUAL small R0 origin\n" "RESULT cells 2 placements 80 least 0.090000 small R0 origin equal 1"] 0 planted} e2]
+    list $a $e1 $b $e2
+} -result {1 {xor_kit.py output disagrees with its RESULT line (log planted)} 1 {xor_kit.py output disagrees with its RESULT line (log planted)}}
 
 cleanupTests

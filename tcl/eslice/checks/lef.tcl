@@ -48,10 +48,48 @@ proc eslice::lef::pins {lef gds top dir} {
         if {$why eq ""} {set why "see $log"}
         error "lef_pins.py cannot run: $why"
     }
-    if {![regexp -line {^RESULT pins (\d+) shapes (\d+) off (\d+) errors (\d+)$} $out -> np ns no ne]} {
-        error "lef_pins.py printed no RESULT line (log $log)"
+    return [eslice::lef::read_pins $out $status $lef $log]
+}
+
+# Read the output OUT of lef_pins.py (exit STATUS 0 or 1) on LEF: every
+# line is a SHAPE line (pin, layer, box, ON or OFF, uncovered area), an
+# ERROR line, or the one RESULT line, and the RESULT counts must be those
+# of the lines above it: pins (distinct pin names of the SHAPE lines),
+# shapes, OFF shapes and errors.  A line of another kind, a count that
+# disagrees, an exit status that disagrees, or no pin shape at all is an
+# error naming LOG.
+proc eslice::lef::read_pins {out status lef log} {
+    set shapes 0
+    set off 0
+    set errors 0
+    set names {}
+    set bad {}
+    set result {}
+    foreach l [split $out \n] {
+        if {[string trim $l] eq ""} continue
+        if {[regexp {^SHAPE (\S+) (\S+) (\S+ \S+ \S+ \S+) (ON|OFF) (\S+)$} $l -> pin layer box state area]} {
+            foreach x [concat $box $area] {
+                if {![string is double -strict $x]} {error "lef_pins.py: cannot read '$l' (log $log)"}
+            }
+            incr shapes
+            if {$pin ni $names} {lappend names $pin}
+            if {$state eq "OFF"} {incr off; lappend bad $l}
+            continue
+        }
+        if {[string match "ERROR *" $l]} {incr errors; lappend bad $l; continue}
+        if {[regexp {^RESULT pins (\d+) shapes (\d+) off (\d+) errors (\d+)$} $l -> np ns no ne]} {
+            if {$result ne ""} {error "lef_pins.py printed two RESULT lines (log $log)"}
+            set result [list $np $ns $no $ne]
+            continue
+        }
+        error "lef_pins.py: unparsed line '$l' (log $log)"
     }
-    set bad [regexp -all -inline -line {^(?:SHAPE \S+ \S+ .* OFF .*|ERROR .*)$} $out]
+    if {$result eq ""} {error "lef_pins.py printed no RESULT line (log $log)"}
+    lassign $result np ns no ne
+    if {$np != [llength $names] || $ns != $shapes || $no != $off || $ne != $errors} {
+        error "lef_pins.py RESULT (pins $np shapes $ns off $no errors $ne) disagrees with its lines\
+               (pins [llength $names] shapes $shapes off $off errors $errors) (log $log)"
+    }
     # The exit status and the RESULT line must agree.
     if {($status == 0) != ($no == 0 && $ne == 0)} {
         error "lef_pins.py exit $status disagrees with its RESULT line (log $log)"

@@ -29,15 +29,8 @@ proc eslice::xor::judge {cell gds top library dir} {
         if {$why eq ""} {set why "see $log"}
         error "xor_kit.py cannot run: $why"
     }
-    if {![regexp -line {^RESULT cells (\d+) placements (\d+) least (\S+) (\S+) (\S+) (\S+) equal (\d+)$} \
-              $out -> ncells nplace least lcell lorient lalign nequal]} {
-        error "xor_kit.py printed no RESULT line (log $log)"
-    }
-    if {$ncells == 0 || $nplace == 0} {error "xor_kit.py compared no cell"}
-    set equal [regexp -all -inline -line {^EQUAL .*$} $out]
-    if {[llength $equal] != $nequal || ($status == 1) != ($nequal > 0)} {
-        error "xor_kit.py output disagrees with its RESULT line (log $log)"
-    }
+    lassign [eslice::xor::read $out $status $log] ncells nplace least lcell lorient lalign equal
+    set nequal [llength $equal]
     set fig "$ncells cells, $nplace placements"
     if {$nequal > 0} {
         lassign [lindex $equal 0] - ecell eorient ealign
@@ -47,6 +40,50 @@ proc eslice::xor::judge {cell gds top library dir} {
         append fig [format "; least XOR %.4f um2 with %s (%s, %s)" $least $lcell $lorient $lalign]
     }
     return [eslice::result 7.9 xor $cell [expr {$nequal == 0}] $fig]
+}
+
+# Read the output OUT of xor_kit.py (exit STATUS 0 or 1): every line is a
+# CELL line (one per library cell compared: name, least XOR um2,
+# orientation, alignment), an EQUAL line, or the one RESULT line; the
+# RESULT line must agree with the lines above it (as many CELL lines as
+# cells, eight orientations times five alignments per cell, the least
+# XOR and its cell those of the CELL lines, as many EQUAL lines as it
+# counts) and with the exit status.  Returns {cells placements least
+# cell orientation alignment equal-lines}; anything else is an error.
+proc eslice::xor::read {out status log} {
+    set cells {}
+    set equal {}
+    set result {}
+    foreach l [split $out \n] {
+        if {[string trim $l] eq ""} continue
+        if {[regexp {^CELL (\S+) (\S+) (\S+) (\S+)$} $l -> c a o al] && [string is double -strict $a]} {
+            lappend cells [list $c $a $o $al]
+            continue
+        }
+        if {[regexp {^EQUAL \S+ \S+ \S+$} $l]} {lappend equal $l; continue}
+        if {[regexp {^RESULT cells (\d+) placements (\d+) least (\S+) (\S+) (\S+) (\S+) equal (\d+)$} \
+                 $l -> ncells nplace least lcell lorient lalign nequal]} {
+            if {$result ne ""} {error "xor_kit.py printed two RESULT lines (log $log)"}
+            set result [list $ncells $nplace $least $lcell $lorient $lalign $nequal]
+            continue
+        }
+        error "xor_kit.py: unparsed line '$l' (log $log)"
+    }
+    if {$result eq ""} {error "xor_kit.py printed no RESULT line (log $log)"}
+    lassign $result ncells nplace least lcell lorient lalign nequal
+    if {$ncells == 0 || $nplace == 0} {error "xor_kit.py compared no cell"}
+    if {[llength $cells] != $ncells || $nplace != 40 * $ncells} {
+        error "xor_kit.py RESULT ($ncells cells, $nplace placements) disagrees with its\
+               [llength $cells] CELL lines (8 orientations x 5 alignments each) (log $log)"
+    }
+    set best [lindex [lsort -real -index 1 $cells] 0]
+    if {![string is double -strict $least] || [lindex $best 1] != $least} {
+        error "xor_kit.py RESULT least $least is not the least of its CELL lines ([lindex $best 1]) (log $log)"
+    }
+    if {[llength $equal] != $nequal || ($status == 1) != ($nequal > 0)} {
+        error "xor_kit.py output disagrees with its RESULT line (log $log)"
+    }
+    return [list $ncells $nplace $least $lcell $lorient $lalign $equal]
 }
 
 proc eslice::checks::xor {cell desc} {

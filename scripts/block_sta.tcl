@@ -9,6 +9,7 @@
 #            platform's one set of RC rules)
 #   sdc      the block SDC (flow/block/block.sdc)
 #   top      eslice_block
+#   macro    the hard macro's cell name (reg1x2)
 #   rundir   the folder for the files written here
 # and then sources this file.  Every report is framed by a line
 # "@@ESLICE section NAME" so that the parser in tcl/eslice/block.tcl
@@ -51,6 +52,20 @@ foreach p [get_ports *] {
 eslice_section cells
 foreach i [get_cells *] {
     puts "@@ESLICE cell [get_full_name $i] [get_property [get_lib_cells -of_objects $i] name]"
+}
+
+# Every input pin of each instance of the macro: "clock" when a clock
+# reaches it (the latch enable), else "data"; the check wants a setup and
+# a hold end point on every data pin (a Liberty that times nothing leaves
+# no end point, and no warning).
+eslice_section macro
+foreach i [get_cells *] {
+    if {[get_property [get_lib_cells -of_objects $i] name] ne $macro} continue
+    foreach p [get_pins -of_objects $i] {
+        if {[get_property $p direction] ne "input"} continue
+        set kind [expr {[llength [get_property $p clocks]] ? "clock" : "data"}]
+        puts "@@ESLICE macropin [get_full_name $p] $kind"
+    }
 }
 
 # Every driver must carry parasitics from the SPEF.

@@ -718,7 +718,7 @@ proc eslice::block::sta_parse {text} {
     set endrow {^(\S.*?) \(([^()]+)\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$}
     # OpenSTA leaves the slack column of a violated fanout row blank.
     set limrow {^(\S+)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+(?:(-?\d+(?:\.\d+)?) )?\((MET|VIOLATED)\)$}
-    set r [dict create sections {} corner "" inputs {} units {} ports {} cells {} \
+    set r [dict create sections {} corner "" inputs {} units {} ports {} cells {} macropins {} \
                annotation {} endpoints_max {} endpoints_min {} violators {} limits {}]
     set section ""
     set group ""
@@ -769,6 +769,13 @@ proc eslice::block::sta_parse {text} {
             cells {
                 if {[regexp {^@@ESLICE cell (\S+) (\S+)$} $l -> i c]} {dict set r cells $i $c; continue}
                 if {$l ne ""} {error "STA log: unparsed line $n in cells: $l"}
+            }
+            macro {
+                if {[regexp {^@@ESLICE macropin (\S+) (clock|data)$} $l -> pin kind]} {
+                    dict set r macropins $pin $kind
+                    continue
+                }
+                if {$l ne ""} {error "STA log: unparsed line $n in macro: $l"}
             }
             annotation {
                 if {$l eq ""} continue
@@ -857,7 +864,7 @@ proc eslice::block::sta_parse {text} {
             default {error "STA log: unknown section $section"}
         }
     }
-    set want [list inputs read units ports cells annotation check_setup endpoints_max \
+    set want [list inputs read units ports cells macro annotation check_setup endpoints_max \
                   endpoints_min worst_max worst_min violators limits end]
     if {[dict get $r sections] ne $want} {
         set miss [lmap s $want {expr {$s in [dict get $r sections] ? [continue] : $s}}]
@@ -907,6 +914,20 @@ proc eslice::block::sta_judge {p} {
             lappend why "worst $what slack [dict get $p $wk] differs from the end points' least $w"
         }
         dict set ws $what [list $w $at [llength $eps]]
+    }
+    # The macro is timed: a clock reaches it, and every other input pin of
+    # it is a setup and a hold end point (its Liberty's checks were read).
+    set mp [dict get $p macropins]
+    set clk [lmap {pin kind} $mp {expr {$kind eq "clock" ? $pin : [continue]}}]
+    set data [lmap {pin kind} $mp {expr {$kind eq "data" ? $pin : [continue]}}]
+    if {[llength $clk] == 0} {lappend why "no clock reaches the macro (no input pin of it carries a clock)"}
+    if {[llength $data] == 0} {lappend why "no data pin of the macro to time"}
+    foreach {sec what} {endpoints_max setup endpoints_min hold} {
+        set eps [lmap e [dict get $p $sec] {dict get $e endpoint}]
+        set miss [lmap pin $data {expr {$pin in $eps ? [continue] : $pin}}]
+        if {[llength $miss]} {
+            lappend why "no $what end point on macro pin(s) [join $miss {, }]"
+        }
     }
     if {[llength [dict get $p violators]]} {
         set kinds {}

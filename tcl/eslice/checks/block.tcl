@@ -124,6 +124,7 @@ proc eslice::block::lvs_result {cell v secs} {
 proc eslice::block::sta {cell desc corner} {
     set name block-sta-$corner
     if {![dict exists $desc corners $corner libs]} {error "STA: no $corner corner in the block's description"}
+    if {![dict exists $desc macro]} {error "STA: the block's description names no macro"}
     set libs [dict get $desc corners $corner libs]
     set netlist [eslice::block::path $cell [dict get $desc netlist]]
     set spef [eslice::block::path $cell [dict get $desc spef]]
@@ -139,14 +140,23 @@ proc eslice::block::sta {cell desc corner} {
     eslice::spit $script [join [list \
         [list set corner $corner] [list set libs $libs] [list set netlist $netlist] \
         [list set spef $spef] [list set sdc $sdc] [list set top [dict get $desc top]] \
+        [list set macro [dict get $desc macro]] \
         [list set rundir $dir] \
         [list source [file join $eslice::root scripts block_sta.tcl]]] \n]\n
     set log [file join $dir sta.log]
-    eslice::run $log -dir $dir [eslice::tool sta] -no_init -exit $script
+    set status [eslice::run $log -dir $dir -ok {0 1} [eslice::tool sta] -no_init -exit $script]
+    if {$status != 0} {
+        # OpenSTA stops at the first error of a file it reads: name it.
+        set first [lindex [regexp -inline -line {^Error: .*$} [eslice::slurp $log]] 0]
+        if {$first eq ""} {set first "no Error line"}
+        error "STA: OpenSTA exited $status: $first (log $log)"
+    }
     set p [eslice::block::sta_parse [eslice::slurp $log]]
     if {[dict get $p corner] ne $corner} {error "STA: the log is of corner '[dict get $p corner]', not $corner"}
     set j [eslice::block::sta_judge $p]
     set why [dict get $j reasons]
+    # The netlist's ports are the design's (the SDC in use is judged on them).
+    lappend why {*}[eslice::block::port_diff [dict get $p ports] [eslice::block::design_ports]]
     # The SDC that OpenSTA holds (write_sdc), against section 9.
     set inuse [file join $dir in_use.sdc]
     if {![file isfile $inuse]} {
@@ -168,6 +178,23 @@ proc eslice::block::sta {cell desc corner} {
         return [eslice::result 7.11 $name $cell 0 "[join [lrange $why 0 2] {; }] -- $fig"]
     }
     return [eslice::result 7.11 $name $cell 1 $fig]
+}
+
+# Ports HAVE (name -> direction, from OpenSTA) against WANT (the design's):
+# a list of differences.
+proc eslice::block::port_diff {have want} {
+    set d {}
+    dict for {n dir} $want {
+        if {![dict exists $have $n]} {
+            lappend d "the netlist lacks port $n"
+        } elseif {[dict get $have $n] ne $dir} {
+            lappend d "port $n is [dict get $have $n] in the netlist, $dir in the design"
+        }
+    }
+    dict for {n dir} $have {
+        if {![dict exists $want $n]} {lappend d "the netlist has port $n, not in the design"}
+    }
+    return $d
 }
 
 proc eslice::checks::block_sta_typ {cell desc} {

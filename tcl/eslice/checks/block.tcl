@@ -60,13 +60,8 @@ proc eslice::checks::block_drc {cell desc} {
 }
 
 proc eslice::block::drc_result {cell r} {
-    set n [dict get $r errors]
-    set fig "$n errors"
-    if {$n > 0} {
-        append fig " ([join [lmap x [lrange [dict get $r rules] 0 3] {join $x { }}] {, }])"
-    }
-    if {[dict exists $r seconds]} {append fig [format " in %.0f s" [dict get $r seconds]]}
-    return [eslice::result 7.11 block-drc $cell [expr {$n == 0}] $fig]
+    return [eslice::result 7.11 block-drc $cell [expr {[dict get $r errors] == 0}] \
+                [eslice::drc::figure $r]]
 }
 
 # block-antenna: the kit's antenna rules on the merged GDS.
@@ -77,13 +72,8 @@ proc eslice::checks::block_antenna {cell desc} {
 }
 
 proc eslice::block::antenna_result {cell r} {
-    set n [dict get $r errors]
-    set fig "$n errors in [llength $::eslice::drc::antenna_rules] antenna rules"
-    if {$n > 0} {
-        append fig " ([join [lmap x [lrange [dict get $r rules] 0 3] {join $x { }}] {, }])"
-    }
-    if {[dict exists $r seconds]} {append fig [format " in %.0f s" [dict get $r seconds]]}
-    return [eslice::result 7.11 block-antenna $cell [expr {$n == 0}] $fig]
+    return [eslice::result 7.11 block-antenna $cell [expr {[dict get $r errors] == 0}] \
+                [eslice::drc::figure $r "in [llength $::eslice::drc::antenna_rules] antenna rules"]]
 }
 
 # block-lvs: the kit's run_lvs.py, deep mode.

@@ -92,20 +92,39 @@ proc eslice::drc::run_many {jobs} {
     return $results
 }
 
+# The GDS and a fresh run folder, as full paths: a missing GDS is an
+# error (WHAT names the check), and a report left in RUNDIR by an earlier
+# run is never read.
+proc eslice::drc::fresh {gds rundir what} {
+    if {![file isfile $gds]} {error "$what: no GDS $gds"}
+    set rundir [file normalize $rundir]
+    file delete -force $rundir
+    file mkdir $rundir
+    return [list [file normalize $gds] $rundir]
+}
+
 # Start the kit DRC on GDS/TOP in a fresh RUNDIR; returns the channel of the
 # running process (its output goes to RUNDIR/run_drc.out).
 proc eslice::drc::start {gds top rundir} {
-    if {![file isfile $gds]} {error "drc: no GDS $gds"}
-    set gds [file normalize $gds]
-    set rundir [file normalize $rundir]
-    # A fresh folder: a report left by an earlier run is never read.
-    file delete -force $rundir
-    file mkdir $rundir
+    lassign [eslice::drc::fresh $gds $rundir drc] gds rundir
     set log [file join $rundir run_drc.out]
     set cmd [list [eslice::python] [eslice::drc::runner] \
                  --path=$gds --topcell=$top --run_dir=$rundir \
                  --no_density --mp=1 --density_thr=1]
     return [open |[concat $cmd [list >& $log]] w]
+}
+
+# The text of run_drc.py's log LOG; a traceback, a deck that raised an
+# exception or a report that could not be merged is an error (WHAT names
+# the check).
+proc eslice::drc::runlog {log what} {
+    set out [eslice::slurp $log]
+    foreach bad {"Error parsing" "generated an exception" "Traceback"} {
+        if {[string first $bad $out] >= 0} {
+            error "$what: run_drc.py reported '$bad' (log $log)"
+        }
+    }
+    return $out
 }
 
 # Judge a finished run in RUNDIR: its logs and its merged report.
@@ -114,12 +133,7 @@ proc eslice::drc::collect {gds top rundir} {
     set rundir [file normalize $rundir]
     set log [file join $rundir run_drc.out]
     set stem [file rootname [file tail $gds]]
-    set out [eslice::slurp $log]
-    foreach bad {"Error parsing" "generated an exception" "Traceback"} {
-        if {[string first $bad $out] >= 0} {
-            error "drc: run_drc.py reported '$bad' (log $log)"
-        }
-    }
+    set out [eslice::drc::runlog $log drc]
     if {[string first "Completed running Sg13g2_maximal checks" $out] < 0} {
         error "drc: the extra-rules deck did not complete (log $log)"
     }
@@ -271,12 +285,7 @@ namespace eval eslice::drc {
 }
 
 proc eslice::drc::antenna {gds top rundir} {
-    if {![file isfile $gds]} {error "antenna: no GDS $gds"}
-    set gds [file normalize $gds]
-    set rundir [file normalize $rundir]
-    # A fresh folder: a report left by an earlier run is never read.
-    file delete -force $rundir
-    file mkdir $rundir
+    lassign [eslice::drc::fresh $gds $rundir antenna] gds rundir
     set log [file join $rundir run_drc.out]
     set t0 [eslice::clock_ms]
     # run_drc.py exits 1 on violations (and on a crash): its status is
@@ -294,12 +303,7 @@ proc eslice::drc::antenna_collect {gds top rundir status} {
     variable antenna_rules
     set log [file join $rundir run_drc.out]
     set stem [file rootname [file tail $gds]]
-    set out [eslice::slurp $log]
-    foreach bad {"Traceback" "generated an exception" "Error parsing"} {
-        if {[string first $bad $out] >= 0} {
-            error "antenna: run_drc.py reported '$bad' (log $log)"
-        }
-    }
+    set out [eslice::drc::runlog $log antenna]
     if {[string first "Completed running Antenna checks." $out] < 0} {
         error "antenna: the antenna deck did not complete (log $log)"
     }
@@ -339,8 +343,15 @@ proc eslice::drc::antenna_collect {gds top rundir status} {
 # The verdict line of one DRC run: zero errors passes.  The figure names
 # the total and the worst rules (most items first, at most four).
 proc eslice::drc::verdict {cell label r} {
+    return [eslice::result 7.1 drc $label [expr {[dict get $r errors] == 0}] [eslice::drc::figure $r]]
+}
+
+# The figure of a run's result R: "N errors", then SCOPE when given, the
+# worst rules (most items first, at most four) and the run time.
+proc eslice::drc::figure {r {scope ""}} {
     set n [dict get $r errors]
     set fig "$n errors"
+    if {$scope ne ""} {append fig " $scope"}
     if {$n > 0} {
         set worst [lmap x [lrange [dict get $r rules] 0 3] {join $x " "}]
         append fig " ([join $worst {, }])"
@@ -348,7 +359,7 @@ proc eslice::drc::verdict {cell label r} {
     if {[dict exists $r seconds]} {
         append fig [format " in %.0f s" [dict get $r seconds]]
     }
-    return [eslice::result 7.1 drc $label [expr {$n == 0}] $fig]
+    return $fig
 }
 
 # One GDS through run and result; an error becomes a FAIL line of its own

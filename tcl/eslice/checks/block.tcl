@@ -16,8 +16,11 @@
 #   block-sta-slow  at each corner of section 9: no setup, hold, recovery,
 #                   removal, clock-gating, slew, capacitance or fanout
 #                   violation, nothing unconstrained, every driver
-#                   annotated, and the SDC that OpenSTA holds equal to
-#                   section 9
+#                   annotated, every data pin of the macro a setup and a
+#                   hold end point and a clock on the macro, the netlist's
+#                   ports the design's, the SDC that OpenSTA holds equal
+#                   to section 9, and the one RC set read from the kit
+#                   and the platform
 # Each returns one verdict line; anything that cannot be read or run is a
 # FAIL.  Work files: build/block/check/NAME/.
 

@@ -647,6 +647,48 @@ proc eslice::block::corner_compare {vars macro mdir} {
     foreach f [list $platrcx [file join [dict get $vars PLATFORM_DIR] setRC.tcl]] {
         if {![file isfile $f]} {lappend d "the platform's RC set lacks $f"}
     }
+    lappend d {*}[eslice::block::one_rc_set [file join [eslice::kit] libs.tech parasitics] \
+                      [dict get $vars PLATFORM_DIR]]
+    return $d
+}
+
+# The verdicts say "one RC set, no worst-case RC in the kit" (section 9:
+# both corners use the one RC set, and reports say that the kit ships no
+# worst-case RC).  That is read here, not assumed: the kit's parasitic
+# data (PARADIR, libs.tech/parasitics) must be of the typical corner alone
+# (every file named *typ*), every RC rules file of the platform
+# (PLATDIR/*rcx*.rules) must hold the same rules, and the platform's
+# setRC.tcl must set no RC per corner.  Returns a list of differences.
+proc eslice::block::one_rc_set {paradir platdir} {
+    set d {}
+    if {![file isdirectory $paradir]} {
+        return [list "no folder of the kit's parasitic data $paradir"]
+    }
+    set files {}
+    set todo [list $paradir]
+    while {[llength $todo]} {
+        set todo [lassign $todo dir]
+        foreach f [lsort [glob -nocomplain -directory $dir *]] {
+            if {[file isdirectory $f]} {lappend todo $f} else {lappend files $f}
+        }
+    }
+    if {[llength $files] == 0} {lappend d "the kit's parasitic data $paradir is empty"}
+    foreach f $files {
+        if {![string match -nocase *typ* [file tail $f]]} {
+            lappend d "the kit ships RC data other than typical ([file tail $f]): section 9's one RC set no longer holds"
+        }
+    }
+    set rules [lsort [glob -nocomplain -directory $platdir *rcx*.rules]]
+    if {[llength $rules] == 0} {lappend d "no RC rules file in $platdir"}
+    foreach f [lrange $rules 1 end] {
+        if {[eslice::slurp $f] ne [eslice::slurp [lindex $rules 0]]} {
+            lappend d "the platform holds two RC rule sets ([file tail [lindex $rules 0]], [file tail $f])"
+        }
+    }
+    set setrc [file join $platdir setRC.tcl]
+    if {[file isfile $setrc] && [regexp -- {-corner\M} [eslice::slurp $setrc]]} {
+        lappend d "the platform's setRC.tcl sets RC per corner"
+    }
     return $d
 }
 
@@ -676,7 +718,7 @@ proc eslice::block::sta_parse {text} {
     set endrow {^(\S.*?) \(([^()]+)\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$}
     # OpenSTA leaves the slack column of a violated fanout row blank.
     set limrow {^(\S+)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+(?:(-?\d+(?:\.\d+)?) )?\((MET|VIOLATED)\)$}
-    set r [dict create sections {} corner "" inputs {} units {} ports {} cells {} \
+    set r [dict create sections {} corner "" inputs {} units {} ports {} cells {} macropins {} \
                annotation {} endpoints_max {} endpoints_min {} violators {} limits {}]
     set section ""
     set group ""
@@ -727,6 +769,13 @@ proc eslice::block::sta_parse {text} {
             cells {
                 if {[regexp {^@@ESLICE cell (\S+) (\S+)$} $l -> i c]} {dict set r cells $i $c; continue}
                 if {$l ne ""} {error "STA log: unparsed line $n in cells: $l"}
+            }
+            macro {
+                if {[regexp {^@@ESLICE macropin (\S+) (clock|data)$} $l -> pin kind]} {
+                    dict set r macropins $pin $kind
+                    continue
+                }
+                if {$l ne ""} {error "STA log: unparsed line $n in macro: $l"}
             }
             annotation {
                 if {$l eq ""} continue
@@ -815,7 +864,7 @@ proc eslice::block::sta_parse {text} {
             default {error "STA log: unknown section $section"}
         }
     }
-    set want [list inputs read units ports cells annotation check_setup endpoints_max \
+    set want [list inputs read units ports cells macro annotation check_setup endpoints_max \
                   endpoints_min worst_max worst_min violators limits end]
     if {[dict get $r sections] ne $want} {
         set miss [lmap s $want {expr {$s in [dict get $r sections] ? [continue] : $s}}]
@@ -865,6 +914,20 @@ proc eslice::block::sta_judge {p} {
             lappend why "worst $what slack [dict get $p $wk] differs from the end points' least $w"
         }
         dict set ws $what [list $w $at [llength $eps]]
+    }
+    # The macro is timed: a clock reaches it, and every other input pin of
+    # it is a setup and a hold end point (its Liberty's checks were read).
+    set mp [dict get $p macropins]
+    set clk [lmap {pin kind} $mp {expr {$kind eq "clock" ? $pin : [continue]}}]
+    set data [lmap {pin kind} $mp {expr {$kind eq "data" ? $pin : [continue]}}]
+    if {[llength $clk] == 0} {lappend why "no clock reaches the macro (no input pin of it carries a clock)"}
+    if {[llength $data] == 0} {lappend why "no data pin of the macro to time"}
+    foreach {sec what} {endpoints_max setup endpoints_min hold} {
+        set eps [lmap e [dict get $p $sec] {dict get $e endpoint}]
+        set miss [lmap pin $data {expr {$pin in $eps ? [continue] : $pin}}]
+        if {[llength $miss]} {
+            lappend why "no $what end point on macro pin(s) [join $miss {, }]"
+        }
     }
     if {[llength [dict get $p violators]]} {
         set kinds {}

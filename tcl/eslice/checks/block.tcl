@@ -6,6 +6,8 @@
 #                   (the flow's own make variables) against section 9
 #   block-drc       the kit's run_drc.py --no_density, extra rules on
 #                   (eslice::drc::run), on the merged GDS: zero errors
+#   block-antenna   the kit's antenna rules (run_drc.py's antenna deck,
+#                   eslice::drc::antenna) on the merged GDS: zero errors
 #   block-lvs       the kit's run_lvs.py --run_mode=deep on the merged GDS
 #                   against build/block/block.cdl: match (read from the
 #                   .lvsdb and from run_lvs.py's summary, which must agree;
@@ -14,8 +16,11 @@
 #   block-sta-slow  at each corner of section 9: no setup, hold, recovery,
 #                   removal, clock-gating, slew, capacitance or fanout
 #                   violation, nothing unconstrained, every driver
-#                   annotated, and the SDC that OpenSTA holds equal to
-#                   section 9
+#                   annotated, every data pin of the macro a setup and a
+#                   hold end point and a clock on the macro, the netlist's
+#                   ports the design's, the SDC that OpenSTA holds equal
+#                   to section 9, and the one RC set read from the kit
+#                   and the platform
 # Each returns one verdict line; anything that cannot be read or run is a
 # FAIL.  Work files: build/block/check/NAME/.
 
@@ -58,13 +63,20 @@ proc eslice::checks::block_drc {cell desc} {
 }
 
 proc eslice::block::drc_result {cell r} {
-    set n [dict get $r errors]
-    set fig "$n errors"
-    if {$n > 0} {
-        append fig " ([join [lmap x [lrange [dict get $r rules] 0 3] {join $x { }}] {, }])"
-    }
-    if {[dict exists $r seconds]} {append fig [format " in %.0f s" [dict get $r seconds]]}
-    return [eslice::result 7.11 block-drc $cell [expr {$n == 0}] $fig]
+    return [eslice::result 7.11 block-drc $cell [expr {[dict get $r errors] == 0}] \
+                [eslice::drc::figure $r]]
+}
+
+# block-antenna: the kit's antenna rules on the merged GDS.
+proc eslice::checks::block_antenna {cell desc} {
+    set gds [eslice::block::path $cell [dict get $desc gds]]
+    set r [eslice::drc::antenna $gds [dict get $desc top] [eslice::builddir $cell check antenna]]
+    return [eslice::block::antenna_result $cell $r]
+}
+
+proc eslice::block::antenna_result {cell r} {
+    return [eslice::result 7.11 block-antenna $cell [expr {[dict get $r errors] == 0}] \
+                [eslice::drc::figure $r "in [llength $::eslice::drc::antenna_rules] antenna rules"]]
 }
 
 # block-lvs: the kit's run_lvs.py, deep mode.
@@ -105,6 +117,7 @@ proc eslice::block::lvs_result {cell v secs} {
 proc eslice::block::sta {cell desc corner} {
     set name block-sta-$corner
     if {![dict exists $desc corners $corner libs]} {error "STA: no $corner corner in the block's description"}
+    if {![dict exists $desc macro]} {error "STA: the block's description names no macro"}
     set libs [dict get $desc corners $corner libs]
     set netlist [eslice::block::path $cell [dict get $desc netlist]]
     set spef [eslice::block::path $cell [dict get $desc spef]]
@@ -120,14 +133,23 @@ proc eslice::block::sta {cell desc corner} {
     eslice::spit $script [join [list \
         [list set corner $corner] [list set libs $libs] [list set netlist $netlist] \
         [list set spef $spef] [list set sdc $sdc] [list set top [dict get $desc top]] \
+        [list set macro [dict get $desc macro]] \
         [list set rundir $dir] \
         [list source [file join $eslice::root scripts block_sta.tcl]]] \n]\n
     set log [file join $dir sta.log]
-    eslice::run $log -dir $dir [eslice::tool sta] -no_init -exit $script
+    set status [eslice::run $log -dir $dir -ok {0 1} [eslice::tool sta] -no_init -exit $script]
+    if {$status != 0} {
+        # OpenSTA stops at the first error of a file it reads: name it.
+        set first [lindex [regexp -inline -line {^Error: .*$} [eslice::slurp $log]] 0]
+        if {$first eq ""} {set first "no Error line"}
+        error "STA: OpenSTA exited $status: $first (log $log)"
+    }
     set p [eslice::block::sta_parse [eslice::slurp $log]]
     if {[dict get $p corner] ne $corner} {error "STA: the log is of corner '[dict get $p corner]', not $corner"}
     set j [eslice::block::sta_judge $p]
     set why [dict get $j reasons]
+    # The netlist's ports are the design's (the SDC in use is judged on them).
+    lappend why {*}[eslice::block::port_diff [dict get $p ports] [eslice::block::design_ports]]
     # The SDC that OpenSTA holds (write_sdc), against section 9.
     set inuse [file join $dir in_use.sdc]
     if {![file isfile $inuse]} {
@@ -138,11 +160,34 @@ proc eslice::block::sta {cell desc corner} {
             lappend why "SDC in use: $d"
         }
     }
+    # The figure says that one RC set serves both corners: read, not assumed.
+    if {![dict exists $desc rc setrc]} {error "STA: the block's description names no RC set"}
+    foreach x [eslice::block::one_rc_set [file join [eslice::kit] libs.tech parasitics] \
+                   [file dirname [dict get $desc rc setrc]]] {
+        lappend why "RC: $x"
+    }
     set fig "[dict get $j figure]; one RC set, no worst-case RC in the kit"
     if {[llength $why]} {
         return [eslice::result 7.11 $name $cell 0 "[join [lrange $why 0 2] {; }] -- $fig"]
     }
     return [eslice::result 7.11 $name $cell 1 $fig]
+}
+
+# Ports HAVE (name -> direction, from OpenSTA) against WANT (the design's):
+# a list of differences.
+proc eslice::block::port_diff {have want} {
+    set d {}
+    dict for {n dir} $want {
+        if {![dict exists $have $n]} {
+            lappend d "the netlist lacks port $n"
+        } elseif {[dict get $have $n] ne $dir} {
+            lappend d "port $n is [dict get $have $n] in the netlist, $dir in the design"
+        }
+    }
+    dict for {n dir} $have {
+        if {![dict exists $want $n]} {lappend d "the netlist has port $n, not in the design"}
+    }
+    return $d
 }
 
 proc eslice::checks::block_sta_typ {cell desc} {
@@ -155,6 +200,7 @@ proc eslice::checks::block_sta_slow {cell desc} {
 
 eslice::register_check {block} 7.11 block-sdc eslice::checks::block_sdc
 eslice::register_check {block} 7.11 block-drc eslice::checks::block_drc
+eslice::register_check {block} 7.11 block-antenna eslice::checks::block_antenna
 eslice::register_check {block} 7.11 block-lvs eslice::checks::block_lvs
 eslice::register_check {block} 7.11 block-sta-typ eslice::checks::block_sta_typ
 eslice::register_check {block} 7.11 block-sta-slow eslice::checks::block_sta_slow

@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all main test clean
+.PHONY: all main test docs clean
 all: main
 
 # Builds dice_latch, its views, the two-bit macro and the block, and prints
@@ -18,6 +18,13 @@ main:
 # Runs tests/*.test under tcltest inside Magic; ends with "N passed, N failed".
 test:
 	$(MAGIC) tests/all.tcl
+
+# Rewrites the datasheet section of docs/dice_latch.md from the committed
+# Liberty (views/lib) and draws the pictures in docs/ from the last
+# `make` (its GDS under build/).  Run after the Liberty is regenerated;
+# tests/70_datasheet.test fails while the section is out of date.
+docs:
+	$(MAGIC) scripts/make_docs.tcl
 
 clean:
 	rm -rf build

@@ -30,6 +30,18 @@ if {[catch {
     step "check reg1x2"      {eslice::check reg1x2}
     step "block"             {eslice::block::build reg1x2}
     step "check block"       {eslice::check block}
+    # Pictures (not a check): each slice, its abutment array, the tile and
+    # the block, drawn with KLayout and the kit's layer properties into
+    # build/<cell>/<name>.png (scripts/docs.tcl); each one is a step
+    # of its own, so that a missing GDS fails its picture alone.
+    source [file join $eslice::root scripts docs.tcl]
+    foreach pic [eslice::pictures::all] {
+        lassign $pic name gds top folder
+        step "picture $name" [list apply {{gds top png} {
+            puts [eslice::pictures::draw $gds $top $png]
+        }} [file join $eslice::root build $gds] $top \
+            [file join $eslice::root build $folder $name.png]]
+    }
     # Area, delay and power beside the kit's own latch and flip-flop, read
     # from the Liberty files (not a check: the figures are gated by 7.5,
     # 7.6 and the tests of the characterizer).

@@ -11,12 +11,14 @@
 * the kit's least width reach the slower indices.
 *
 * The point is the largest load of the tables and the middle input
-* transition: there the delays of Q rising and Q falling after E differ
-* by 7 % at typ and 12 % at slow in the characterizer's tables of the
-* extracted dice_latch (a development run), so a table with rise and fall
-* swapped is outside the 5 % limit at both corners.  They differ more at
-* the fastest index, 0.0186 ns, but an inverter stage of the kit reached
-* only about 19 ps there at slow.
+* transition: there the delays of Q rising and Q falling after E in the
+* committed Liberty (views/lib) differ by more than the 5 % limit at typ
+* and at slow, so a table with rise and fall swapped fails the check at
+* both corners; tests/76_figures.test fig-1.1 reads the committed tables
+* of dice_latch and reg1x2 at this point and fails when they do not.  The
+* fastest index, 0.0186 ns, is not used: this driver stage does not make
+* that slew at slow (fig-1.2 runs the check's width search for it on the
+* extracted dice_latch at mos_ss 1.08 V 125 C and expects it to fail).
 *
 * Thresholds as in section 9 of the specification: delay from 50 % of E
 * to 50 % of Q, slew from 20 % to 80 %.

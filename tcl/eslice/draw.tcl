@@ -126,9 +126,10 @@ proc eslice::draw::port {name layer x1 y1 x2 y2 index use dir} {
 
 # Set the cell's abutment box (FIXED_BBOX) to x1 y1 x2 y2 in um; Magic
 # writes it as the prBoundary and LEF uses it.  Magic reads the property
-# in the current display units (measured here: values given in internal
-# units while units were microns were stored 200 times too large), so the
-# units are set to microns around it.
+# in the current display units (values given in internal units while the
+# units were microns were stored 200 times too large: one internal unit is
+# 0.005 um with the kit's Magic tech, the "Scale value" Magic prints when
+# it writes LEF), so the units are set to microns around it.
 proc eslice::draw::fixbbox {x1 y1 x2 y2} {
     set saved [units]
     units microns

@@ -6,8 +6,9 @@
 #   gated by X_(i-1) and an NMOS pull-down gated by X_(i+1) (indices mod 4);
 #   stored D gives X0 = X2 = D and X1 = X3 = not D.  Widths -wn / -wp.
 # - Write path, one per node, so that no single node outside the ring can
-#   open all four writes at once (design notes: a shared enable buffer
-#   flipped a sketch latch at 10 to 16 fC): node i has its own enable
+#   open all four writes at once (design notes, DICE latch: a shared
+#   enable buffer flipped a sketch latch at 10 to 16 fC, ngspice on a
+#   schematic sketch at typ and slow): node i has its own enable
 #   inverter EN_i = not E and its own write driver, an inverter from its
 #   data input DI_i to W_i followed by a transmission gate W_i -> X_i
 #   (NMOS gated by E, PMOS by EN_i).  DI = D for the odd nodes (X = not D);

@@ -12,8 +12,9 @@
 #   tests/70_datasheet.test fails while it differs from what the script
 #   prints.
 #
-#   eslice::pictures::all                    {name gds top folder} of each picture
-#   eslice::pictures::draw GDS TOP PNG ?LOG? one picture; returns the script's
+#   eslice::pictures::all                    {name gds top folder view} of each
+#   eslice::pictures::draw GDS TOP PNG ?LOG? ?VIEW?
+#                                            one picture; returns the script's
 #                                            PICTURE line; an error names the
 #                                            script and quotes its message
 #   eslice::docs::datasheet                  the section as the script prints it
@@ -30,24 +31,25 @@ namespace eval eslice::docs {
     variable end "<!-- end datasheet -->"
 }
 
-# The pictures of the main job's design, as {name gds top folder}: name
-# (the PNG's name without .png), the GDS and the folder of the PNG
-# (relative to build/), and the GDS's top cell.  The abutment array is
-# the one check 7.1 builds (checks/drc.tcl); its picture goes beside the
-# slice's.
+# The pictures of the main job's design, as {name gds top folder view}:
+# name (the PNG's name without .png), the GDS and the folder of the PNG
+# (relative to build/), the GDS's top cell, and the view: "cell" (devices,
+# rails, pins) or "wiring" (render_png.py --wiring: the block's metals,
+# vias and pins as outlines).  The abutment array is the one check 7.1
+# builds (checks/drc.tcl); its picture goes beside the slice's.
 proc eslice::pictures::all {} {
     return [list \
-        [list dice_latch         dice_latch/dice_latch.gds                   dice_latch         dice_latch] \
-        [list dice_latch_abut2x2 dice_latch/check/drc/dice_latch_abut2x2.gds dice_latch_abut2x2 dice_latch] \
-        [list reg1x2             reg1x2/reg1x2.gds                           reg1x2             reg1x2] \
-        [list block              block/block.gds                             $eslice::block::top block]]
+        [list dice_latch         dice_latch/dice_latch.gds                   dice_latch         dice_latch cell] \
+        [list dice_latch_abut2x2 dice_latch/check/drc/dice_latch_abut2x2.gds dice_latch_abut2x2 dice_latch cell] \
+        [list reg1x2             reg1x2/reg1x2.gds                           reg1x2             reg1x2     cell] \
+        [list block              block/block.gds                             $eslice::block::top block  wiring]]
 }
 
-# Draw TOP of GDS into PNG.  The run's output goes to LOG (default: beside
-# PNG, <name>.picture.log); a failed run (a missing GDS or layer
+# Draw TOP of GDS into PNG in VIEW (cell or wiring).  The run's output
+# goes to LOG (default: beside PNG, <name>.picture.log); a failed run (a missing GDS or layer
 # properties file, an empty picture) is an error that names
 # render_png.py and quotes its message.
-proc eslice::pictures::draw {gds top png {log ""}} {
+proc eslice::pictures::draw {gds top png {log ""} {view cell}} {
     variable width
     set script [file join $eslice::root scripts render_png.py]
     if {[catch {eslice::kitfile libs.tech klayout tech sg13g2.lyp} lyp]} {
@@ -56,7 +58,12 @@ proc eslice::pictures::draw {gds top png {log ""}} {
     if {$log eq ""} {set log [file rootname $png].picture.log}
     # A picture of an earlier run is never left to pass for this run's.
     file delete -force $png
-    if {[catch {eslice::run $log [eslice::python] $script $gds $top $lyp $png $width} err]} {
+    switch -- $view {
+        cell    {set opt {}}
+        wiring  {set opt --wiring}
+        default {error "render_png.py: no picture of $top: unknown view '$view' (cell or wiring)"}
+    }
+    if {[catch {eslice::run $log [eslice::python] $script {*}$opt $gds $top $lyp $png $width} err]} {
         set why ""
         if {[file readable $log]} {
             set why [string trim [lindex [split [string trim [eslice::slurp $log]] \n] end]]
@@ -133,10 +140,10 @@ proc eslice::docs::make {} {
     }
     set logs [file join $eslice::root build docs]
     foreach pic [eslice::pictures::all] {
-        lassign $pic name gds top
+        lassign $pic name gds top folder view
         if {[catch {
             puts [eslice::pictures::draw [file join $eslice::root build $gds] $top \
-                      [file join $eslice::root docs $name.png] [file join $logs $name.picture.log]]
+                      [file join $eslice::root docs $name.png] [file join $logs $name.picture.log] $view]
         } err]} {
             puts "docs: FAILED: $err (run `make` first: the pictures are drawn from its build)"
             lappend failed "picture $name"

@@ -36,11 +36,11 @@ if {[catch {
     # of its own, so that a missing GDS fails its picture alone.
     source [file join $eslice::root scripts docs.tcl]
     foreach pic [eslice::pictures::all] {
-        lassign $pic name gds top folder
-        step "picture $name" [list apply {{gds top png} {
-            puts [eslice::pictures::draw $gds $top $png]
+        lassign $pic name gds top folder view
+        step "picture $name" [list apply {{gds top png view} {
+            puts [eslice::pictures::draw $gds $top $png "" $view]
         }} [file join $eslice::root build $gds] $top \
-            [file join $eslice::root build $folder $name.png]]
+            [file join $eslice::root build $folder $name.png] $view]
     }
     # Area, delay and power beside the kit's own latch and flip-flop, read
     # from the Liberty files (not a check: the figures are gated by 7.5,

@@ -3,7 +3,7 @@
 layer properties (colours and stipples of sg13g2.lyp, read where it lies
 under $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/).
 
-    render_png.py GDS TOPCELL LYP OUT.png [WIDTH]
+    render_png.py [--wiring] GDS TOPCELL LYP OUT.png [WIDTH]
 
 Draws TOPCELL of GDS with every level of its hierarchy, on the black
 background the kit's colours are made for, WIDTH pixels wide (default
@@ -13,8 +13,14 @@ Only the layers a reader needs to see the devices, the rails and the pins
 are shown (SHOWN below, by the kit's layer names): Activ, GatPoly, Cont,
 NWell and pSD for the devices; Metal1 to Metal5, TopMetal1 and TopMetal2
 with their vias for the wiring and rails; the pin shapes and text labels
-of each metal; the prBoundary.  Fill patterns and Magic's or OpenROAD's
-other layers are left out so that the picture stays small (tens of kB).
+of each metal; the prBoundary.  The kit's other layers are left out.
+
+--wiring, for a block: the devices of its standard cells are too small to
+see at this width, and their stipples and the cells' Metal1 labels would
+make the picture large (about 150 kB for the block at 1000 pixels), so
+only the wiring is shown (WIRING: SHOWN less the device layers and
+Metal1.text), every layer drawn as an outline (the kit's colours, no
+stipple).  The pictures stay small: tens of kB.
 
 Fails closed, with a message that starts "render_png:" and exit status 1:
 a missing or unreadable GDS, no cell TOPCELL, a missing layer properties
@@ -46,6 +52,10 @@ SHOWN = (
     "TopMetal2.drawing", "TopMetal2.pin", "TopMetal2.text",
     "prBoundary.boundary",
 )
+DEVICES = ("NWell.drawing", "pSD.drawing", "Activ.drawing", "GatPoly.drawing",
+           "Cont.drawing", "Metal1.text")
+WIRING = tuple(n for n in SHOWN if n not in DEVICES)
+HOLLOW = 1              # the dither pattern index of an outline
 BACKGROUND = 0x000000   # RGB; the kit's colours are drawn for a dark view
 DEFAULT_WIDTH = 1000    # pixels
 MIN_WIDTH = 100
@@ -57,19 +67,24 @@ def fail(msg):
     sys.exit(1)
 
 
-def show_only(view):
-    """Hide every layer but SHOWN; every name of SHOWN must be in the
-    layer properties.  Returns the number of layers shown."""
+def show_only(view, wiring):
+    """Hide every layer but SHOWN (WIRING, as outlines, when WIRING is
+    true); every name of SHOWN must be in the layer properties.  Returns
+    the number of layers shown."""
     found = set()
+    shown = WIRING if wiring else SHOWN
     it = view.begin_layers()
     while not it.at_end():
         lp = it.current()
         name = lp.name
         new = lp.dup()
-        new.visible = name in SHOWN
-        # Outlines and stipples as the kit draws them; no transparency so
-        # that the picture has few colours and stays small.
+        new.visible = name in shown
+        # Outlines and stipples as the kit draws them (outlines only for
+        # the wiring view); no transparency so that the picture has few
+        # colours and stays small.
         new.transparent = False
+        if wiring:
+            new.dither_pattern = HOLLOW
         view.set_layer_properties(it, new)
         if name in SHOWN:
             found.add(name)
@@ -92,7 +107,7 @@ def drawn_fraction(pixels, width, height):
     return n / float(width * height)
 
 
-def render(gds, top, lyp, out, width):
+def render(gds, top, lyp, out, width, wiring):
     # A picture of an earlier run is never left to pass for this one's.
     for f in (out, out + ".tmp"):
         if os.path.exists(f):
@@ -115,7 +130,7 @@ def render(gds, top, lyp, out, width):
         view.load_layer_props(lyp)
     except Exception as exc:
         fail("cannot read the layer properties %s: %s" % (lyp, exc))
-    show_only(view)
+    show_only(view, wiring)
     view.set_config("background-color", "#%06x" % BACKGROUND)
     view.set_config("text-visible", "true")
     # No grid and no scale ruler: a picture of a cell without a shown
@@ -145,20 +160,24 @@ def render(gds, top, lyp, out, width):
 
 
 def main(argv):
-    if len(argv) not in (5, 6):
-        fail("usage: render_png.py GDS TOPCELL LYP OUT.png [WIDTH]")
-    gds, top, lyp, out = argv[1:5]
+    args = argv[1:]
+    wiring = bool(args) and args[0] == "--wiring"
+    if wiring:
+        args = args[1:]
+    if len(args) not in (4, 5):
+        fail("usage: render_png.py [--wiring] GDS TOPCELL LYP OUT.png [WIDTH]")
+    gds, top, lyp, out = args[:4]
     width = DEFAULT_WIDTH
-    if len(argv) == 6:
+    if len(args) == 5:
         try:
-            width = int(argv[5])
+            width = int(args[4])
         except ValueError:
-            fail("WIDTH '%s' is not a whole number" % argv[5])
+            fail("WIDTH '%s' is not a whole number" % args[4])
         if not MIN_WIDTH <= width <= MAX_WIDTH:
             fail("WIDTH %d is outside %d to %d pixels" % (width, MIN_WIDTH, MAX_WIDTH))
     if not out.endswith(".png"):
         fail("the picture's name %s does not end in .png" % out)
-    render(gds, top, lyp, out, width)
+    render(gds, top, lyp, out, width, wiring)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,26 @@ specification, section 4).  Pins D, E, Q, VDD, VSS, in this order in every
 
     eslice::leaf dice_latch -wn 0.30 -wp 0.45
 
+![dice_latch](dice_latch.png)
+
+The slice as the main job (`make`) builds it, drawn by
+`scripts/render_png.py` (KLayout with the kit's layer properties,
+`sg13g2.lyp`, where it lies under `$PDK_ROOT`) from
+`build/dice_latch/dice_latch.gds`; `make docs` draws the same picture
+here.  Shown: NWell and pSD, Activ (green), GatPoly (red-brown), Cont,
+Metal1 (blue: the VDD rail along the top, VSS along the bottom, the
+channel tracks), Via1, Metal2 (grey), Via2, Metal3 (red), the pin shapes
+and labels, and the cell boundary; the kit's colours on a black
+background.  Below, its 2x2 abutment array (the one check 7.1 runs the
+kit DRC on: the slice, mirrored in x, in y and in both, abutted on all
+four sides), drawn the same way from
+`build/dice_latch/check/drc/dice_latch_abut2x2.gds`.
+
+![dice_latch 2x2 abutment array](dice_latch_abut2x2.png)
+
+The two-bit macro built from it and the block around that macro are in
+[reg1x2.md](reg1x2.md).
+
 ## Options
 
 | option | meaning | default | accepted |
@@ -35,18 +55,20 @@ symbols); its export is the CDL view.
   their own data inverter.  No single node outside the ring can open the
   write of more than one storage node.  The design notes (DICE latch) report
   that a write path shared by the four nodes flipped a sketch latch at 10 to
-  16 fC on its buffered enable, and that a split path held to 500 fC; the
-  split path is what this slice draws.  Its strike figures on this layout
-  belong to the hardening study, which is not built yet (see `UNMET.md`).
+  16 fC on its buffered enable, and that a split path held to 500 fC (their
+  runs: ngspice on schematic sketches with the kit's models, at typ =
+  mos_tt 1.20 V 25 C and slow = mos_ss 1.08 V 125 C, strikes as in eslice
+  specification, section 8; no run of this repository); the split path is
+  what this slice draws.  Its strike figures on this layout belong to the
+  hardening study, which is not built yet (see `UNMET.md`).
 - **Sizes**: every ring, write and buffer device is `-wn` / `-wp` wide.  With
   all four nodes written at once, drivers as wide as the ring overwrite it.
-  Run: the transistor list of this circuit at the default widths (schematic
-  level, `pre_layout=1`, 5 fF on Q, ngspice with the kit's models), a write
-  of 1 then of 0 through 1.5 ns E pulses, at mos_tt 1.20 V 25 C, mos_ss
-  1.08 V 125 C, mos_ff 1.32 V -40 C, mos_sf and mos_fs at 1.08 V 125 C and
-  at 1.32 V -40 C: Q held the written value at every one of them.  This
-  was a design run, not a gate; the gates on the extracted cell are 7.3 and
-  the Liberty checks.
+  What shows it on the extracted cell: check 7.3 of `make`
+  (`eslice::check dice_latch`, ngspice on the Magic extraction at typ and
+  slow) writes 1 and 0 through E and reads them back against the Verilog
+  model, and the characterizer's setup and pulse-width searches write the
+  cell at every slew of its tables at both corners.  The other corners
+  (mos_ff, mos_sf, mos_fs) are not run.
 - **Output**: Q = not X1 through one inverter, NMOS 0.45 um and PMOS 0.90 um.
   A strike on X1 can glitch Q while the ring restores X1; the stored value
   holds.
@@ -62,10 +84,11 @@ left to right:
 
 A column is a three-gate strip in each row (rail | data gate | W_i |
 transmission gate | X_i | storage gate | rail).  The storage nodes stand 6,
-8 and 6 sites apart, so the least edge-to-edge distance between the drain
-diffusions of two storage nodes is 2.68 um (X0-X1 and X2-X3), above the
-2.0 um of eslice specification, section 7.10; check 7.10 measures it from
-the layout.
+8 and 6 sites apart.  Check 7.10 measures the least edge-to-edge distance
+between the drain diffusions of each pair of storage nodes from the GDS
+(`scripts/node_spacing.py`, run by `eslice::check dice_latch` in `make`):
+2.68 um (X0-X1 and X2-X3), above the 2.0 um of eslice specification,
+section 7.10; its report is `build/dice_latch/check/spacing/spacing.rpt`.
 
 - Metal1 rails (0.44 um) centred on the lower (VSS) and upper (VDD) edges,
   with the substrate tie (Activ under pSD) and the NWell tie (Activ in
@@ -93,25 +116,26 @@ rule it comes from.
 extraction (`ext/`, with parasitic capacitance for simulation and without
 for LVS), the CDL (the exported schematic), the LEF cell abstract (`lef
 write -pinonly`, CLASS CORE), Liberty at typ and slow (the project's
-characterizer, `char/`, on the extraction: delay and transition tables of
-E->Q and D->Q, setup and hold of D against the falling E, the minimum
-pulse width of E, pin capacitance and leakage; 3 x 3 tables on a subset of
-the kit's indices, as the Liberty header states; internal power is not
-characterized), and a Verilog model whose `specify` delays are the typ
-tables' middle point.  The committed copies are under `views/`.
+characterizer, `char/`, on the extraction; the header of each Liberty file
+states its tables, their index points and how each entry is measured),
+and a Verilog model whose `specify` delays come from the typ Liberty (its
+`// eslice-specify:` line names the file and the table point).  The
+committed copies are under `views/`.
 
 ## Beside the kit's cells
 
-Run: `make` (the main job), which ends with `python3 scripts/datasheet.py
-build $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`; dice_latch's
-figures come from its Liberty files (the project's characterizer on the
-Magic extraction with parasitic capacitance, typ = mos_tt 1.20 V 25 C, slow
-= mos_ss 1.08 V 125 C), the kit cells' from the kit's Liberty files at the
-same corners.  Input capacitance of dice_latch is the greatest charge per
-volt over the states tried (the characterizer's method, which gave 20 to
-40 % more than the kit's own values when run on sg13g2_dlhq_1).
+<!-- begin datasheet: written by `make docs` (scripts/datasheet.py); change the script, not this text -->
+Run: `make docs`, which runs `python3 scripts/datasheet.py --libdir
+views/lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`: dice_latch's
+figures from its Liberty `dice_latch_typ_1p20V_25C.lib` and
+`dice_latch_slow_1p08V_125C.lib` (written by `eslice::views dice_latch`,
+the project's characterizer on the Magic extraction with parasitic
+capacitance); the kit cells' from the kit's
+`sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`
+at the same corners (typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C).
 
-Delays at input slew 0.0186 ns and load 0.039 pF; constraints at 0.0186 ns on both pins (index points of the kit's tables).
+Delays at input slew 0.0186 ns and load 0.039 pF; constraints at 0.0186 ns
+on both pins (index points of the kit's tables).
 
 | figure | corner | dice_latch | sg13g2_dlhq_1 | sg13g2_dfrbp_1 |
 |---|---|---|---|---|
@@ -129,11 +153,18 @@ Delays at input slew 0.0186 ns and load 0.039 pF; constraints at 0.0186 ns on bo
 | hold, D rise / fall (ns) | slow | -0.224 / -0.270 | -0.147 / -0.061 | -0.093 / -0.046 |
 | input capacitance D, E/GATE/CLK (pF) | slow | 0.0117, 0.0120 | 0.0021, 0.0021 | 0.0015, 0.0026 |
 
-What the figures say: the hardened latch is 2.4 times the area of the
-kit's latch and 1.4 times that of its flip-flop; its enable-to-Q and
-D-to-Q delays are 20 to 65 % longer than dlhq_1's (the falling edges most);
-its leakage is within 2 % of dlhq_1's at typ and 23 % higher at slow; its D
-and E pins load their drivers about five times as much as dlhq_1's by these
-numbers (about four times once the 20 to 40 % by which the method reads
-high is allowed for), because each of the four storage nodes has its own
-data and enable inputs.
+What the figures say: the hardened latch is 2.4 times the area of the kit's
+latch and 1.4 times that of its flip-flop; its enable-to-Q and D-to-Q
+delays are 20 to 58 % longer than dlhq_1's at typ (most on D to Q falling)
+and 25 to 63 % longer at slow (most on D to Q falling); its leakage is 2 %
+below dlhq_1's at typ and 23 % above it at slow; its D and E pins load
+their drivers 5.2 and 5.4 times as much as dlhq_1's D and GATE at typ,
+because each of the four storage nodes has its own data and enable inputs.
+<!-- end datasheet -->
+
+How the characterizer's figures compare with the kit's own on kit cells
+is in the correlation report (`docs/correlation.md`).  `make docs`
+rewrites the section above from the committed Liberty (run it after the
+Liberty is regenerated; `tests/70_datasheet.test` fails while the section
+differs from what the script prints), and draws the pictures of this
+page from the last `make`.

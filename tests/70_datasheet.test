@@ -170,7 +170,7 @@ proc ::t70::py {body} {
     set d [file join $::etest::root build tests datasheet]
     file mkdir $d
     set f [file join $d snippet.py]
-    eslice::spit $f "import sys\nsys.path.insert(0, [list [file join $::etest::root scripts]])\nimport datasheet\n$body\n"
+    eslice::spit $f "import sys\nsys.path.insert(0, r'[file join $::etest::root scripts]')\nimport datasheet\n$body\n"
     return [exec python3 $f]
 }
 

@@ -23,7 +23,8 @@
 #   eslice::docs::make                       `make docs`: both of the above
 namespace eval eslice::pictures {
     # Width of every picture in pixels: at 1000 the devices, rails and
-    # pins of dice_latch stand apart and each picture is tens of kB.
+    # pins of dice_latch stand apart, and each committed picture stays
+    # under the 100 kB that tests/75_pictures.test pic-2.1 allows.
     variable width 1000
 }
 namespace eval eslice::docs {

@@ -16,11 +16,12 @@ with their vias for the wiring and rails; the pin shapes and text labels
 of each metal; the prBoundary.  The kit's other layers are left out.
 
 --wiring, for a block: the devices of its standard cells are too small to
-see at this width, and their stipples and the cells' Metal1 labels would
-make the picture large (about 150 kB for the block at 1000 pixels), so
-only the wiring is shown (WIRING: SHOWN less the device layers and
+see at this width, and their stipples and the cells' Metal1 labels make
+the picture large (149 kB for build/block/block.gds of `make` drawn
+without --wiring at 1000 pixels, against 46 kB with it), so only the
+wiring is shown (WIRING: SHOWN less NOT_WIRING, the device layers and
 Metal1.text), every layer drawn as an outline (the kit's colours, no
-stipple).  The pictures stay small: tens of kB.
+stipple).
 
 Fails closed, with a message that starts "render_png:" and exit status 1:
 a missing or unreadable GDS, no cell TOPCELL, a missing layer properties
@@ -28,7 +29,8 @@ file, one that does not name every layer of SHOWN (another kit's file or
 a garbled one), a picture in which no pixel differs from the background,
 and a PNG that was not written.  OUT.png is written under a temporary
 name and renamed only when it is complete and judged, and an OUT.png of
-an earlier run is removed first, so a failed run leaves no picture.  Prints, on success:
+an earlier run is removed first, so a failed run leaves no picture.
+Prints, on success:
 
     PICTURE OUT.png WIDTHxHEIGHT BYTES bytes DRAWN% drawn
 """
@@ -52,9 +54,9 @@ SHOWN = (
     "TopMetal2.drawing", "TopMetal2.pin", "TopMetal2.text",
     "prBoundary.boundary",
 )
-DEVICES = ("NWell.drawing", "pSD.drawing", "Activ.drawing", "GatPoly.drawing",
+NOT_WIRING = ("NWell.drawing", "pSD.drawing", "Activ.drawing", "GatPoly.drawing",
            "Cont.drawing", "Metal1.text")
-WIRING = tuple(n for n in SHOWN if n not in DEVICES)
+WIRING = tuple(n for n in SHOWN if n not in NOT_WIRING)
 HOLLOW = 1              # the dither pattern index of an outline
 BACKGROUND = 0x000000   # RGB; the kit's colours are drawn for a dark view
 DEFAULT_WIDTH = 1000    # pixels

@@ -49,7 +49,7 @@ The block as the main job builds it, drawn by `scripts/render_png.py
 colours (the devices of the standard cells are too small to see at this
 width).  Seen: the power rings and straps on the top metals (orange) round
 the core, the Metal1 rails of the standard-cell rows (blue), the cells'
-boundaries (dotted), the macro reg1x2 above the middle of the core with
+boundaries (dotted), the macro reg1x2 near the middle of the core with
 its Metal3 supply straps, the signal routing near it, and the pins on the
 die's edge.
 

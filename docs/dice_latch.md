@@ -73,7 +73,8 @@ symbols); its export is the CDL view.
   A strike on X1 can glitch Q while the ring restores X1; the stored value
   holds.
 
-38 devices: 19 sg13_lv_nmos and 19 sg13_lv_pmos.
+38 devices: 19 sg13_lv_nmos and 19 sg13_lv_pmos (check 7.2 of `make` matches
+all 38 between the layout and the schematic).
 
 ## Layout
 

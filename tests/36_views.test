@@ -1,5 +1,7 @@
 # The committed views under views/ (one folder per view, named like the
-# kit's) against the ones the build writes: CDL and Verilog text-equal here;
+# kit's) against the ones the build writes: CDL (M device cards, the kit's
+# CDL form), the SPICE netlist of the same schematic (X calls, netgen's
+# input; views/cdl.tcl) and Verilog text-equal here;
 # LEF by check 7.7, Liberty within tolerance by check 7.5, specify delays
 # by check 7.8 (eslice specification, sections 6 and 7).
 package require tcltest 2
@@ -17,9 +19,10 @@ proc ::t36::same {view cell ext} {
     expr {[eslice::slurp $built] eq [eslice::slurp $committed] ? "equal" : "differs"}
 }
 
-test views-1.1 {the committed CDL views equal the regenerated ones} -body {
-    list [::t36::same cdl dice_latch cdl] [::t36::same cdl reg1x2 cdl]
-} -result {equal equal}
+test views-1.1 {the committed CDL views and SPICE netlists equal the regenerated ones} -body {
+    list [::t36::same cdl dice_latch cdl] [::t36::same cdl reg1x2 cdl] \
+        [::t36::same spice dice_latch spice] [::t36::same spice reg1x2 spice]
+} -result {equal equal equal equal}
 
 test views-1.2 {the committed Verilog models equal the regenerated ones} -body {
     list [::t36::same verilog dice_latch v] [::t36::same verilog reg1x2 v]
@@ -35,6 +38,6 @@ test views-1.3 {every committed view file names no folder of this machine} -body
 
 test views-1.4 {each view folder holds the files of both cells, Liberty at typ and slow} -body {
     lsort [lmap f [glob -directory [file join $::etest::root views] -tails */*] {set f}]
-} -result {cdl/dice_latch.cdl cdl/reg1x2.cdl lef/dice_latch.lef lef/reg1x2.lef lib/dice_latch_slow_1p08V_125C.lib lib/dice_latch_typ_1p20V_25C.lib lib/reg1x2_slow_1p08V_125C.lib lib/reg1x2_typ_1p20V_25C.lib verilog/dice_latch.v verilog/reg1x2.v}
+} -result {cdl/dice_latch.cdl cdl/reg1x2.cdl lef/dice_latch.lef lef/reg1x2.lef lib/dice_latch_slow_1p08V_125C.lib lib/dice_latch_typ_1p20V_25C.lib lib/reg1x2_slow_1p08V_125C.lib lib/reg1x2_typ_1p20V_25C.lib spice/dice_latch.spice spice/reg1x2.spice verilog/dice_latch.v verilog/reg1x2.v}
 
 cleanupTests

@@ -19,7 +19,9 @@
 #
 # Also here, for the checks (checks/block.tcl) and the tests: the values of
 # section 9 (eslice::block::spec), the SDC reader and comparison, the
-# corner table, the OpenSTA log parser and the LVS verdict reader.
+# corner table and the OpenSTA log parser.  The block's LVS runs and reads
+# the kit's run_lvs.py as check 7.2 does (eslice::lvs::klayout_run in
+# checks/lvs.tcl).
 
 namespace eval eslice::block {
     variable top eslice_block
@@ -172,11 +174,10 @@ proc eslice::block::build {{macro reg1x2} {mdir ""}} {
         error "block: write_cdl did not finish (log [file join $cdir cdl.log])"
     }
     set cdl "* LVS netlist of $top: the routed block (OpenROAD write_cdl -include_fillers),\n"
-    append cdl "* then the macro's CDL ($macro.cdl, MOS calls X... sg13_*mos written as\n"
-    append cdl "* M lines, the form the kit's KLayout LVS reads) and the kit's standard-cell CDL.\n"
+    append cdl "* then the macro's CDL ($macro.cdl as its view wrote it: kit MOS devices as\n"
+    append cdl "* M cards, the form the kit's KLayout LVS reads) and the kit's standard-cell CDL.\n"
     append cdl [eslice::slurp $topcdl] \n
-    lassign [eslice::block::cdl_mos [eslice::slurp [dict get $views cdl]]] mcdl nmos
-    append cdl $mcdl \n
+    append cdl [eslice::slurp [dict get $views cdl]] \n
     append cdl [eslice::slurp $kitcdl] \n
     eslice::spit [file join $stage block.cdl] $cdl
     set tcdl [expr {([eslice::clock_ms] - $t1) / 1000.0}]
@@ -191,41 +192,11 @@ proc eslice::block::build {{macro reg1x2} {mdir ""}} {
         flow_results $res corners $corners \
         rc [dict create rcx [dict get $vars RCX_RULES] \
                 setrc [file join [dict get $vars PLATFORM_DIR] setRC.tcl]] \
-        cdl_mos_lines $nmos make $vars seconds [dict create flow $tflow cdl $tcdl]]
+        make $vars seconds [dict create flow $tflow cdl $tcdl]]
     eslice::spit [file join $stage cell.dict] $desc\n
     eslice::publish $stage $home
     eslice::remember block $desc
     return block
-}
-
-# The macro's CDL in the form the kit's KLayout LVS reads: its reader takes
-# a MOS device from an M line (as the kit's standard-cell CDL writes them);
-# a subcircuit call "XNAME d g s b sg13_lv_nmos w=.. l=.." (SPICE style) it
-# reads as a call of an undefined subcircuit, and the comparison fails.
-# Each such call of a kit MOS model (continuation lines joined) becomes
-# "MXNAME d g s b sg13_lv_nmos w=.. l=.."; nothing else changes.  Returns
-# {text count}.
-proc eslice::block::cdl_mos {text} {
-    set lines {}
-    foreach l [split $text \n] {
-        if {[string match +* $l] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $l 1 end]"
-        } else {
-            lappend lines $l
-        }
-    }
-    set n 0
-    set out {}
-    foreach l $lines {
-        if {[regexp -nocase {^X(\S+)((?:\s+[^\s=]+)+?)\s+(sg13_(?:lv|hv)_(?:nmos|pmos))((?:\s+\S+=\S+)*)\s*$} \
-                 $l -> name nets model params]} {
-            if {[llength $nets] != 4} {error "block: MOS call with [llength $nets] terminals in the macro's CDL: $l"}
-            set l "MX$name[string trimright $nets] $model$params"
-            incr n
-        }
-        lappend out $l
-    }
-    return [list [join $out \n] $n]
 }
 
 # ---------------------------------------------------------------------------
@@ -897,35 +868,4 @@ proc eslice::block::sta_judge {p} {
     append fig "max [join $lims {, }]"
     return [dict create pass [expr {[llength $why] == 0}] reasons $why figure $fig \
                 worst_setup [lindex [dict get $ws setup] 0] worst_hold [lindex [dict get $ws hold] 0]]
-}
-
-# ---------------------------------------------------------------------------
-# LVS verdict of the kit's run_lvs.py: the .lvsdb cross-reference (read
-# by KLayout, scripts/block_lvs_verdict.py) and the run's own summary must
-# both say match.
-# ---------------------------------------------------------------------------
-
-proc eslice::block::lvs_verdict {lvsdb top runlog dir} {
-    if {![file isfile $lvsdb]} {error "LVS: no report $lvsdb"}
-    set log [file join $dir lvs_verdict.log]
-    eslice::run $log [eslice::python] [file join $eslice::root scripts block_lvs_verdict.py] $lvsdb $top
-    set pairs {}
-    set verdict ""
-    foreach l [split [eslice::slurp $log] \n] {
-        if {[regexp {^@@LVS pair (\S+) (\S+) (\S+)$} $l -> a b s]} {lappend pairs [list $a $b $s]; continue}
-        if {[regexp {^@@LVS verdict (MATCH|MISMATCH)$} $l -> v]} {set verdict $v; continue}
-        if {[string trim $l] ne ""} {error "LVS: unparsed line of the verdict reader: $l"}
-    }
-    if {$verdict eq ""} {error "LVS: the verdict reader gave no verdict (log $log)"}
-    # run_lvs.py's summary (it exits 0 on a mismatch).
-    set text [eslice::slurp $runlog]
-    set status [regexp -all -inline {\|\s*Status\s*\|\s*(PASS|FAIL)\s*\|} $text]
-    if {[llength $status] != 2} {error "LVS: run_lvs.py printed no single Status line ($runlog)"}
-    set status [lindex $status 1]
-    set bad [expr {$status eq "FAIL" || $verdict eq "MISMATCH"}]
-    if {!$bad && $status ne "PASS"} {error "LVS: no PASS status"}
-    if {($verdict eq "MATCH") != ($status eq "PASS")} {
-        error "LVS: the .lvsdb says $verdict but run_lvs.py says $status"
-    }
-    return [dict create match [expr {!$bad}] pairs $pairs status $status]
 }

@@ -175,20 +175,26 @@ proc eslice::tile_impl::port_order {bits} {
     return [concat $order VDD VSS]
 }
 
-# The tile's CDL: its structure (one dice_latch per bit, the word line E
-# shared) over the leaf's CDL view, which is the exported schematic.
+# The tile's LVS netlists, one per form of the leaf's CDL view
+# (views/cdl.tcl): NAME.cdl over the leaf's CDL (M device cards, for the
+# kit's KLayout deck and the block) and NAME.spice over the leaf's SPICE
+# netlist (X calls, for netgen).  Each holds the leaf as exported from its
+# schematic, then the tile's structure: one instance of the leaf per bit,
+# the word line E shared.
 proc eslice::tile_impl::cdl {name leafname bits stage} {
-    set leafcdl [file join $eslice::root build $leafname $leafname.cdl]
-    if {![file exists $leafcdl]} {
-        error "tile: no CDL view of $leafname ($leafcdl); run eslice::views $leafname first"
+    foreach {ext what} {cdl "CDL (M device cards)" spice "SPICE netlist (X calls)"} {
+        set leafnet [file join $eslice::root build $leafname $leafname.$ext]
+        if {![file exists $leafnet]} {
+            error "tile: no $ext netlist of $leafname ($leafnet); run eslice::views $leafname first"
+        }
+        set t "* $name: [expr {$bits}] bits of $leafname in one word, written by eslice::tile\n"
+        append t "* from the tile structure; $leafname below is its $what.\n"
+        append t [string trim [eslice::slurp $leafnet]]\n\n
+        append t ".subckt $name [join [port_order $bits] { }]\n"
+        for {set i 0} {$i < $bits} {incr i} {
+            append t "xbit$i D\[$i\] E Q\[$i\] VDD VSS $leafname\n"
+        }
+        append t ".ends $name\n"
+        eslice::spit [file join $stage $name.$ext] $t
     }
-    set t "* $name: [expr {$bits}] bits of $leafname in one word, written by eslice::tile\n"
-    append t "* from the tile structure; $leafname below is its CDL view.\n"
-    append t [string trim [eslice::slurp $leafcdl]]\n\n
-    append t ".subckt $name [join [port_order $bits] { }]\n"
-    for {set i 0} {$i < $bits} {incr i} {
-        append t "xbit$i D\[$i\] E Q\[$i\] VDD VSS $leafname\n"
-    }
-    append t ".ends $name\n"
-    eslice::spit [file join $stage $name.cdl] $t
 }

@@ -1,24 +1,64 @@
-"""The verdict of the kit's run_lvs.py from its .lvsdb (check 7.11 of the
-eslice specification, section 7): run_lvs.py exits 0 when LVS fails, so
-the cross-reference that KLayout wrote is read here.
+"""The verdict of the kit's run_lvs.py from its .lvsdb (checks 7.2 and 7.11
+of the eslice specification, section 7): run_lvs.py exits 0 when LVS
+fails, so the cross-reference that KLayout wrote is read here.
 
-    python block_lvs_verdict.py REPORT.lvsdb TOPCELL
+    python lvs_verdict.py REPORT.lvsdb TOPCELL
 
-Prints one line per circuit pair, "@@LVS pair LAYOUT SCHEMATIC STATUS"
-("-" for a circuit with no partner), then "@@LVS verdict MATCH" when every
-pair is Match and the top cell is among them, else "@@LVS verdict
-MISMATCH".  A report that KLayout cannot read, one without a
-cross-reference or without any circuit pair exits 2 with the reason: the
-check then fails (it never turns an unread report into a pass).
+Prints, for each circuit pair (layout, schematic; "-" for a circuit with
+no partner):
+    @@LVS pair LAYOUT SCHEMATIC STATUS
+    @@LVS counts LAYOUT DEVICES NETS PINS
+        the pairs of devices, nets and pins of that circuit whose status is
+        not Match
+    @@LVS device LAYOUT STATUS LDEV LCLASS LW LL SDEV SCLASS SW SL
+        one line per device pair that is not Match: name, class, W and L
+        (um, "-" where a side or a parameter is missing) of the layout's
+        device, then of the schematic's
+then "@@LVS verdict MATCH" when every pair is Match and the top cell is
+among them, else "@@LVS verdict MISMATCH".  A report that KLayout cannot
+read, one without a cross-reference or without any circuit pair exits 2
+with the reason: the check then fails (it never turns an unread report
+into a pass).
 """
 import sys
 
 import klayout.db as kdb
 
+XREF = kdb.NetlistCrossReference
+NAMES = {
+    XREF.Match: "Match",
+    XREF.MatchWithWarning: "MatchWithWarning",
+    XREF.Mismatch: "Mismatch",
+    XREF.NoMatch: "NoMatch",
+    XREF.Skipped: "Skipped",
+    XREF.None_: "None",
+}
+
+
+def name_of(obj):
+    if obj is None:
+        return "-"
+    name = obj.expanded_name() if hasattr(obj, "expanded_name") else obj.name
+    return name if name else "-"
+
+
+def param(dev, pname):
+    """W or L of a device in um, or "-" when its class has no such one."""
+    for p in dev.device_class().parameter_definitions():
+        if p.name == pname:
+            return "%.9g" % dev.parameter(p.id())
+    return "-"
+
+
+def device_words(dev):
+    if dev is None:
+        return ["-", "-", "-", "-"]
+    return [name_of(dev), dev.device_class().name, param(dev, "W"), param(dev, "L")]
+
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: block_lvs_verdict.py REPORT.lvsdb TOPCELL", file=sys.stderr)
+        print("usage: lvs_verdict.py REPORT.lvsdb TOPCELL", file=sys.stderr)
         return 2
     path, top = argv[1], argv[2]
     lvs = kdb.LayoutVsSchematic()
@@ -31,23 +71,22 @@ def main(argv):
     if xref is None:
         print("%s holds no cross-reference (no comparison ran)" % path, file=sys.stderr)
         return 2
-    names = {
-        kdb.NetlistCrossReference.Match: "Match",
-        kdb.NetlistCrossReference.MatchWithWarning: "MatchWithWarning",
-        kdb.NetlistCrossReference.Mismatch: "Mismatch",
-        kdb.NetlistCrossReference.NoMatch: "NoMatch",
-        kdb.NetlistCrossReference.Skipped: "Skipped",
-        kdb.NetlistCrossReference.None_: "None",
-    }
     pairs = 0
     good = 0
     top_seen = False
     for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
-        an = a.name if a is not None else "-"
-        bn = b.name if b is not None else "-"
-        status = names.get(cp.status(), "Unknown")
+        an, bn = name_of(a), name_of(b)
+        status = NAMES.get(cp.status(), "Unknown")
         print("@@LVS pair %s %s %s" % (an, bn, status))
+        bad_dev = [dp for dp in xref.each_device_pair(cp) if dp.status() != XREF.Match]
+        bad_net = [np for np in xref.each_net_pair(cp) if np.status() != XREF.Match]
+        bad_pin = [pp for pp in xref.each_pin_pair(cp) if pp.status() != XREF.Match]
+        print("@@LVS counts %s %d %d %d" % (an, len(bad_dev), len(bad_net), len(bad_pin)))
+        for dp in bad_dev:
+            words = [an, NAMES.get(dp.status(), "Unknown")]
+            words += device_words(dp.first()) + device_words(dp.second())
+            print("@@LVS device " + " ".join(words))
         pairs += 1
         if status == "Match":
             good += 1

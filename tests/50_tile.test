@@ -13,7 +13,8 @@ proc tile_outputs {} {
 }
 
 test tile-1.1 {the two-bit macro builds with its ports in the CDL order} -setup {
-    if {![file exists [file join $::etest::root build dice_latch dice_latch.cdl]]} {
+    if {![file exists [file join $::etest::root build dice_latch dice_latch.cdl]]
+        || ![file exists [file join $::etest::root build dice_latch dice_latch.spice]]} {
         eslice::views dice_latch -only cdl
     }
 } -body {
@@ -22,12 +23,17 @@ test tile-1.1 {the two-bit macro builds with its ports in the CDL order} -setup 
     list [dict get $d kind] [join [dict get $d ports]]
 } -result {tile {E D[1] D[0] Q[1] Q[0] VDD VSS}}
 
-test tile-1.2 {the tile CDL: the leaf's CDL and one instance per bit} -body {
-    set t [eslice::slurp [file join $::etest::root build reg1x2 reg1x2.cdl]]
-    list [regexp -line {^\.subckt reg1x2 E D\[1\] D\[0\] Q\[1\] Q\[0\] VDD VSS$} $t] \
-        [regexp -line {^\.subckt dice_latch D E Q VDD VSS} $t] \
-        [regexp -all -line {^xbit\d+ D\[\d\] E Q\[\d\] VDD VSS dice_latch$} $t]
-} -result {1 1 2}
+test tile-1.2 {the tile's CDL and SPICE netlist: the leaf's (M cards, X calls) and one instance per bit} -body {
+    set out {}
+    foreach {ext card} {cdl M spice X} {
+        set t [eslice::slurp [file join $::etest::root build reg1x2 reg1x2.$ext]]
+        lappend out [regexp -line {^\.subckt reg1x2 E D\[1\] D\[0\] Q\[1\] Q\[0\] VDD VSS$} $t] \
+            [regexp -line {^\.subckt dice_latch D E Q VDD VSS} $t] \
+            [regexp -all -line {^xbit\d+ D\[\d\] E Q\[\d\] VDD VSS dice_latch$} $t] \
+            [regexp -all -line "^$card\\S+ .* sg13_lv_\[np\]mos " $t]
+    }
+    set out
+} -result {1 1 2 38 1 1 2 38}
 
 test tile-1.3 {VDD and VSS pins are on Metal3 only; the signal pins on Metal2} -body {
     set py [file join [temporaryDirectory] tpins.py]
@@ -90,22 +96,58 @@ test tile-2.8 {every refused call above left the earlier outputs untouched} -bod
 
 
 
-test tile-3.1 {7.2 on the tile: the extraction matches the tile CDL, ports in order} -setup {
+test tile-3.1 {7.2 on the tile with both setups: netgen and the kit's KLayout deck match, ports in order} -setup {
     eslice::views dice_latch -only {ext cdl}
     eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
     eslice::views reg1x2 -only ext
 } -body {
-    eslice::check reg1x2 -only 7.2
-} -match glob -result {7.2 *lvs *reg1x2 *PASS  match*ports E D\[1\] D\[0\] Q\[1\] Q\[0\] VDD VSS}
+    set t0 [eslice::clock_ms]
+    set r [eslice::check reg1x2 -only 7.2]
+    puts "tile-3.1: [format %.1f [expr {([eslice::clock_ms] - $t0) / 1000.0}]] s"
+    set r
+} -match glob -result {7.2 *lvs *reg1x2 *PASS  netgen match, 2 devices; klayout match, 2 circuits; ports E D\[1\] D\[0\] Q\[1\] Q\[0\] VDD VSS}
 
-test tile-3.2 {7.2 on the tile fails when two ports are swapped in the tile's .subckt line} -body {
+test tile-3.2 {netgen on the tile matches when two ports are swapped in the tile's .subckt line of its SPICE netlist; the port comparison does not} -body {
+    set dir [file join $::etest::root build reg1x2]
+    set net [file join [temporaryDirectory] reg1x2_swapped.spice]
+    set t [eslice::slurp [file join $dir reg1x2.spice]]
+    regsub -line {^\.subckt reg1x2 E D\[1\] D\[0\]} $t {.subckt reg1x2 E D[0] D[1]} t
+    eslice::spit $net $t
+    set r [eslice::lvs::run [file join $dir ext reg1x2_lvs.spice] $net reg1x2 \
+               [file join [temporaryDirectory] lvs-swap]]
+    list [dict get $r match] [dict get $r port_error]
+} -result {1 {port 2: 'D[1]' against 'D[0]'}}
+
+test tile-3.3 {the kit's run_lvs.py on the tile matches when two ports are swapped in the tile's .subckt line of its CDL; the port comparison does not} -body {
     set dir [file join $::etest::root build reg1x2]
     set cdl [file join [temporaryDirectory] reg1x2_swapped.cdl]
     set t [eslice::slurp [file join $dir reg1x2.cdl]]
     regsub -line {^\.subckt reg1x2 E D\[1\] D\[0\]} $t {.subckt reg1x2 E D[0] D[1]} t
     eslice::spit $cdl $t
-    set r [eslice::lvs::run [file join $dir ext reg1x2_lvs.spice] $cdl reg1x2 \
-               [file join [temporaryDirectory] lvs-swap]]
-    list [dict get $r match] [expr {[dict get $r port_error] ne ""}]
-} -result {1 1}
+    set v [eslice::lvs::klayout_run [file join $dir reg1x2.gds] $cdl reg1x2 \
+               [file join [temporaryDirectory] kl-swap]]
+    list [dict get $v match] [eslice::lvs::port_diff [eslice::lvs::subckt_ports $cdl reg1x2] \
+                                  [dict get [eslice::describe reg1x2] ports]]
+} -result {1 {port 2: 'D[0]' against 'D[1]'}}
+
+test tile-3.4 {one bit wired to the other bit's D in the tile's netlists: netgen and the KLayout deck each find no match} -body {
+    set dir [file join $::etest::root build reg1x2]
+    set out {}
+    foreach ext {spice cdl} {
+        set f [file join [temporaryDirectory] reg1x2_wrongnet.$ext]
+        set t [eslice::slurp [file join $dir reg1x2.$ext]]
+        if {![regsub -line {^xbit1 D\[1\] } $t {xbit1 D[0] } t]} {error "no xbit1 line in reg1x2.$ext"}
+        eslice::spit $f $t
+        if {$ext eq "spice"} {
+            set r [eslice::lvs::run [file join $dir ext reg1x2_lvs.spice] $f reg1x2 \
+                       [file join [temporaryDirectory] lvs-wrongnet]]
+            lappend out [dict get $r match] [dict get $r reason]
+        } else {
+            set v [eslice::lvs::klayout_run [file join $dir reg1x2.gds] $f reg1x2 \
+                       [file join [temporaryDirectory] kl-wrongnet]]
+            lappend out [dict get $v match] [dict get $v reason]
+        }
+    }
+    set out
+} -result {0 {netlists do not match} 0 {netlists do not match (reg1x2: devices 0, nets 3, pins 0 not matched)}}
 cleanupTests

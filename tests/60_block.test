@@ -724,14 +724,14 @@ proc ::blockt::lvsdb {} {
 
 test block-5.1 {a missing LVS report fails} -body {
     set d [::blockt::dir lvs-missing]
-    eslice::block::lvs_verdict [file join $d block.lvsdb] eslice_block \
+    eslice::lvs::klayout_verdict [file join $d block.lvsdb] eslice_block \
         [file join $::blockt::root build block check lvs run_lvs.out] $d
 } -returnCodes error -match glob -result {*no report*}
 
 test block-5.2 {a garbled LVS report fails} -body {
     set d [::blockt::dir lvs-garbled]
     eslice::spit [file join $d block.lvsdb] "#%lvsdb-klayout\nthis is not a report\n"
-    eslice::block::lvs_verdict [file join $d block.lvsdb] eslice_block \
+    eslice::lvs::klayout_verdict [file join $d block.lvsdb] eslice_block \
         [file join $::blockt::root build block check lvs run_lvs.out] $d
 } -returnCodes error -match glob -result {*exited*}
 
@@ -739,7 +739,7 @@ test block-5.3 {a truncated LVS report fails} -body {
     set d [::blockt::dir lvs-cut]
     set t [eslice::slurp [::blockt::lvsdb]]
     eslice::spit [file join $d block.lvsdb] [string range $t 0 [expr {[string length $t] / 3}]]
-    eslice::block::lvs_verdict [file join $d block.lvsdb] eslice_block \
+    eslice::lvs::klayout_verdict [file join $d block.lvsdb] eslice_block \
         [file join $::blockt::root build block check lvs run_lvs.out] $d
 } -returnCodes error -match glob -result {*exited*}
 
@@ -748,13 +748,13 @@ test block-5.4 {a report whose verdict disagrees with run_lvs.py's summary fails
     set log [eslice::slurp [file join $::blockt::root build block check lvs run_lvs.out]]
     regsub {\|\s*Status\s*\|\s*PASS\s*\|} $log {| Status           | FAIL                                                         |} log
     eslice::spit [file join $d run_lvs.out] $log
-    eslice::block::lvs_verdict [::blockt::lvsdb] eslice_block [file join $d run_lvs.out] $d
+    eslice::lvs::klayout_verdict [::blockt::lvsdb] eslice_block [file join $d run_lvs.out] $d
 } -returnCodes error -match glob -result {*says MATCH but run_lvs.py says FAIL*}
 
 test block-5.5 {run_lvs.py's summary without a Status line fails} -body {
     set d [::blockt::dir lvs-nostatus]
     eslice::spit [file join $d run_lvs.out] "LVS finished\n"
-    eslice::block::lvs_verdict [::blockt::lvsdb] eslice_block [file join $d run_lvs.out] $d
+    eslice::lvs::klayout_verdict [::blockt::lvsdb] eslice_block [file join $d run_lvs.out] $d
 } -returnCodes error -match glob -result {*no single Status line*}
 
 test block-5.6 {B6: one wrong net in the block's CDL fails block-lvs} -body {

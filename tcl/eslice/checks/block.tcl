@@ -9,7 +9,8 @@
 #   block-lvs       the kit's run_lvs.py --run_mode=deep on the merged GDS
 #                   against build/block/block.cdl: match (read from the
 #                   .lvsdb and from run_lvs.py's summary, which must agree;
-#                   run_lvs.py exits 0 on a mismatch)
+#                   run_lvs.py exits 0 on a mismatch), as check 7.2 runs
+#                   and reads it (checks/lvs.tcl)
 #   block-sta-typ   OpenSTA on the routed netlist with its SPEF and the SDC
 #   block-sta-slow  at each corner of section 9: no setup, hold, recovery,
 #                   removal, clock-gating, slew, capacitance or fanout
@@ -67,7 +68,8 @@ proc eslice::block::drc_result {cell r} {
     return [eslice::result 7.11 block-drc $cell [expr {$n == 0}] $fig]
 }
 
-# block-lvs: the kit's run_lvs.py, deep mode.
+# block-lvs: the kit's run_lvs.py, deep mode, run and read as check 7.2
+# runs it (eslice::lvs::klayout_run).
 proc eslice::checks::block_lvs {cell desc} {
     set top [dict get $desc top]
     set gds [eslice::block::path $cell [dict get $desc gds]]
@@ -75,18 +77,8 @@ proc eslice::checks::block_lvs {cell desc} {
     foreach f [list $gds $cdl] {
         if {![file isfile $f] || [file size $f] == 0} {error "LVS: no input $f"}
     }
-    set dir [eslice::builddir $cell check lvs]
-    file delete -force $dir
-    file mkdir $dir
-    set runlog [file join $dir run_lvs.out]
-    set t0 [eslice::clock_ms]
-    eslice::run $runlog -dir $dir [eslice::python] \
-        [eslice::kitfile libs.tech klayout tech lvs run_lvs.py] \
-        --layout=$gds --netlist=$cdl --topcell=$top --run_dir=$dir --run_mode=deep
-    set secs [expr {([eslice::clock_ms] - $t0) / 1000.0}]
-    set lvsdb [file join $dir [file rootname [file tail $gds]].lvsdb]
-    set v [eslice::block::lvs_verdict $lvsdb $top $runlog $dir]
-    return [eslice::block::lvs_result $cell $v $secs]
+    set v [eslice::lvs::klayout_run $gds $cdl $top [eslice::builddir $cell check lvs]]
+    return [eslice::block::lvs_result $cell $v [dict get $v seconds]]
 }
 
 proc eslice::block::lvs_result {cell v secs} {

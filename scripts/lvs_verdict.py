@@ -14,12 +14,21 @@ no partner):
         one line per device pair that is not Match: name, class, W and L
         (um, "-" where a side or a parameter is missing) of the layout's
         device, then of the schematic's
-then "@@LVS verdict MATCH" when every pair is Match and the top cell is
-among them, else "@@LVS verdict MISMATCH".  A report that KLayout cannot
+    @@LVS log LAYOUT SEVERITY MESSAGE
+        one line per error (E) or warning (W) in that pair's log in the
+        report (info entries are left out): the kit's deck writes its strict port check
+        (flag_missing_ports) there, "Port mismatch 'D' vs. 'E'", on a pair
+        that the comparison itself matched.  KLayout's Python API gives no
+        access to these entries, so they are read from the report's text
+        (its cross-reference section, "Z(", one "X(" per pair, "M(" per
+        entry)
+then "@@LVS verdict MATCH" when every pair is Match with no error in its
+log and the top cell is among them, else "@@LVS verdict MISMATCH".  A report that KLayout cannot
 read, one without a cross-reference or without any circuit pair exits 2
 with the reason: the check then fails (it never turns an unread report
 into a pass).
 """
+import re
 import sys
 
 import klayout.db as kdb
@@ -56,6 +65,31 @@ def device_words(dev):
     return [name_of(dev), dev.device_class().name, param(dev, "W"), param(dev, "L")]
 
 
+def log_entries(path):
+    """{layout circuit name: [(severity, message), ...]} from the
+    cross-reference section of a .lvsdb text."""
+    entries = {}
+    with open(path, "r", errors="replace") as f:
+        lines = f.read().split("\n")
+    inxref = False
+    circuit = None
+    for line in lines:
+        if line == "Z(":
+            inxref = True
+            continue
+        if not inxref:
+            continue
+        m = re.match(r"^ X\((\S+) (\S+)", line)
+        if m:
+            circuit = m.group(1)
+            continue
+        m = re.match(r"^\s+M\(([EWI])\b.*\bB\('((?:[^'\\]|\\.)*)'\)", line)
+        if m and circuit is not None and m.group(1) in "EW":
+            msg = re.sub(r"\\(.)", r"\1", m.group(2))
+            entries.setdefault(circuit, []).append((m.group(1), " ".join(msg.split())))
+    return entries
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: lvs_verdict.py REPORT.lvsdb TOPCELL", file=sys.stderr)
@@ -71,8 +105,10 @@ def main(argv):
     if xref is None:
         print("%s holds no cross-reference (no comparison ran)" % path, file=sys.stderr)
         return 2
+    logs = log_entries(path)
     pairs = 0
     good = 0
+    errors = 0
     top_seen = False
     for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
@@ -87,6 +123,10 @@ def main(argv):
             words = [an, NAMES.get(dp.status(), "Unknown")]
             words += device_words(dp.first()) + device_words(dp.second())
             print("@@LVS device " + " ".join(words))
+        for sev, msg in logs.get(an, []):
+            print("@@LVS log %s %s %s" % (an, sev, msg))
+            if sev == "E":
+                errors += 1
         pairs += 1
         if status == "Match":
             good += 1
@@ -95,7 +135,7 @@ def main(argv):
     if pairs == 0:
         print("%s has no circuit pair" % path, file=sys.stderr)
         return 2
-    ok = good == pairs and top_seen
+    ok = good == pairs and top_seen and errors == 0
     print("@@LVS verdict %s" % ("MATCH" if ok else "MISMATCH"))
     return 0
 

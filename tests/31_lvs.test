@@ -15,7 +15,8 @@
 #   lvs-7.*  F2 and F6: patches to the layout code, the leaf rebuilt; each
 #            setup's part fails
 #   lvs-8.*  the KLayout verdict reader on the leaf's run: missing, garbled
-#            and disagreeing reports
+#            and disagreeing reports, and a report whose log holds the
+#            deck's port-check errors
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
@@ -659,7 +660,8 @@ foreach {n patch} {
 # ---------------------------------------------------------------------------
 # lvs-8: the KLayout verdict reader on the leaf's run (lvs-1.1): a missing,
 # garbled or truncated .lvsdb, a summary that disagrees with it or has no
-# Status line each fail; the real run reads as a match
+# Status line each fail; the real run reads as a match; errors in the
+# report's log are no match
 # ---------------------------------------------------------------------------
 
 proc ::lvst::klrun {} {
@@ -706,6 +708,22 @@ test lvs-8.6 {a summary without its Status line fails} -body {
     eslice::spit [file join $d run_lvs.out] $log
     eslice::lvs::klayout_verdict [file join [::lvst::klrun] dice_latch.lvsdb] dice_latch [file join $d run_lvs.out] $d
 } -returnCodes error -match glob -result {lvs (KLayout): run_lvs.py printed no single Status line (*)}
+
+test lvs-8.8 {a report whose pair matched but whose log holds the deck's port-check errors (as F7 gives), with run_lvs.py's FAIL: no match, naming them} -body {
+    set d [::lvst::dir kl-portlog]
+    set t [eslice::slurp [file join [::lvst::klrun] dice_latch.lvsdb]]
+    set entry " X(dice_latch DICE_LATCH 1\n  L(\n   M(E B('Port mismatch \\'D\\' vs. \\'E\\''))\n  )\n"
+    set pair "\n X(dice_latch DICE_LATCH 1\n"
+    set at [string first $pair $t]
+    if {$at < 0} {error "no circuit pair line in the report"}
+    set t [string replace $t $at [expr {$at + [string length $pair] - 1}] "\n$entry"]
+    eslice::spit [file join $d dice_latch.lvsdb] $t
+    set log [eslice::slurp [file join [::lvst::klrun] run_lvs.out]]
+    regsub {\|\s*Status\s*\|\s*PASS\s*\|} $log {| Status | FAIL |} log
+    eslice::spit [file join $d run_lvs.out] $log
+    set v [eslice::lvs::klayout_verdict [file join $d dice_latch.lvsdb] dice_latch [file join $d run_lvs.out] $d]
+    list [dict get $v match] [dict get $v pairs] [dict get $v logs] [dict get $v reason]
+} -result {0 {{dice_latch DICE_LATCH Match}} {{dice_latch E {Port mismatch 'D' vs. 'E'}}} {every circuit matched, but the report's log holds errors (dice_latch: Port mismatch 'D' vs. 'E')}}
 
 test lvs-8.7 {the report of another top cell fails (the top is not among the pairs)} -body {
     set v [eslice::lvs::klayout_verdict [file join [::lvst::klrun] dice_latch.lvsdb] reg1x2 \

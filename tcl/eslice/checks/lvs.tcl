@@ -80,7 +80,11 @@
 #   KLayout  (run_lvs.py exits 0 on a mismatch)
 #            - the .lvsdb cross-reference, read by KLayout
 #              (scripts/lvs_verdict.py), pairs every circuit with Match,
-#              the top cell among them, and
+#              the top cell among them, with no error in the report's log
+#              (the deck's strict port check, flag_missing_ports, writes
+#              "Port mismatch 'D' vs. 'E'" there on a pair that matched by
+#              its devices and nets: F7, two inputs swapped, is caught by
+#              it), and
 #            - run_lvs.py's summary holds one "Status | PASS" line; the two
 #              must agree (eslice::lvs::klayout_verdict; the block's LVS,
 #              7.11, reads its run with the same procedure).  A device pair
@@ -442,8 +446,9 @@ proc eslice::lvs::klayout_run {gds cdl top rundir} {
 # its output) must both say match; when they disagree it is an error.
 # Returns a dict: match 0|1, status PASS|FAIL, pairs {{LAYOUT SCHEMATIC
 # STATUS} ...}, counts {LAYOUT {DEVICES NETS PINS} ...} (not matched),
-# devices {{CIRCUIT STATUS LDEV LCLASS LW LL SDEV SCLASS SW SL} ...},
-# reason ("" on a match).
+# devices {{CIRCUIT STATUS LDEV LCLASS LW LL SDEV SCLASS SW SL} ...}, logs
+# {{CIRCUIT E|W MESSAGE} ...} (the report's log: the deck's strict port
+# check writes its errors there), reason ("" on a match).
 proc eslice::lvs::klayout_verdict {lvsdb top runlog dir} {
     if {![file isfile $lvsdb]} {error "lvs (KLayout): no report $lvsdb"}
     set log [file join $dir lvs_verdict.log]
@@ -451,6 +456,7 @@ proc eslice::lvs::klayout_verdict {lvsdb top runlog dir} {
     set pairs {}
     set counts {}
     set devices {}
+    set logs {}
     set verdict ""
     foreach l [split [eslice::slurp $log] \n] {
         if {[regexp {^@@LVS pair (\S+) (\S+) (\S+)$} $l -> a b s]} {lappend pairs [list $a $b $s]; continue}
@@ -459,6 +465,10 @@ proc eslice::lvs::klayout_verdict {lvsdb top runlog dir} {
             continue
         }
         if {[regexp {^@@LVS device ((?:\S+ ){9}\S+)$} $l -> words]} {lappend devices $words; continue}
+        if {[regexp {^@@LVS log (\S+) ([EW]) (.+)$} $l -> a sev msg]} {
+            lappend logs [list $a $sev $msg]
+            continue
+        }
         if {[regexp {^@@LVS verdict (MATCH|MISMATCH)$} $l -> v]} {set verdict $v; continue}
         if {[string trim $l] ne ""} {error "lvs (KLayout): unparsed line of the verdict reader: $l"}
     }
@@ -473,14 +483,17 @@ proc eslice::lvs::klayout_verdict {lvsdb top runlog dir} {
     }
     set match [expr {$verdict eq "MATCH"}]
     set v [dict create match $match status $status pairs $pairs counts $counts \
-               devices $devices reason ""]
+               devices $devices logs $logs reason ""]
     if {!$match} {dict set v reason [eslice::lvs::klayout_reason $v]}
     return $v
 }
 
 # The reason of a KLayout mismatch: a device pair whose W or L differ
 # (first one listed), else a circuit without partner, else the counts of
-# what did not match in the first circuit that is not Match.
+# what did not match in the first circuit that is not Match, else (every
+# pair matched) the errors of the report's log: the deck's port check
+# writes there on a pair that matched by its devices and nets but whose
+# top-level port names do not.
 proc eslice::lvs::klayout_reason {v} {
     foreach d [dict get $v devices] {
         lassign $d circ st ldev lcls lw ll sdev scls sw sl
@@ -500,6 +513,13 @@ proc eslice::lvs::klayout_reason {v} {
         set c [expr {[dict exists $v counts $a] ? [dict get $v counts $a] : {? ? ?}}]
         lassign $c nd nn np
         return "netlists do not match ($a: devices $nd, nets $nn, pins $np not matched)"
+    }
+    set errs [lmap e [dict get $v logs] {expr {[lindex $e 1] eq "E" ? $e : [continue]}}]
+    if {[llength $errs]} {
+        set circ [lindex $errs 0 0]
+        set msgs [lmap e $errs {expr {[lindex $e 0] eq $circ ? [lindex $e 2] : [continue]}}]
+        set more [expr {[llength $msgs] > 3 ? ", ..." : ""}]
+        return "every circuit matched, but the report's log holds errors ($circ: [join [lrange $msgs 0 2] {, }]$more)"
     }
     return "netlists do not match (run_lvs.py status [dict get $v status])"
 }

@@ -5,7 +5,7 @@
 # script ends by printing a marker with the number of cells named <cell>
 # it found; a clean read is the marker line with 1 and no other output.
 # A missing file, any other output line, a missing marker or a non-zero
-# exit fails.
+# exit fails, and so does an empty list of files.
 namespace eval eslice::checks {}
 
 # The Liberty files a cell must have: built and committed, every corner.
@@ -58,8 +58,10 @@ proc eslice::checks::relpath {f} {
     return $f
 }
 
-# Verdict over a list of files: pass when every one reads clean.
+# Verdict over a list of files: pass when every one reads clean; an empty
+# list (nothing read) fails.
 proc eslice::checks::libread_files {cell files workdir} {
+    if {[llength $files] == 0} {return [list 0 "no Liberty files to read"]}
     set bad {}
     foreach f $files {
         set why [eslice::checks::libread_file $cell $f $workdir]

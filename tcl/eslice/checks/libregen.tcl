@@ -16,7 +16,11 @@
 # (capacitance, leakage, area, indices), which are not times.  The figure
 # is the largest deviation as a fraction of its limit, with its value and
 # where it is.  A missing file, an unreadable file or a file that does not
-# parse fails.
+# parse fails; so do a table row (index_1, index_2, index_3, values) or a
+# numeric attribute (capacitance, leakage, area, limits, nominal
+# conditions) that is not a finite number, even when both files hold the
+# same text, a file without the cell or without any timing table of it,
+# and a comparison of no figures at all.
 namespace eval eslice::lib {}
 namespace eval eslice::checks {}
 
@@ -132,19 +136,32 @@ proc eslice::lib::label {g} {
     return "[dict get $g type]([join $keys ,])"
 }
 
-# Numbers of a complex attribute's arguments ("a, b", "c, d" -> rows).
+# Is X a finite number (not NaN, not an infinity)?
+proc eslice::lib::number {x} {
+    return [expr {[string is double -strict $x] && ![regexp -nocase {nan|inf} $x]}]
+}
+
+# Numbers of a complex attribute's arguments ("a, b", "c, d" -> rows);
+# "" when any of them is not a finite number.
 proc eslice::lib::rows {args_} {
     set rows {}
     foreach a $args_ {
         set r {}
         foreach x [split $a ,] {
             set x [string trim $x]
-            if {![string is double -strict $x]} {return ""}
+            if {![eslice::lib::number $x]} {return ""}
             lappend r $x
         }
         lappend rows $r
     }
     return $rows
+}
+
+# Complex attributes that hold a table's numbers, and simple attributes
+# that hold a figure: each must be a finite number.
+namespace eval eslice::lib {
+    variable table_rows {index_1 index_2 index_3 values}
+    variable numeric_attrs {^(area|capacitance|\w+_capacitance|max_transition|min_transition|max_fanout|value|cell_leakage_power|default_(cell_leakage_power|fanout_load|inout_pin_cap|input_pin_cap|output_pin_cap|leakage_power_density|max_fanout|max_transition)|nom_(voltage|temperature|process)|process|temperature|voltage|slew_derate_from_library|\w+_threshold_pct_(rise|fall)|bit_(from|to|width))$}
 }
 
 # Flat entries of a tree: a dict path -> {kind value floor}, kind word or
@@ -163,8 +180,10 @@ proc eslice::lib::flatten {g {prefix ""} {floor 0}} {
             attr {
                 set key "$path/$name"
                 if {[dict exists $out $key]} {error "attribute $key appears twice"}
-                if {[string is double -strict $value]} {
+                if {[eslice::lib::number $value]} {
                     dict set out $key [list num $value 0]
+                } elseif {[regexp $eslice::lib::numeric_attrs $name]} {
+                    error "$key: '$value' is not a number"
                 } else {
                     dict set out $key [list word $value 0]
                 }
@@ -178,6 +197,9 @@ proc eslice::lib::flatten {g {prefix ""} {floor 0}} {
                     dict set seen $base 1
                 }
                 set rows [eslice::lib::rows $value]
+                if {$rows eq "" && $name in $eslice::lib::table_rows} {
+                    error "$base: table row '[join $value {", "}]' is not a list of numbers"
+                }
                 if {$rows eq ""} {
                     dict set out $base [list word [join $value ,] 0]
                     continue
@@ -254,14 +276,32 @@ proc eslice::checks::largest_deviation {entries} {
     return $best
 }
 
-# Compare one committed file with one regenerated file.  Returns
+# Does the flat entry list E hold cell CELL with at least one number of a
+# timing table?  Returns "" when it does, else the reason.
+proc eslice::checks::libregen_has_cell {e cell} {
+    set incell 0
+    foreach k [dict keys $e] {
+        if {![regexp {^/library\([^/]*\)/cell\(([^/]*)\)/(.*)$} $k -> c rest] || $c ne $cell} continue
+        set incell 1
+        if {[regexp {/(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|fall_constraint)\([^/]*\)/values(#\d+)?\[} $rest]} {
+            return ""
+        }
+    }
+    return [expr {$incell ? "no timing table of cell $cell" : "no cell $cell"}]
+}
+
+# Compare one committed file with one regenerated file of CELL.  Returns
 # {pass figure}.
-proc eslice::checks::libregen_pair {committed regenerated} {
+proc eslice::checks::libregen_pair {cell committed regenerated} {
     if {[catch {
         set a [eslice::lib::flatten [eslice::lib::read $committed]]
         set b [eslice::lib::flatten [eslice::lib::read $regenerated]]
     } msg]} {
         return [list 0 $msg]
+    }
+    foreach {what e} [list committed $a regenerated $b] {
+        set why [eslice::checks::libregen_has_cell $e $cell]
+        if {$why ne ""} {return [list 0 "$what file: $why"]}
     }
     foreach k [dict keys $a] {
         if {![dict exists $b $k]} {return [list 0 "regenerated file lacks $k"]}
@@ -280,6 +320,7 @@ proc eslice::checks::libregen_pair {committed regenerated} {
         }
         lappend nums [list $k $v $vb $floor]
     }
+    if {[llength $nums] == 0} {return [list 0 "no figures to compare"]}
     lassign [eslice::checks::largest_deviation $nums] ratio where ref new lim
     if {$ratio == 0} {
         return [list 1 "all [llength $nums] figures equal"]
@@ -289,13 +330,15 @@ proc eslice::checks::libregen_pair {committed regenerated} {
     return [list [expr {$ratio <= 1.0}] $fig]
 }
 
-# Verdict over corners: pairs is a list of {corner committed regenerated}.
-proc eslice::checks::libregen_files {pairs} {
+# Verdict over corners of CELL: pairs is a list of {corner committed
+# regenerated}; an empty list fails.
+proc eslice::checks::libregen_files {cell pairs} {
+    if {[llength $pairs] == 0} {return [list 0 "no Liberty files to compare"]}
     set ok 1
     set figs {}
     foreach p $pairs {
         lassign $p corner committed regenerated
-        lassign [eslice::checks::libregen_pair $committed $regenerated] pass fig
+        lassign [eslice::checks::libregen_pair $cell $committed $regenerated] pass fig
         if {!$pass} {set ok 0}
         lappend figs "$corner [expr {$pass ? "PASS" : "FAIL"}]: $fig"
     }
@@ -309,7 +352,7 @@ proc eslice::checks::libregen {cell desc} {
                            [file join $eslice::root views lib ${cell}_$tag.lib] \
                            [file join $eslice::root build $cell ${cell}_$tag.lib]]
     }
-    lassign [eslice::checks::libregen_files $pairs] ok fig
+    lassign [eslice::checks::libregen_files $cell $pairs] ok fig
     return [eslice::result 7.5 libregen $cell $ok $fig]
 }
 

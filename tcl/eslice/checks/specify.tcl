@@ -21,7 +21,10 @@
 # and every bit of the cell must have its module.  Equal means equal as
 # numbers (both are written with six significant digits).  A missing
 # file, line, module, statement, table or table point, or any other
-# statement in a specify block fails.
+# statement in a specify block fails; so do a Liberty cell with no output
+# pin, an output without its specify block, a specify block for a pin
+# that is not an output, and two blocks for one output: a model with
+# nothing to compare never passes.
 namespace eval eslice::checks {}
 
 proc eslice::checks::specify_timing {pin related ttype} {
@@ -169,7 +172,8 @@ proc eslice::checks::specify_pair {cell vfile libdir} {
         }
         set pins [eslice::checks::specify_pins $lib $cell]
     } msg]} {return [list 0 $msg]}
-    # the cell's bits: every Q pin of the Liberty cell (pins with a D arc)
+    # the cell's bits: every output pin of the Liberty cell; a cell without
+    # one has no delay to compare, which is a failure, not a pass
     set qpins {}
     dict for {name g} $pins {
         foreach it [dict get $g items] {
@@ -177,6 +181,9 @@ proc eslice::checks::specify_pair {cell vfile libdir} {
                 lappend qpins $name
             }
         }
+    }
+    if {[llength $qpins] == 0} {
+        return [list 0 "the Liberty cell $cell has no output pin (direction : output)"]
     }
     set covered {}
     set n 0
@@ -186,6 +193,10 @@ proc eslice::checks::specify_pair {cell vfile libdir} {
         if {![regexp {// eslice-pins: D=(\S+) E=(\S+) Q=(\S+)} $m -> d e q]} {
             return [list 0 "a module with a specify block has no eslice-pins line"]
         }
+        if {$q ni $qpins} {
+            return [list 0 "$q: a specify block for a pin that is not an output of the Liberty cell"]
+        }
+        if {$q in $covered} {return [list 0 "$q: two specify blocks"]}
         if {[catch {
             set want [eslice::checks::specify_expect $pins $d $e $q $s $l]
             set got [eslice::checks::specify_parse $m]
@@ -205,6 +216,9 @@ proc eslice::checks::specify_pair {cell vfile libdir} {
     foreach q $qpins {
         if {$q ni $covered} {return [list 0 "no specify block for output $q"]}
     }
+    # every output has its block, each holding every statement: n is never
+    # 0 here; kept as a guard so that nothing compared is never a pass
+    if {$n == 0} {return [list 0 "no specify delay compared"]}
     return [list 1 "$n delays equal their Liberty values"]
 }
 

@@ -148,9 +148,9 @@ library (dice_latch_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.039, 0.108");
           values ( \
-            "0.0341927, 0.204456, 0.545184", \
+            "0.0335927, 0.204456, 0.545184", \
             "0.0319055, 0.204491, 0.545247", \
-            "0.0315748, 0.204714, 0.545397" \
+            "0.0321748, 0.204714, 0.545397" \
           );
         }
         cell_fall (TIMING_DELAY_3x3) {

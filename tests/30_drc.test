@@ -9,7 +9,8 @@
 #            tests/cases/drc/metal1_pair.py: two Metal1 lines 0.175 um apart
 #            (fails M1.b, 0.18 um) and 0.180 um apart (passes); a wrong top
 #            cell, a missing GDS and an empty layout fail
-#   drc-3.*  the real check on the design built by ::etest::build_design:
+#   drc-3.*  the real check on the design built by ::etest::build_design,
+#            read from the sign-off (tests/25_signoff.test):
 #            the slice and its 2x2 abutment array pass; the array's shape;
 #            a layout without a prBoundary has no array; the tile passes
 #   drc-4.*  F3 and F5: patches to the layout code (tests/cases/faults/),
@@ -169,16 +170,15 @@ test drc-2.5 {an empty layout (a top cell with no shapes) fails, never a clean p
 # drc-3: the real check
 # ---------------------------------------------------------------------------
 
-# The 7.1 lines of the check of CELL on the design built by
-# ::etest::build_design: {error-code summary}.
+# The 7.1 lines of CELL in the sign-off (::etest::signoff, tests/lib.tcl:
+# every check run once on the design built by ::etest::build_design):
+# {error-code summary}, the code 1 when a 7.1 line failed or none printed.
 proc ::drct::real {cell} {
-    ::etest::build_design
-    set t0 [eslice::clock_ms]
-    set code [catch {eslice::check $cell -only 7.1} out]
-    puts "7.1 of $cell: [::drct::seconds $t0] s"
-    set rpt [eslice::slurp [file join $::etest::root build $cell check.rpt]]
+    set rpt [::etest::signoff_text $cell 7.1 drc]
     puts $rpt
-    return [list $code [::drct::summary $rpt]]
+    set s [::drct::summary $rpt]
+    set code [expr {[llength $s] == 0 || [lsearch -index 1 $s FAIL] >= 0}]
+    return [list $code $s]
 }
 
 test drc-3.1 {the leaf passes 7.1, as a slice and as a 2x2 abutment array} -body {

@@ -1,7 +1,9 @@
 # Check 7.2 (LVS) and the CDL view of dice_latch (eslice specification,
 # sections 6, 7 and 11).
 #
-#   lvs-1.*  the real check on the leaf built in a copy of the repository
+#   lvs-1.*  the real check: on the leaf of the default design (read from
+#            the sign-off, tests/25_signoff.test), and on a leaf of other
+#            widths built in a copy of the repository
 #   lvs-2.*  the netgen report parser, on reports in tests/cases/lvs/
 #   lvs-3.*  the .subckt port reader and the port-order comparison
 #   lvs-4.*  the CDL view: export of the schematic and its checks
@@ -75,17 +77,18 @@ proc ::lvst::seconds {t0} {
 # lvs-1: the real check
 # ---------------------------------------------------------------------------
 
-test lvs-1.1 {the leaf built from source passes 7.2: match, 38 devices, ports in order} -body {
-    set t0 [eslice::clock_ms]
+test lvs-1.1 {the leaf built from source passes 7.2 in the sign-off: match, 38 devices, ports in order} -body {
+    # the sign-off (tests/lib.tcl) ran 7.2 on the leaf of ::etest::build_design;
+    # the base of the variants below is a copy holding that leaf's files
+    # (its check work folders left out)
     set ::lvst::base [::etest::copy lvs_base]
-    set r [::etest::magic $::lvst::base {
-        eslice::leaf dice_latch
-        eslice::views dice_latch -only {cdl ext}
-        eslice::check dice_latch -only 7.2
-    }]
-    puts "lvs-1.1: [::lvst::seconds $t0] s"
-    list [dict get $r code] [::etest::verdict [dict get $r out] 7.2] [::lvst::figure [dict get $r out]]
-} -result {0 PASS {match, 38 devices, ports D E Q VDD VSS}}
+    set src [file join $::etest::root build dice_latch]
+    file mkdir [file join $::lvst::base build dice_latch]
+    foreach f [glob -directory $src -tails *] {
+        if {$f ne "check"} {file copy [file join $src $f] [file join $::lvst::base build dice_latch]}
+    }
+    ::etest::signoff_one dice_latch 7.2 lvs
+} -result {PASS {match, 38 devices, ports D E Q VDD VSS}}
 
 test lvs-1.6 {the leaf built at -wn 0.42 -wp 0.60 passes 7.2, and its CDL carries those widths} -body {
     set t0 [eslice::clock_ms]

@@ -95,11 +95,11 @@ test extsim-1.8 {a vector set with no sampled row is an error} -body {
 
 # --- the real check ---------------------------------------------------------
 
-test extsim-2.1 {the real check passes: every sample equal at typ and slow} -body {
-    lassign [::t32::check [::t32::copy extsim_real]] v fig code
-    list $v $code [regexp {^(\d+)/\1 samples equal at typ and slow$} $fig -> n] \
+test extsim-2.1 {the real check passes in the sign-off: every sample equal at typ and slow} -body {
+    lassign [::etest::signoff_one dice_latch 7.3 extsim] v fig
+    list $v [regexp {^(\d+)/\1 samples equal at typ and slow$} $fig -> n] \
         [expr {[info exists n] && $n >= 40}] $fig
-} -match glob -result {PASS 0 1 1 *}
+} -match glob -result {PASS 1 1 *}
 
 # --- one corner wrong -------------------------------------------------------
 
@@ -192,11 +192,11 @@ test extsim-5.1 {F8: X1 cut from the output inverter, leaf rebuilt and extracted
 
 # --- the tile reg1x2 ------------------------------------------------------
 
-test extsim-6.1 {reg1x2: the real check passes at typ and slow} -body {
-    lassign [::t32::check [::t32::copy extsim_reg_real] check reg1x2] v fig code
-    list $v $code [regexp {^(\d+)/\1 samples equal at typ and slow$} $fig -> n] \
+test extsim-6.1 {reg1x2: the real check passes in the sign-off at typ and slow} -body {
+    lassign [::etest::signoff_one reg1x2 7.3 extsim] v fig
+    list $v [regexp {^(\d+)/\1 samples equal at typ and slow$} $fig -> n] \
         [expr {[info exists n] && $n >= 50}] $fig
-} -match glob -result {PASS 0 1 1 *}
+} -match glob -result {PASS 1 1 *}
 
 test extsim-6.2 {reg1x2: a model with bit 1 wrong fails on Q[1] alone} -body {
     set dir [::t32::copy extsim_reg_bit1]

@@ -37,14 +37,13 @@ proc ::left::built {name {cell dice_latch}} {
     return $f
 }
 
-# 7.7 of CELL through the public command: {error-code verdict figure}.
+# 7.7 of CELL in the sign-off (::etest::signoff, tests/lib.tcl: every
+# check run once through the public command): {error-code verdict
+# figure}, the code 1 unless the one 7.7 line passed.
 proc ::left::check {cell} {
-    ::etest::build_design
-    set code [catch {eslice::check $cell -only 7.7} out]
-    set rpt [eslice::slurp [file join $::etest::root build $cell check.rpt]]
-    puts $rpt
-    set fig [lindex [regexp -inline -line {^7\.7\s+lef\s+\S+\s+\S+\s+(.*)$} $rpt] 1]
-    return [list $code [::etest::verdict $rpt 7.7] $fig]
+    lassign [::etest::signoff_one $cell 7.7 lef] v fig
+    puts "7.7 $cell $v $fig"
+    return [list [expr {$v ne "PASS"}] $v $fig]
 }
 
 # Judge LEF TEXT written as the committed LEF of a scratch folder against

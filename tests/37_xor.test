@@ -47,17 +47,11 @@ proc ::xort::against {tag specs} {
 # xor-1: the real check
 # ---------------------------------------------------------------------------
 
-test xor-1.1 {the leaf is equal to no kit standard cell} -body {
-    ::etest::build_design
-    set t0 [eslice::clock_ms]
-    set code [catch {eslice::check dice_latch -only 7.9} out]
-    puts "xor-1.1: [format %.1f [expr {([eslice::clock_ms] - $t0) / 1000.0}]] s"
-    set rpt [eslice::slurp [file join $::etest::root build dice_latch check.rpt]]
-    puts $rpt
-    set fig [lindex [regexp -inline -line {^7\.9\s+xor\s+\S+\s+\S+\s+(.*)$} $rpt] 1]
-    list $code [::etest::verdict $rpt 7.9] \
-        [regexp {^84 cells, 3360 placements; least XOR [0-9.]+ um2 with sg13g2_\S+ } $fig]
-} -result {0 PASS 1}
+test xor-1.1 {the leaf is equal to no kit standard cell (7.9 in the sign-off)} -body {
+    lassign [::etest::signoff_one dice_latch 7.9 xor] v fig
+    puts "7.9 dice_latch $v $fig"
+    list $v [regexp {^84 cells, 3360 placements; least XOR [0-9.]+ um2 with sg13g2_\S+ } $fig]
+} -result {PASS 1}
 
 # ---------------------------------------------------------------------------
 # xor-2: libraries made from the slice

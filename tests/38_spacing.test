@@ -67,15 +67,13 @@ proc ::spt::short {a b gap} {
 # spacing-1: the real check
 # ---------------------------------------------------------------------------
 
-test spacing-1.1 {the leaf passes 7.10, with all six pairs in the report} -body {
-    ::etest::build_design
-    set code [catch {eslice::check dice_latch -only 7.10} out]
+test spacing-1.1 {the leaf passes 7.10 in the sign-off, with all six pairs in the report} -body {
+    lassign [::etest::signoff_one dice_latch 7.10 spacing] v fig
     set rpt [eslice::slurp [file join $::etest::root build dice_latch check spacing spacing.rpt]]
     set pairs [regexp -all -inline -line {^X\d\s+X\d\s+\S+\s+\S+$} $rpt]
-    set lines [eslice::slurp [file join $::etest::root build dice_latch check.rpt]]
-    puts $lines
-    list $code [::etest::verdict $lines 7.10] [llength $pairs]
-} -result {0 PASS 6}
+    puts "7.10 dice_latch $v $fig"
+    list $v [llength $pairs]
+} -result {PASS 6}
 
 # ---------------------------------------------------------------------------
 # spacing-2: test layouts

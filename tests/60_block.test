@@ -349,12 +349,12 @@ proc ::blockt::log {max min args} {
 # block-1: the block and its checks
 # ===========================================================================
 
-test block-1.1 {the block builds and passes every check of 7.11} -body {
+test block-1.1 {the block builds and passes every check of 7.11 (read from the sign-off)} -body {
     ::blockt::ensure
-    set code [catch {eslice::check block} out]
-    set text [eslice::slurp [file join $::blockt::root build block check.rpt]]
+    set s [::etest::signoff block]
+    set text [dict get $s report]
     puts $text
-    list $code [lmap n {block-sdc block-drc block-lvs block-sta-typ block-sta-slow} {::blockt::verdict_of $text $n}]
+    list [dict get $s code] [lmap n {block-sdc block-drc block-lvs block-sta-typ block-sta-slow} {::blockt::verdict_of $text $n}]
 } -result {0 {PASS PASS PASS PASS PASS}}
 
 test block-1.2 {the block's outputs are where eslice::check finds them, kind block} -body {

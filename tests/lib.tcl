@@ -111,3 +111,129 @@ proc ::etest::build_block {} {
     }
     set block_built ok
 }
+
+# ---------------------------------------------------------------------------
+# The sign-off: every check of the specification's section 7 on every cell
+# that ::etest::build_design and ::etest::build_block build (dice_latch with
+# its abutment array, reg1x2, the block), each cell's whole `eslice::check`
+# run once per test run, in this process, on the main build.  The first
+# call for a cell builds what it needs and runs the check; later calls
+# return the kept result, so that tests of one check read the sign-off's
+# line instead of running the check again.  tests/25_signoff.test asserts
+# every line; the other test files read theirs with ::etest::signoff_lines.
+# ---------------------------------------------------------------------------
+
+# The cells of the sign-off and the checks each must print, in the order
+# of eslice::check: {id name} pairs.  A fixed list: a check registered for
+# a kind but missing here, or a line of a check not listed, fails the
+# sign-off tests.
+namespace eval ::etest {
+    variable signoff_cells {
+        dice_latch {{7.1 drc} {7.2 lvs} {7.3 extsim} {7.4 libread} {7.5 libregen}
+                    {7.6 resim} {7.7 lef} {7.8 specify} {7.9 xor} {7.10 spacing}}
+        reg1x2     {{7.1 drc} {7.2 lvs} {7.3 extsim} {7.4 libread} {7.5 libregen}
+                    {7.6 resim} {7.7 lef} {7.8 specify}}
+        block      {{7.11 block-sdc} {7.11 block-drc} {7.11 block-lvs}
+                    {7.11 block-sta-typ} {7.11 block-sta-slow}}
+    }
+}
+
+# The sign-off of CELL (dice_latch, reg1x2 or block): a dict with
+#   code     1 when eslice::check raised an error (a check failed or
+#            could not run), else 0
+#   error    the error message, or ""
+#   report   the verdict lines that eslice::check wrote
+#            (build/CELL/check.rpt), as they were after this run
+#   seconds  the time of the check run
+# A build that fails is an error in every call.
+proc ::etest::signoff {cell} {
+    variable root
+    variable signoff_cells
+    variable signoff_done
+    if {![dict exists $signoff_cells $cell]} {
+        error "etest::signoff: no sign-off of '$cell'; cells: [dict keys $signoff_cells]"
+    }
+    if {[info exists signoff_done($cell)]} {return $signoff_done($cell)}
+    if {$cell eq "block"} {::etest::build_block} else {::etest::build_design}
+    set rpt [file join $root build $cell check.rpt]
+    file delete -force $rpt
+    set t0 [eslice::clock_ms]
+    set code [catch {eslice::check $cell} msg]
+    set secs [expr {([eslice::clock_ms] - $t0) / 1000.0}]
+    set report [expr {[file exists $rpt] ? [eslice::slurp $rpt] : ""}]
+    set signoff_done($cell) [dict create code $code error [expr {$code ? $msg : ""}] \
+                                 report $report seconds $secs]
+    puts "etest::signoff $cell: [format %.1f $secs] s"
+    return $signoff_done($cell)
+}
+
+# The verdict lines of report TEXT: a list of {id name cell verdict
+# figure}.  A line that does not read as a verdict line is returned as
+# {"" "" "" "" LINE}, so that it is never dropped.
+proc ::etest::report_lines {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[string trim $l] eq ""} continue
+        if {[regexp {^(\d+\.\d+)\s+(\S+)\s+(\S+)\s+(PASS|FAIL)  (.*)$} $l -> id name c v fig]} {
+            lappend out [list $id $name $c $v $fig]
+        } else {
+            lappend out [list "" "" "" "" $l]
+        }
+    }
+    return $out
+}
+
+# The lines of check ID NAME in the sign-off of CELL: a list of
+# {cell verdict figure} (the cell column: dice_latch:2x2 for the array).
+proc ::etest::signoff_lines {cell id name} {
+    set out {}
+    foreach l [::etest::report_lines [dict get [::etest::signoff $cell] report]] {
+        lassign $l i n c v fig
+        if {$i eq $id && $n eq $name} {lappend out [list $c $v $fig]}
+    }
+    return $out
+}
+
+# The same lines as the report text that eslice::check would have written
+# for this check alone (for tests that read a report).
+proc ::etest::signoff_text {cell id name} {
+    set out {}
+    foreach l [split [dict get [::etest::signoff $cell] report] \n] {
+        set r [lindex [::etest::report_lines $l] 0]
+        if {[lindex $r 0] eq $id && [lindex $r 1] eq $name} {lappend out $l}
+    }
+    return [join $out \n]
+}
+
+# The verdicts of report TEXT against the expected checks CHECKS ({id
+# name} pairs): for each, {id name {cell verdict ?figure?} ...}, the figure
+# given only on a FAIL so that a failing test names its reason; then one
+# entry {unlisted LINE} per line that is not of a listed check.
+proc ::etest::verdicts {text checks} {
+    set raw [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
+    set lines [::etest::report_lines $text]
+    set out {}
+    foreach c $checks {
+        lassign $c id name
+        set got {}
+        foreach l $lines {
+            lassign $l i n cl v fig
+            if {$i eq $id && $n eq $name} {
+                lappend got [expr {$v eq "PASS" ? [list $cl $v] : [list $cl $v $fig]}]
+            }
+        }
+        lappend out [list $id $name {*}$got]
+    }
+    foreach l $lines r $raw {
+        if {[list [lindex $l 0] [lindex $l 1]] ni $checks} {lappend out [list unlisted $r]}
+    }
+    return $out
+}
+
+# The one line of check ID NAME in the sign-off of CELL: {verdict figure};
+# {NONE "N lines"} when the check printed no line or more than one.
+proc ::etest::signoff_one {cell id name} {
+    set l [::etest::signoff_lines $cell $id $name]
+    if {[llength $l] != 1} {return [list NONE "[llength $l] lines"]}
+    return [lrange [lindex $l 0] 1 2]
+}

@@ -1,12 +1,15 @@
 # Check 7.6, Liberty re-simulation (eslice specification, section 7): the
 # arc E -> Q cell_rise of dice_latch, re-simulated by bench/resim at typ and
 # slow, against the committed Liberty tables; limit 5 % or 2 ps of the
-# table, whichever is larger.  The real check must pass; a table 4 % off
-# the re-simulated delay passes and 6 % off fails, on each side and in
-# each corner alone; F10 (a Liberty delay halved, section 11) fails; a
-# missing, garbled or misplaced Liberty fails.  The tile reg1x2 (arc
-# E -> Q[0]) passes, and fails with one corner's table 6 % off.  Liberty
-# files that the tests write go to tests/cases/resim/.
+# table, whichever is larger.  The real check, run once by the sign-off
+# (tests/25_signoff.test, ::etest::signoff in tests/lib.tcl), must pass;
+# its re-simulated delays (build/CELL/check/resim/result.dict) set the
+# planted tables below.  A table 4 % off the re-simulated delay passes and
+# 6 % off fails, on each side and in each corner alone, for dice_latch and
+# for the tile reg1x2 (arc E -> Q[0]); F10 (a Liberty delay halved,
+# section 11) fails; a missing, garbled or misplaced Liberty, a Liberty
+# without the cell and a table value that is not a finite number fail.
+# Liberty files that the tests write go to tests/cases/resim/.
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
@@ -211,14 +214,19 @@ test resim-2.7 {the arc's timing group must have the bench's timing_type (a swap
 
 # --- the real check ---------------------------------------------------------
 
-test resim-3.1 {the real check passes at typ and slow} -body {
-    set dir [::t34::copy resim_real]
-    lassign [::t34::check $dir] v fig code
-    set rec [string trim [eslice::slurp [file join $dir build dice_latch check resim result.dict]]]
-    foreach c {typ slow} {set ::t34::sim(dice_latch,$c) [dict get $rec $c delay]}
+# The re-simulated delays of CELL in the sign-off's run of the check
+# (::etest::signoff, tests/lib.tcl), kept in its result.dict.
+proc ::t34::signoff_sims {cell} {
+    set rec [string trim [eslice::slurp [file join $::etest::root build $cell check resim result.dict]]]
+    foreach c {typ slow} {set ::t34::sim($cell,$c) [dict get $rec $c delay]}
+}
+
+test resim-3.1 {the real check passes at typ and slow (read from the sign-off)} -body {
+    lassign [::etest::signoff_one dice_latch 7.6 resim] v fig
+    ::t34::signoff_sims dice_latch
     # the 5 % term must govern at this point for the cases below to mean 5 %
-    list $v $code [expr {0.05 * min($::t34::sim(dice_latch,typ), $::t34::sim(dice_latch,slow)) > 0.002}] $fig
-} -match glob -result {PASS 0 1 {E->Q cell_rise at * ns, * pF: typ * ns vs table * ns (*); slow * ns vs table *}}
+    list $v [expr {0.05 * min($::t34::sim(dice_latch,typ), $::t34::sim(dice_latch,slow)) > 0.002}] $fig
+} -match glob -result {PASS 1 {E->Q cell_rise at * ns, * pF: typ * ns vs table * ns (*); slow * ns vs table *}}
 
 # --- 4 % passes, 6 % fails, each side, each corner alone --------------------
 
@@ -326,19 +334,48 @@ test resim-5.8 {a missing extracted netlist fails} -body {
     list $v $code $fig
 } -match glob -result {FAIL 1 {cannot run: missing *ext/dice_latch.spice}}
 
+test resim-5.9 {a slow Liberty without the cell fails} -body {
+    set src [file join $::etest::root views lib [::t34::libname dice_latch slow]]
+    set f [file join $::t34::cases dice_latch_slow.nocell.lib]
+    set text [eslice::slurp $src]
+    if {![regsub {cell \(\s*"?dice_latch"?\s*\)} $text {cell (other_latch)} text]} {error "no cell group"}
+    eslice::spit $f $text
+    lassign [::t34::with_libs resim_nocell [dict create slow $f]] v fig code
+    list $v $code $fig
+} -result {FAIL 1 {cannot run: Liberty dice_latch_slow_1p08V_125C.lib: 0 cell groups named dice_latch}}
+
+test resim-5.10 {a typ Liberty whose value at the point is NaN fails} -body {
+    set f [::t34::fixture typ 0 dice_latch_typ.nan.lib NaN]
+    lassign [::t34::with_libs resim_nan [dict create typ $f]] v fig code
+    list $v $code $fig
+} -result {FAIL 1 {cannot run: Liberty dice_latch_typ_1p20V_25C.lib: 'NaN' is not a number}}
+
 # --- the tile reg1x2 ------------------------------------------------------
 
-test resim-6.1 {reg1x2: the real check passes at typ and slow} -body {
-    set dir [::t34::copy resim_reg_real]
-    lassign [::t34::check $dir check reg1x2] v fig code
-    set rec [string trim [eslice::slurp [file join $dir build reg1x2 check resim result.dict]]]
-    foreach c {typ slow} {set ::t34::sim(reg1x2,$c) [dict get $rec $c delay]}
-    list $v $code $fig
-} -match glob -result {PASS 0 {E->Q\[0\] cell_rise at * ns, * pF: typ * ns vs table * ns (*); slow * ns vs table *}}
+test resim-6.1 {reg1x2: the real check passes at typ and slow (read from the sign-off)} -body {
+    lassign [::etest::signoff_one reg1x2 7.6 resim] v fig
+    ::t34::signoff_sims reg1x2
+    list $v [expr {0.05 * min($::t34::sim(reg1x2,typ), $::t34::sim(reg1x2,slow)) > 0.002}] $fig
+} -match glob -result {PASS 1 {E->Q\[0\] cell_rise at * ns, * pF: typ * ns vs table * ns (*); slow * ns vs table *}}
 
 test resim-6.2 {reg1x2: slow table 6 % above, typ right: FAIL on slow alone} -body {
     lassign [::t34::scaled reg_slowp6 1.0 1.06 reg1x2] v fig code
     list $v $code [::t34::outside $fig] $fig
 } -match glob -result {FAIL 1 slow *}
+
+# The limit cases of the slice above, for the tile: 4 % off on each side
+# passes; 6 % off on each side fails that corner alone.
+foreach {id tag ktyp kslow verdict ecode outside what} {
+    6.3 reg_p4m4   1.04 0.96 PASS 0 {}   {typ table 4 % above, slow 4 % below the re-simulated delay}
+    6.4 reg_m4p4   0.96 1.04 PASS 0 {}   {typ table 4 % below, slow 4 % above}
+    6.5 reg_typp6  1.06 1.0  FAIL 1 typ  {typ table 6 % above, slow right}
+    6.6 reg_typm6  0.94 1.0  FAIL 1 typ  {typ table 6 % below, slow right}
+    6.7 reg_slowm6 1.0  0.94 FAIL 1 slow {slow table 6 % below, typ right}
+} {
+    test resim-$id "reg1x2: $what: $verdict[expr {$outside eq "" ? "" : " on $outside alone"}]" -body {
+        lassign [::t34::scaled $tag $ktyp $kslow reg1x2] v fig code
+        list $v $code [::t34::outside $fig] $fig
+    } -match glob -result [list $verdict $ecode $outside *]
+}
 
 cleanupTests

@@ -184,12 +184,15 @@ proc eslice::checks::resim::lib_attr {body name} {
     return [lindex $a 0 2]
 }
 
-# Numbers of a Liberty list string "0.1, 0.2, 0.3".
+# Numbers of a Liberty list string "0.1, 0.2, 0.3"; each must be a
+# finite number (not NaN, not an infinity).
 proc eslice::checks::resim::lib_numbers {s} {
     set out {}
     foreach v [split $s ,] {
         set v [string trim $v]
-        if {![string is double -strict $v]} {error "'$v' is not a number"}
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
+            error "'$v' is not a number"
+        }
         lappend out $v
     }
     return $out

@@ -15,16 +15,20 @@
 #   signoff-5.*  the reading of a report: a check that prints no line, a
 #                FAIL, a line of an unlisted check and a line that does not
 #                read are each told apart from a pass
-#   signoff-6.*  planted copies of the committed views (tests/cases are not
-#                needed: each variant is written from the committed file
-#                into the copy): one committed Liberty figure 1.1 % off,
-#                per cell and per corner, fails exactly the 7.5 line of
-#                that cell, naming the corner and the figure; a specify
-#                delay changed in a committed Verilog model fails 7.8; a
-#                committed Liberty that sta warns about fails 7.4.  In each
-#                copy the Liberty gates 7.4, 7.5 and 7.8 run on both cells
-#                (the checks that read the views changed here; 7.6 reads
-#                one table point, which no plant here touches).
+#   signoff-6.*  planted copies of the committed views (each variant is
+#                written by the test into the copy's views/ from the
+#                committed file, so it follows a regeneration of that
+#                file; none is kept under tests/cases/): one committed
+#                Liberty figure 1.1 % off the regenerated one, per cell
+#                and per corner (both signs among the four), fails exactly
+#                the 7.5 line of that cell, naming the corner and the
+#                figure; a specify delay changed in a committed Verilog
+#                model fails 7.8 alone; a committed Liberty that sta warns
+#                about fails 7.4 (and 7.5, whose word then differs).  In
+#                each copy the Liberty gates 7.4, 7.5 and 7.8 run on both
+#                cells; 7.6, which reads one point of the committed
+#                Liberty, is not run in these copies (its planted tables
+#                are in tests/34_resim.test).
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]

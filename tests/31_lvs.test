@@ -1,8 +1,10 @@
 # Check 7.2 (LVS with netgen and with the kit's KLayout deck) and the CDL
 # view of dice_latch (eslice specification, sections 6, 7 and 11).
 #
-#   lvs-1.*  the real check on the leaf built in a copy of the repository;
-#            a tool of either setup missing
+#   lvs-1.*  the real check: on the leaf of the default design (read from
+#            the sign-off, tests/25_signoff.test), and on a leaf of other
+#            widths built in a copy of the repository; a tool of either
+#            setup missing
 #   lvs-2.*  the netgen report parser, on reports in tests/cases/lvs/
 #   lvs-3.*  the .subckt port reader and the port-order comparison
 #   lvs-4.*  the CDL view: export of the schematic in both forms (CDL with
@@ -92,17 +94,18 @@ proc ::lvst::seconds {t0} {
 # lvs-1: the real check
 # ---------------------------------------------------------------------------
 
-test lvs-1.1 {the leaf built from source passes 7.2: match, 38 devices, ports in order} -body {
-    set t0 [eslice::clock_ms]
+test lvs-1.1 {the leaf built from source passes 7.2 in the sign-off: match, 38 devices, ports in order} -body {
+    # the sign-off (tests/lib.tcl) ran 7.2 on the leaf of ::etest::build_design;
+    # the base of the variants below is a copy holding that leaf's files
+    # (its check work folders left out)
     set ::lvst::base [::etest::copy lvs_base]
-    set r [::etest::magic $::lvst::base {
-        eslice::leaf dice_latch
-        eslice::views dice_latch -only {cdl ext}
-        eslice::check dice_latch -only 7.2
-    }]
-    puts "lvs-1.1: [::lvst::seconds $t0] s"
-    list [dict get $r code] [::etest::verdict [dict get $r out] 7.2] [::lvst::figure [dict get $r out]]
-} -result {0 PASS {netgen match, 38 devices; klayout match, 1 circuit; ports D E Q VDD VSS}}
+    set src [file join $::etest::root build dice_latch]
+    file mkdir [file join $::lvst::base build dice_latch]
+    foreach f [glob -directory $src -tails *] {
+        if {$f ne "check"} {file copy [file join $src $f] [file join $::lvst::base build dice_latch]}
+    }
+    ::etest::signoff_one dice_latch 7.2 lvs
+} -result {PASS {netgen match, 38 devices; klayout match, 1 circuit; ports D E Q VDD VSS}}
 
 test lvs-1.6 {the leaf built at -wn 0.42 -wp 0.60 passes 7.2, and both netlists carry those widths} -body {
     set t0 [eslice::clock_ms]

@@ -661,15 +661,16 @@ foreach {n patch} {
 }
 
 # ---------------------------------------------------------------------------
-# lvs-8: the KLayout verdict reader on the leaf's run (lvs-1.1): a missing,
+# lvs-8: the KLayout verdict reader on the leaf's run (the sign-off's 7.2 of
+# the default design, read in place, never written to): a missing,
 # garbled or truncated .lvsdb, a summary that disagrees with it or has no
 # Status line each fail; the real run reads as a match; errors in the
 # report's log are no match
 # ---------------------------------------------------------------------------
 
 proc ::lvst::klrun {} {
-    variable base
-    return [file join $base build dice_latch check lvs klayout]
+    ::etest::signoff dice_latch
+    return [file join $::etest::root build dice_latch check lvs klayout]
 }
 
 test lvs-8.1 {the leaf's real KLayout run reads as a match of one circuit pair, nothing unmatched} -body {

@@ -1,0 +1,314 @@
+# How the characterizer measures each Liberty entry
+
+This is the definition of every entry that the eslice characterizer
+(`char/eslice_char.py`) writes to Liberty, and exactly how it measures it.
+The Liberty content is the one of the eslice specification, section 9,
+with the kit's Liberty files (`sg13g2_stdcell_typ_1p20V_25C` and its
+latch entries) as the model of each entry's meaning; the corners and
+thresholds are those of section 9.  An independent bench can be written
+from this text alone: every window, threshold, state, subtraction, time
+and step is stated here.  Every number below lives in `char/chardefs.py`;
+a change there must be made here too.
+
+## 1. Corners, units and thresholds
+
+| corner | MOS models | VDD | temperature |
+|---|---|---|---|
+| typ | `mos_tt` (`.lib cornerMOSlv.lib mos_tt`) | 1.20 V | 25 C |
+| slow | `mos_ss` | 1.08 V | 125 C |
+
+- Units: time ns, capacitance pF (`capacitive_load_unit (1,pf)`),
+  voltage V, leakage pW, internal power pJ per transition (pF x V^2).
+- Delay: from the input's 50 % crossing to the output's 50 % crossing.
+- Transition (slew): 20 % to 80 % of VDD, rising or falling;
+  `slew_derate_from_library 1`.
+- Cell netlist: the project's cells are simulated from their
+  Magic-extracted netlist (every MOS with `pre_layout=0`); kit cells from
+  the kit's schematic netlist, `sg13g2_stdcell.spice`, where it lies
+  (default `pre_layout=1`) (eslice specification, section 7).
+- ngspice in batch, one thread per run (`set num_threads=1` in the
+  `.spiceinit` beside each deck), at most two runs at once.  Any error or
+  warning line, a missing output, a non-finite number, a measurement that
+  cannot be made or a check below that fails stops the run and no Liberty
+  file is written.
+
+## 2. Input edges
+
+Every input edge is the output edge of an inverter, not a linear ramp.
+At each corner one run drives an inverter (sg13_lv_nmos W 0.74 um,
+sg13_lv_pmos W 1.12 um, L 0.13 um) with a 5 ps ramp into 50 fF
+(`tran 0.1p 6n 0 0.5p`); its falling output (first half) and rising output
+(second half) are normalised to progress 0..1 and cut at 0.2 % and
+99.8 %, where the edge is set to start at 0 and end at 1.  The shape is
+thinned to about a dozen points (within 0.2 % of the swing between 5 %
+and 95 %, 1 % in the tails, or 0.5 ps in time where that is looser) and
+then stretched in time so that the thinned polyline's own 20 %-80 % time
+is the wanted slew, its own 50 % point at the wanted time.  The source is
+a PWL through those points.  In units of the slew S, typ corner, the
+rising edge runs from -0.69 S to +2.63 S around its 50 % point and the
+falling edge from -0.74 S to +2.14 S (the tails are long: the rising
+edge reaches 99 % at +2.22 S).  `build/<cell>/liberty/<corner>/shape.tab`
+holds the simulated edges (time from the 50 % point in ps and in slews,
+progress).  Edges that are not measured (writes, re-opening the latch)
+are linear ramps at the least slew, 0.0186 ns.
+
+Two edges of one source that overlap in time (a short pulse) are combined
+as the lesser of the two for a high pulse and the greater for a low
+pulse.
+
+## 3. Table axes
+
+| tables | index | points |
+|---|---|---|
+| delay, transition, output-arc internal power | input slew (ns) | 0.0186, 0.3294, 1.263, 2.5074 (kit TIMING_DELAY_7x7ds1 positions 1, 4, 6, 7) |
+| same | load (pF) | 0.001, 0.039, 0.108, 0.3 (positions 1, 3, 5, 7) |
+| input-pin internal power | input slew (ns) | the same four slews (kit passive_POWER_7x1ds1 positions 1, 4, 6, 7) |
+| setup, hold (index_1 D slew, index_2 E slew), min_pulse_width (E slew) | slew (ns) | 0.0186, 0.51636, 1.263, 2.5074 (the kit's CONSTRAINT_4x4 and mpw_CONSTRAINT_4x4, whole) |
+
+Each holds the least and the greatest kit index of its axis (eslice
+specification, section 9).  `max_capacitance` of every output is the
+greatest load, 0.3 pF (the block's limit); `max_transition` of every
+input is the greatest slew, 2.5074 ns; `min_capacitance` the least load.
+Setup, hold, min pulse width, pin capacitance and input-pin power are
+measured with the least load, 0.001 pF, on every output.
+
+Every index point is simulated: there is no interpolation or
+extrapolation anywhere.
+
+## 4. Simulator step
+
+The largest time step of each transient (`tran TSTEP TSTOP 0 TMAX` with
+TSTEP = TMAX):
+
+| deck | largest step |
+|---|---|
+| delay, transition, output-arc power | 10 ps |
+| setup, hold, min pulse width | 20 ps |
+| pin capacitance, input-pin power | 10 ps |
+
+Each PWL vertex of an input edge is a breakpoint: ngspice lands on it and
+restarts with a step a tenth of the distance to the next vertex, so the
+step inside an edge is tied to the edge itself (a fraction of a ps on the
+0.0186 ns edges); the largest step bounds the step between the vertices of
+slow edges and in the cell's own response, where ngspice's truncation
+error control sets it.  Every constraint must move by no more than 2 ps
+when all these steps are halved (eslice specification, section 9); the
+test `tests/40_char.test` runs the searches at half the step and compares.
+
+## 5. Delay and transition (every output arc)
+
+Arcs, for each output (Q, and Q_N where the cell has one):
+
+- D -> Q, `combinational`, `positive_unate` (Q_N: `negative_unate`), with
+  E held high (the latch transparent): D rises, the output follows.
+- E -> Q, `rising_edge`, `non_unate`, `sdf_edges start_edge`: with E low
+  and D already at the new value (the latch holding the other value), E
+  rises and the output follows.  cell_rise is measured with D high,
+  cell_fall with D low.
+
+Deck: one per input slew; one instance per load (and, for a cell with
+Q_N, one more set of instances with the load on Q_N and 0.001 pF on Q),
+all instances sharing the input sources, each with its own supply source.
+Sequence, starting at the transparent operating point (E high, D low):
+D rises (measured), D falls (measured), E falls, D rises (latch closed, Q
+must not move), E rises (measured, Q rises), E falls, D falls, E rises
+(measured, Q falls).  After each measured edge the deck waits
+0.5 ns + 12 ns/pF x 0.3 pF (typ) or 0.8 ns + 20 ns/pF x 0.3 pF (slow)
+from the end of the input edge; the output must then be within 2 % of its
+rail.  Multi-bit cells: every bit is driven alike and measured on its own
+pins.
+
+## 6. Setup and hold (D against the falling E)
+
+The kit's entries `setup_falling` and `hold_falling` on D, related pin E,
+`rise_constraint` for a rising D and `fall_constraint` for a falling D,
+index_1 the D slew and index_2 the E slew.  Both are judged on the state
+the cell settles in (eslice specification, section 9).
+
+One probe, for a new value V (1 for rise_constraint, 0 for
+fall_constraint), D slew SD, E slew SE and offset x (ns):
+
+1. With E high, D is at the old value 1 - V and the latch has held it for
+   at least the write wait (0.35 ns typ, 0.6 ns slow); every output is
+   checked to be at its rail (within 10 % of VDD).
+2. E falls with slew SE, its 50 % point at time tE; D moves to V with
+   slew SD, its 50 % point at tE - x.  (x > 0: D changes before E's 50 %
+   point.)
+3. The judging time tJ is J after the later of: E has fallen to 10 % of
+   VDD, and D has passed 90 % of its swing.  J = 1.0 ns (typ) or 1.5 ns
+   (slow).
+4. At tJ every output must be within 10 % of VDD of a rail, Q_N at the
+   other rail from Q; otherwise the cell has not settled and the run
+   fails.  The rail Q is at is the state the cell settled in.
+5. Outcome: S if the cell settled in V; else H if Q never crossed 50 % of
+   VDD toward V between the first edge of the probe (the earlier of D's
+   and E's edge starts) and tJ; else N (settled in the old value, after a
+   glitch through 50 %).
+
+Setup passes when the outcome is S; hold passes when it is H.  The setup
+value is the least x at which setup passes; the hold value is -x at the
+greatest x at which hold passes (hold is counted from E's 50 % point to
+D's, positive when D changes after E).  So setup + hold >= 0 for each
+edge and slew pair.
+
+Search, per (SD, SE, V), for every bit of the cell at once (each bit has
+its own D source and its own x):
+
+- Bracket: the high end xh puts D past 90 % of its swing a write wait
+  before E has fallen to 90 % of VDD; the low end xl puts D below 10 % of
+  its swing 0.1 ns after E has fallen to 10 % of VDD.  Both are simulated
+  first: xl must give H and xh must give S, else the run fails.
+- Rounds: N = ceil(log2((xh - xl) / 0.5 ps)), fixed before the run.  While
+  the setup and hold brackets coincide, each round probes the middle: S
+  moves both upper ends down to it, H moves both lower ends up to it, N
+  splits them (hold's upper end and setup's lower end to the middle).
+  Once split, each round probes the middle of each (two probes): H (hold)
+  or S (setup) moves the lower (hold) or upper (setup) end, anything else
+  the other end.
+- Written: setup = the upper end of the setup bracket; hold = minus the
+  lower end of the hold bracket.  Both are on the safe side of their
+  boundary by at most 0.5 ps.
+
+Why these criteria, measured against the kit's own values (typ, the kit's
+schematic netlists, section 11 below): the kit's setup and hold on
+sg13g2_dlhrq_1 straddle the boundary at which the latch's settled state
+flips, by 5 to 90 ps on the setup side and 7 to 25 ps on the hold side,
+with no one push-out percentage that reproduces them (a 10 % push-out of
+the D -> Q delay matches the kit's setup at D and E slew 0.0186 ns but
+lies 130 ps from it at D slew 0.0186 ns and E slew 2.5074 ns, where the
+push-out curve is flat and so ill-conditioned).  The characterizer
+therefore uses only the settled state (and, for hold, no output glitch
+through 50 %), which does not move with the judging time or the step.
+Each constraint must move by no more than 2 ps when J is doubled
+(`tests/40_char.test`).
+
+The probes of all searches of one round are phases of one or two long
+transients: each phase starts with E high (the latch transparent) and
+ends with E re-opened at the least slew 0.0186 ns after tJ, then a write
+wait.
+
+## 7. Minimum pulse width of E
+
+`min_pulse_width` on E, related pin E, `rise_constraint` (a high pulse),
+on the E slew.  It is the narrowest pulse, 50 % to 50 %, that reaches full
+swing at the pin and after which the cell settles in the new value, for
+both data values; the greater of the two is written.
+
+- Full swing: the rising edge of the pulse has ended (the pin at VDD, the
+  end of the edge shape) before its falling edge starts.  With the edge
+  shape of section 2 that is a width of at least wFS = 3.37 x SE (typ;
+  +2.63 SE after the rise's 50 % point, 0.74 SE before the fall's); a
+  narrower pulse is never tried.
+- Probe of width w for data value V: with E high the latch holds 1 - V;
+  E falls (0.0186 ns ramp); 0.1 ns after E is low D moves to V (0.0186 ns
+  ramp); Q must stay at the old value until the pulse starts; E rises
+  with slew SE, its 50 % point 0.3 ns after D's edge ends; E falls with
+  slew SE, its 50 % point w later.  tJ is J after E has fallen below 10 %
+  of VDD; at tJ every output must be within 10 % of a rail (else the run
+  fails); the width passes when the cell settled in V.
+- Search: wFS is tried first; if it passes, it is the value.  Otherwise
+  bisection between wFS (fails) and wFS + the write wait (must pass, else
+  the run fails), N = ceil(log2(write wait / 0.5 ps)) rounds, the passing
+  end written.
+
+## 8. Internal power (every output arc, every input pin)
+
+Energies in pJ per transition, the kit's convention: `internal_power`
+groups with `rise_power` and `fall_power`; output arcs on the template
+`power_lut_template (POWER_4x4)` (input_transition_time x
+total_output_net_capacitance), input pins on `passive_POWER_4x1`
+(input_transition_time) with a `when` condition.
+
+Output arcs (`internal_power` in the output pin, `related_pin` D or E):
+measured in the same instances and events as the delays (section 5).
+For instance k and a measured event whose input edge starts at t0 and
+whose deck waits until tend (section 5):
+
+    E = integral over [t0, tend] of -I(VVDDk) x VDD  (energy from the supply)
+        - P0 x (tend - t0)      (P0: the static supply power at t0)
+        - sum over outputs that rise of Cload x VDD^2
+    rise_power (or fall_power) of an output = E / (number of outputs that switched)
+
+`rise_power` is the event in which that output rises, `fall_power` the
+one in which it falls.  Only the supply's energy counts: the energy the
+input source delivers (the input pin's capacitance) belongs to the driving
+cell, and the load's C V^2 is the energy the supply delivers to charge
+the load on a rising output (half stored, half dissipated in the
+pull-up), which the kit takes out: its output-arc tables are flat against
+load.  An event switches every output of the cell (Q and Q_N, every bit of
+a multi-bit cell), and its energy is split equally among them, as the
+kit's sg13g2_dlhr_1 splits it between Q and Q_N.
+
+Input pins: measured in the pin decks (section 9) on the edges that
+switch no output.  For the edge starting at t0 and ending at t1, the
+window is [t0, t1 + 0.5 ns] (typ) or [t0, t1 + 0.8 ns] (slow); the
+energy is the supply's energy over the window less P0 x window, as above
+(no load term: no output switches, and this is checked: no output may
+cross 50 % in the window).  Conditions (`when`):
+
+| pin | when | edges |
+|---|---|---|
+| D | `!E&!Q` | D rises, D falls, with E low and Q low |
+| D | `!E&Q` | D falls, D rises, with E low and Q high |
+| E | `!D&!Q` | E falls and E rises with D low and Q low |
+| E | `D&Q` | E falls and E rises with D high and Q high |
+
+(multi-bit cells: a D pin's conditions name its own Q; E's name every D
+and Q, all bits alike; a cell with Q_N adds nothing: Q_N is !Q.)  An
+input edge that switches an output (D with E high, E rising with D not
+equal to Q) has its energy in the output arc and no pin group.
+
+## 9. Pin capacitance
+
+`capacitance`, `rise_capacitance`, `rise_capacitance_range`,
+`fall_capacitance`, `fall_capacitance_range` of every input pin, in pF,
+as the kit writes them.
+
+Deck: one per input slew of the delay axis, one instance at the least
+load.  For every measured input edge, starting at t0 and ending at t1 (the
+ends of the edge shape, section 2), the charge that the pin's own source
+delivers over [t0, t1], divided by VDD (the swing), is the capacitance of
+that edge in that state:
+
+| pin | states (each with a rising and a falling edge) |
+|---|---|
+| D | E high (Q follows); E low, Q low; E low, Q high |
+| E | D low, Q low; D high, Q high; rising only: D low with Q high (writes 0) and D high with Q low (writes 1) |
+
+`rise_capacitance` is the greatest over every state and slew of the
+rising edges (the heaviest load a driver sees), `rise_capacitance_range`
+(least, greatest) over the same set; likewise for fall; `capacitance` is
+the mean of `rise_capacitance` and `fall_capacitance`, as in the kit.
+
+## 10. Leakage
+
+`leakage_power` per state with its `when`, and `cell_leakage_power` the
+mean over the states, in pW.  States: E high with D = Q (each D value);
+E low with every combination of D and Q.
+
+Deck: DC, one instance per state, each with its own supply and input
+sources; each input reaches its pin through a 0 V source that reads its
+current.  A swept source carries every instance from the transparent
+start (E high, D = the state's Q) to the state: E falls to its level while
+the sweep goes 0 to 0.2, then D moves to its level while it goes 0.2 to 2,
+in 100 steps, so that the latch keeps its stored value; Q (and Q_N) are
+checked at the end.  The leakage of the state is the DC power delivered
+by every source at the last point: -VDD x I(VVDD) plus, for each input,
+V(pin) x I(into the pin) (an input held high feeds gate and junction
+leakage into the cell; one held low delivers no power).
+
+## 11. Correlation with the kit
+
+See `docs/correlation.md`: the characterizer run on the kit's
+sg13g2_dlhrq_1 (RESET_B tied high) and sg13g2_dlhr_1 (RESET_B tied high;
+it has Q and Q_N) from the kit's spice netlist, at typ, against the kit's
+typ Liberty, table kind by table kind (`make correlate`).  sg13g2_dlhq_1
+and sg13g2_dfrbp_1 are never used to tune the characterizer.
+
+## 12. Records
+
+Each run leaves, under its work folder (`build/<cell>/liberty/` for the
+views): one folder per corner with every deck, log and waveform, the
+edge table `shape.tab`, and `<cell>_<corner>.json`, the record of every
+measured figure (per state, per bit, per data value) before the least
+and greatest are taken.

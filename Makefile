@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all main test clean
+.PHONY: all main test correlate clean
 all: main
 
 # Builds dice_latch, its views, the two-bit macro and the block, and prints
@@ -18,6 +18,12 @@ main:
 # Runs tests/*.test under tcltest inside Magic; ends with "N passed, N failed".
 test:
 	$(MAGIC) tests/all.tcl
+
+# The characterizer run on the kit's sg13g2_dlhrq_1 and sg13g2_dlhr_1 at
+# typ, against the kit's typ Liberty; writes docs/correlation.md
+# (eslice specification, section 9).
+correlate:
+	python3 char/correlate.py --workdir build/correlate --out docs/correlation.md
 
 clean:
 	rm -rf build

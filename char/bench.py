@@ -50,13 +50,20 @@ class Cell:
         self.bits = [(b["d"], b["q"]) for b in desc["bits"]]
         if not self.bits:
             raise RuntimeError("cell %s has no bits" % self.name)
+        # the inverted output of each bit, or None
+        self.qn = [b.get("qn") for b in desc["bits"]]
+        if any(self.qn) and not all(self.qn):
+            raise RuntimeError("cell %s: either every bit or no bit has an inverted output"
+                               % self.name)
         self.buses = desc.get("buses", {})
         self.ties = {k.lower(): v for k, v in desc.get("ties", {}).items()}
         self.netlist = os.path.abspath(netlist)
         self.ports = subckt_ports(self.netlist, self.name)
         known = {self.enable.lower(), self.power.lower(), self.ground.lower()}
-        for d, q in self.bits:
+        for (d, q), qn in zip(self.bits, self.qn):
             known |= {d.lower(), q.lower()}
+            if qn:
+                known.add(qn.lower())
         low = [p.lower() for p in self.ports]
         missing = sorted(k for k in known if k not in low)
         extra = sorted(p for p in self.ports
@@ -67,6 +74,17 @@ class Cell:
                                % (self.name, " ".join(self.ports), missing, extra))
         self.nbits = len(self.bits)
 
+    def outputs(self, i):
+        """The output roles of bit i: (role, pin, inverted)."""
+        out = [("q%d" % i, self.bits[i][1], False)]
+        if self.qn[i]:
+            out.append(("qn%d" % i, self.qn[i], True))
+        return out
+
+    def roles(self):
+        """Every output role of the cell, bit by bit."""
+        return [r for i in range(self.nbits) for r, _, _ in self.outputs(i)]
+
     def instance(self, name, nets):
         """An X line; nets maps the role names e, vdd, vss, d<i>, q<i> to
         deck nets."""
@@ -75,6 +93,8 @@ class Cell:
         for i, (d, q) in enumerate(self.bits):
             role[d.lower()] = "d%d" % i
             role[q.lower()] = "q%d" % i
+            if self.qn[i]:
+                role[self.qn[i].lower()] = "qn%d" % i
         conn = []
         for p in self.ports:
             r = role.get(p.lower())
@@ -104,14 +124,17 @@ def wrap(line, width=100):
 class Bench:
     """One transient deck: sources E and D<i>, instances with loads.
 
-    Every instance shares the sources; instance k drives load loads[k] (pF)
-    on each of its outputs."""
+    Every instance shares the input sources and has its own supply source
+    (VVDD<k>), so that the energy each instance draws can be read apart.
+    insts is a list of load maps, one per instance: output role (q<i>,
+    qn<i>) -> load in pF; a role that is not named gets the least load of
+    the axis."""
 
-    def __init__(self, ctx, title, loads, tmax_ns=None):
+    def __init__(self, ctx, title, insts, tmax_ns):
         self.ctx = ctx
-        self.tmax = chardefs.TMAX_NS if tmax_ns is None else tmax_ns
+        self.tmax = tmax_ns * ctx.step_scale
         self.title = title
-        self.loads = list(loads)
+        self.insts = [dict(m) for m in insts]
         self.src = {"e": edges.Source(1)}
         for i in range(ctx.cell.nbits):
             self.src["d%d" % i] = edges.Source(0)
@@ -136,8 +159,11 @@ class Bench:
     def level(self, name):
         return self.src[name].level
 
-    def qnet(self, bit, inst):
-        return "q%d_%d" % (bit, inst)
+    def net(self, role, inst):
+        return "%s_%d" % (role, inst)
+
+    def load(self, role, inst):
+        return self.insts[inst].get(role, self.ctx.loads[0])
 
     # -- deck ---------------------------------------------------------------
     def deck(self, out):
@@ -153,22 +179,25 @@ class Bench:
              ".lib cornerMOSlv.lib %s" % c["model"],
              ".include %s" % ctx.cell.netlist,
              ".temp %g" % c["temp"],
-             "VVDD vdd 0 %g" % vdd,
              "VVSS vss 0 0"]
         for name in sorted(self.src):
             pts = self.src[name].pwl(ctx.shapes, vdd, tstop)
             L.append(wrap("V%s %s 0 PWL(%s)" % (name.upper(), name, edges.pwl_text(pts))))
-        for k, cl in enumerate(self.loads):
-            nets = {"e": "e", "vdd": "vdd", "vss": "vss"}
+        roles = ctx.cell.roles()
+        for k in range(len(self.insts)):
+            L.append("VVDD%d vdd%d 0 %g" % (k, k, vdd))
+            nets = {"e": "e", "vdd": "vdd%d" % k, "vss": "vss"}
             for i in range(ctx.cell.nbits):
                 nets["d%d" % i] = "d%d" % i
-                nets["q%d" % i] = self.qnet(i, k)
-                L.append("CL%d_%d %s 0 %.6gp" % (i, k, self.qnet(i, k), cl))
+            for r in roles:
+                nets[r] = self.net(r, k)
+                L.append("CL_%s_%d %s 0 %.6gp" % (r, k, self.net(r, k), self.load(r, k)))
             L.append(ctx.cell.instance("C%d" % k, nets))
         vecs = ["v(%s)" % n for n in sorted(self.src)]
         vecs += ["i(v%s)" % n for n in sorted(self.src)]
-        for k in range(len(self.loads)):
-            vecs += ["v(%s)" % self.qnet(i, k) for i in range(ctx.cell.nbits)]
+        for k in range(len(self.insts)):
+            vecs += ["v(%s)" % self.net(r, k) for r in roles]
+            vecs.append("i(vvdd%d)" % k)
         L += [".control",
               "tran %gp %.6gn 0 %gp" % (self.tmax * 1e3, tstop / NS, self.tmax * 1e3),
               "set wr_singlescale",
@@ -181,12 +210,14 @@ class Bench:
 
 def leak_deck(ctx, states, out):
     """DC deck for static leakage: one instance per state, each with its own
-    supply.  A swept source S drives, through behavioural sources, every
-    instance from a transparent start (E high, D = the state's Q) to the
-    state: E falls while S goes 0..0.2, then D moves to the state's D while
-    S goes 0.2..2, in small steps.  The sweep carries the stored value
-    along (each point starts from the last), so the latch keeps its Q; Q is
-    checked at the end."""
+    supply and its own input sources.  A swept source S drives, through
+    behavioural sources, every instance from a transparent start (E high,
+    D = the state's Q) to the state: E falls while S goes 0..0.2, then D
+    moves to the state's D while S goes 0.2..2, in small steps.  The sweep
+    carries the stored value along (each point starts from the last), so
+    the latch keeps its Q; Q is checked at the end.  Each input reaches its
+    pin through a 0 V source (VI<pin>_<k>) that reads the current the
+    input draws, so that the power every source delivers can be summed."""
     c = ctx.corner
     vdd = c["vdd"]
     cell = ctx.cell
@@ -201,16 +232,21 @@ def leak_deck(ctx, states, out):
         e, ds, qs = st
         L.append("VVDD%d vdd%d 0 %g" % (k, k, vdd))
         ea, eb = 1, e
-        L.append("BE%d e%d 0 V = %g * (%d + (%d - %d) * min(1, max(0, V(s) / 0.2)))"
+        L.append("BE%d es%d 0 V = %g * (%d + (%d - %d) * min(1, max(0, V(s) / 0.2)))"
                  % (k, k, vdd, ea, eb, ea))
+        L.append("VIE_%d es%d e%d 0" % (k, k, k))
         nets = {"e": "e%d" % k, "vdd": "vdd%d" % k, "vss": "vss"}
+        vecs += ["v(e%d)" % k, "i(vie_%d)" % k]
         for i in range(cell.nbits):
             a, b = qs[i], ds[i]
-            L.append("BD%d_%d d%d_%d 0 V = %g * (%d + (%d - %d) * min(1, max(0, (V(s) - 0.2) / 1.8)))"
+            L.append("BD%d_%d ds%d_%d 0 V = %g * (%d + (%d - %d) * min(1, max(0, (V(s) - 0.2) / 1.8)))"
                      % (i, k, i, k, vdd, a, b, a))
+            L.append("VID%d_%d ds%d_%d d%d_%d 0" % (i, k, i, k, i, k))
             nets["d%d" % i] = "d%d_%d" % (i, k)
-            nets["q%d" % i] = "q%d_%d" % (i, k)
-            vecs.append("v(q%d_%d)" % (i, k))
+            vecs += ["v(d%d_%d)" % (i, k), "i(vid%d_%d)" % (i, k)]
+            for r, _, _ in cell.outputs(i):
+                nets[r] = "%s_%d" % (r, k)
+                vecs.append("v(%s_%d)" % (r, k))
         L.append(cell.instance("L%d" % k, nets))
         vecs.append("i(vvdd%d)" % k)
     n = chardefs.LEAK_SWEEP_POINTS

@@ -24,69 +24,85 @@ DELAY_PCT = 50.0
 SLEW_LO_PCT = 20.0
 SLEW_HI_PCT = 80.0
 
-# Table axes: a subset of the kit's own input-slew and load indices, read
-# from the kit's typ Liberty (template TIMING_DELAY_7x7ds1).  Positions in
-# the kit's 7-point indices:
-#   input slews 0, 3, 5 -> 0.0186, 0.3294, 1.263 ns (covers the block's
-#                          1.00 ns max transition, eslice specification,
-#                          section 9)
-#   loads       0, 2, 4 -> 0.001, 0.039, 0.108 pF
-# The same three slews index the setup, hold and min_pulse_width tables.
+# Table axes (eslice specification, section 9): subsets of the kit's own
+# indices, read from the kit's typ Liberty, each holding the least and the
+# greatest kit index of its axis and four points.
+#   Delay, transition and output-arc internal power (template
+#   TIMING_DELAY_7x7ds1; positions in the kit's 7-point indices):
+#     input slews 0, 3, 5, 6 -> 0.0186, 0.3294, 1.263, 2.5074 ns
+#     loads       0, 2, 4, 6 -> 0.001, 0.039, 0.108, 0.3 pF
+#   Input-pin internal power (the kit's passive_POWER_7x1ds1): the same
+#     four input slews.
+#   Setup, hold and min pulse width: the kit's own CONSTRAINT_4x4 and
+#     mpw_CONSTRAINT_4x4 index, 0.0186, 0.51636, 1.263, 2.5074 ns, whole.
+# max_capacitance is the greatest load characterized (0.3 pF, the block's
+# limit of section 9) and max_transition the greatest input slew.
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
-SLEW_PICK = (0, 3, 5)
-LOAD_PICK = (0, 2, 4)
+KIT_CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+SLEW_PICK = (0, 3, 5, 6)
+LOAD_PICK = (0, 2, 4, 6)
 
-# Load on Q while setup, hold, min pulse width and pin capacitance are
-# measured: the smallest load index of the subset.
+# Load on every output while setup, hold, min pulse width, pin
+# capacitance and input-pin power are measured: the least load.
 CONSTRAINT_LOAD_POS = 0
-# Input slew of the edges that measure input pin capacitance: the smallest
-# slew index of the subset.
-PINCAP_SLEW_POS = 0
 
-# Searches (setup, hold, min pulse width): a bracket whose low end must
-# fail and whose high end must pass (both simulated first), then a fixed
-# count of bisection steps, set before the run from the bracket width so
-# that the last bracket is under RESOLUTION_NS or RESOLUTION_REL of the
-# larger input slew of the search, whichever is larger.  The value written
-# is the high (passing) end of the last bracket.
-RESOLUTION_NS = 0.002
-RESOLUTION_REL = 0.01
+# Searches (setup and hold together, min pulse width): a bracket whose
+# ends are simulated first (each end must give its expected outcome, or
+# the run fails), then a fixed count of bisection rounds, set before the
+# run from the bracket width, so that the last bracket is under
+# RESOLUTION_NS.  Setup is written as the captured end of its last
+# bracket, hold as the held end of its own, the pulse width as the
+# passing end: each on the safe side of its boundary by at most
+# RESOLUTION_NS.
+RESOLUTION_NS = 0.0005
 
-# Pass criteria of one latch capture (documented in the Liberty header).
-# The sample time is SAMPLE_AFTER ns (per corner) after E has fallen below
-# CLOSED_FRAC of the supply and every D edge has passed 1 - CLOSED_FRAC of
-# its swing.
-#  setup: Q is within SETTLE_FRAC of the new value's rail at the sample
-#         time, and Q's 50 % crossing toward the new value lies no later
-#         than PUSHOUT x (the D->Q delay with E held open) after D's 50 %
-#         point.
-#  hold:  Q never crosses 50 % toward the new value from the first edge of
-#         the phase to the sample time, and is within SETTLE_FRAC of the
-#         old value's rail at the sample time.
-#  min pulse width: Q is within SETTLE_FRAC of the new value's rail at the
-#         sample time after the E pulse.
+# Judging the state the cell settles in (eslice specification, section 9).
+# The judging time is JUDGE_NS (per corner) after the last input edge of
+# the event has passed: E below CLOSED_FRAC of the supply and every D edge
+# past 1 - CLOSED_FRAC of its swing (for a pulse: E back below
+# CLOSED_FRAC).  At the judging time every output must be within
+# SETTLE_FRAC of a rail (else the run fails: the cell has not settled);
+# the rail it is at is the state the cell settled in.
+#   setup passes when the cell settles in the new value;
+#   hold passes when the cell settles in the old value and Q never crossed
+#        50 % toward the new value between the first edge of the event and
+#        the judging time (a glitch through 50 % is an output transition);
+#   min pulse width passes when the pulse reaches full swing at the pin
+#        (its rising edge has ended, the pin at VDD, before its falling
+#        edge starts) and the cell settles in the new value, for both data
+#        values.
+# JUDGE_SCALE multiplies the judging time (the test that doubling it
+# moves no constraint by more than 2 ps uses 2).
 SETTLE_FRAC = 0.10
 CLOSED_FRAC = 0.10
-SAMPLE_AFTER = {"typ": 0.3, "slow": 0.5}
-PUSHOUT = 1.10
+JUDGE_NS = {"typ": 1.0, "slow": 2.0}
 
-# Transient settings: the largest time step (ns) of the delay runs, of the
-# pin capacitance run (a charge, read as an integral) and of the search
-# runs (setup, hold, pulse width), where only pass or fail is read (their
-# values moved by under 2 ps against 5 ps steps, typ, development runs
-# under build/chardev).  Each input edge is a PWL source whose points are
-# breakpoints, so steps are fine on input edges.
-TMAX_NS = 0.005
-TMAX_SEARCH_NS = 0.04
-TMAX_PINCAP_NS = 0.025
+# Largest time step of ngspice's transient (ns), per kind of deck.  Every
+# input edge is a PWL polyline of about a dozen vertices, and each vertex
+# is a breakpoint at which ngspice restarts with a step a tenth of the
+# distance to the next one, so the step inside an edge is tied to the
+# edge (a few ps on the fastest, 0.0186 ns edges); the largest step bounds
+# the step between vertices of slow edges and in the cell's own response.
+#   TMAX_NS: delay, transition and output-arc power decks;
+#   TMAX_SEARCH_NS: setup, hold and pulse width decks;
+#   TMAX_PIN_NS: pin capacitance and input-pin power decks.
+# STEP_SCALE multiplies all three (the test that halving the largest step
+# moves no constraint by more than 2 ps uses 0.5).
+TMAX_NS = 0.010
+TMAX_SEARCH_NS = 0.020
+TMAX_PIN_NS = 0.010
 
 # Write wait: time (ns) with E high after D has settled, so that the latch
 # holds D before the next event; checked on Q in every phase.
 WRITE_WAIT = {"typ": 0.35, "slow": 0.6}
 # Time (ns) left after an edge for the output to settle before the next
-# event of a delay phase, per pF of load plus a fixed part; checked.
+# event of a delay phase, per pF of load plus a fixed part; checked (Q
+# within 2 % of its rail at the end).
 DELAY_SETTLE_FIXED = {"typ": 0.5, "slow": 0.8}
 DELAY_SETTLE_PER_PF = {"typ": 12.0, "slow": 20.0}
+# Time (ns) after the end of an input edge that does not switch an output
+# (pin capacitance and input-pin power) before the next edge.
+PASSIVE_SETTLE = {"typ": 0.5, "slow": 0.8}
 
 # Leakage: DC sweep points of the state-setting continuation (10 for the
 # enable, the rest for the data inputs).
@@ -133,6 +149,28 @@ def kit_indices():
     return idx["index_1"], idx["index_2"]
 
 
+def kit_constraint_index():
+    """index_1 of the kit's CONSTRAINT_4x4 template (ns), which is also its
+    index_2 and the index of mpw_CONSTRAINT_4x4."""
+    path = kit_liberty("typ")
+    with open(path) as fh:
+        text = fh.read()
+    out = []
+    for name in (KIT_CONSTRAINT_TEMPLATE, "mpw_" + KIT_CONSTRAINT_TEMPLATE):
+        m = re.search(r"lu_table_template\s*\(\s*%s\s*\)\s*\{(.*?)\}" % name, text, re.S)
+        if not m:
+            raise RuntimeError("no template %s in %s" % (name, path))
+        for k in ("index_1", "index_2"):
+            mm = re.search(k + r'\s*\(\s*"([^"]*)"\s*\)', m.group(1))
+            if mm:
+                out.append([float(x) for x in mm.group(1).split(",")])
+    if len(out) != 3 or out[0] != out[1] or out[0] != out[2] or len(out[0]) != 4:
+        raise RuntimeError("the kit's constraint templates are not one 4-point index")
+    return out[0]
+
+
 def axes():
+    """(delay slews, loads, constraint slews): ns, pF, ns."""
     slews, loads = kit_indices()
-    return ([slews[i] for i in SLEW_PICK], [loads[i] for i in LOAD_PICK])
+    return ([slews[i] for i in SLEW_PICK], [loads[i] for i in LOAD_PICK],
+            kit_constraint_index())

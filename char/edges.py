@@ -162,6 +162,22 @@ class Shapes:
         self.raw = {True: rise, False: fall}
         self.cache = {}
 
+    def write_table(self, path):
+        """The simulated inverter edges as a table: for each point, the
+        time from the 50 % point in ps (of the inverter's own edge, as
+        simulated) and in units of its 20 %-80 % time, and the progress
+        0..1; rising edge first."""
+        with open(path, "w") as fh:
+            fh.write("# edge  t-t50 (ps)  (t-t50)/slew  progress (0..1)\n")
+            for rising in (True, False):
+                pts = self.raw[rising]
+                xs = [p[0] for p in pts]
+                ys = [p[1] for p in pts]
+                s = measure.crossing(xs, ys, 0.8, True) - measure.crossing(xs, ys, 0.2, True)
+                for x, y in pts:
+                    fh.write("%s %.4f %.6f %.6f\n" % ("rise" if rising else "fall",
+                                                       x * 1e12, x / s, y))
+
     def shape(self, slew, rising):
         key = (round(slew * 1e15), rising)
         if key not in self.cache:
@@ -277,14 +293,6 @@ class Source:
 
 def pwl_text(points):
     return " ".join("%.9e %.6e" % p for p in points)
-
-
-def write_shape_table(path, rise, fall):
-    with open(path, "w") as fh:
-        fh.write("# x (t-t50)/slew, y (0..1): rise then fall\n")
-        for name, p in (("rise", rise), ("fall", fall)):
-            for x, y in p:
-                fh.write("%s %.6f %.6f\n" % (name, x, y))
 
 
 def ensure_dir(d):

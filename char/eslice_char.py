@@ -13,7 +13,11 @@ bisection steps.  Any ngspice error, missing measurement or non-finite
 number stops the run with exit status 1 and writes no Liberty file.
 
 The cell is described by a small JSON file (char/cells/<cell>.json): its
-enable, supplies, and bits (one D and one Q pin each), and buses.
+enable, supplies, bits (one D and one Q pin each, and an inverted output
+Q_N where the cell has one), buses, and inputs tied to a supply.
+
+docs/characterization.md defines every Liberty entry and how it is
+measured.
 """
 import argparse
 import json
@@ -33,15 +37,12 @@ import libwrite  # noqa: E402
 import ngrun  # noqa: E402
 
 
-def run_round(ctx, groups, with_refs):
-    """One round of every search of a corner (round 0: both bracket ends
-    and the setup references), whole groups spread over MAX_PROCS decks.
-    Returns False when no search had a step left."""
-    glist = []
-    if with_refs:
-        glist.append([lambda b, di=di, v1=v1: ctx.ref_phase(b, di, v1)
-                      for di in range(len(ctx.slews)) for v1 in (1, 0)])
+def run_round(ctx, groups, with_first):
+    """One round of every search of a corner (round 0: the bracket ends),
+    whole groups spread over MAX_PROCS decks.  Returns False when no
+    search had a step left."""
     pending = []
+    glist = []
     for group in groups:
         # probe p of every search of the group, in group order, so that D
         # alternates from phase to phase
@@ -59,9 +60,7 @@ def run_round(ctx, groups, with_refs):
     if not pending:
         return False
     nparts = chardefs.MAX_PROCS
-    benches = [bench.Bench(ctx, "searches, part %d" % (k + 1),
-                           [ctx.loads[chardefs.CONSTRAINT_LOAD_POS]],
-                           chardefs.TMAX_SEARCH_NS)
+    benches = [bench.Bench(ctx, "searches, part %d" % (k + 1), [{}], chardefs.TMAX_SEARCH_NS)
                for k in range(nparts)]
     for items in glist:
         b = min(benches, key=lambda x: x.t)
@@ -75,8 +74,8 @@ def run_round(ctx, groups, with_refs):
         if len(sink) != 1:
             raise experiments.CharError("a probe of %s %s was not evaluated" % (s.kind, s.key))
         done.setdefault(id(s), (s, probes, {}))[2][p] = sink[0]
-    for s, probes, flags in done.values():
-        s.update(probes, [flags[p] for p in range(len(probes))])
+    for s, probes, outs in done.values():
+        s.update(probes, [outs[p] for p in range(len(probes))])
     return True
 
 
@@ -95,46 +94,54 @@ def evaluate(ctx, pairs):
                     fn(t, cols)
 
 
-def characterize(cell, cname, workdir, slews, loads):
-    ctx = experiments.Corner(cell, cname, workdir, slews, loads)
+def characterize(cell, cname, workdir, axes, judge_scale=1.0, step_scale=1.0, only=None):
+    """Every measurement of one corner (only="constraints": the shape and
+    the searches alone, for the tests of their stability)."""
+    ctx = experiments.Corner(cell, cname, workdir, axes, judge_scale, step_scale)
     ctx.run_shape()
     groups = ctx.searches()
-    # Stage 1: delay tables, pin capacitance, leakage (all independent).
-    stage = [ctx.job(ctx.delay_bench(si)) for si in range(len(slews))]
-    stage.append(ctx.job(ctx.pincap_bench()))
-    leakjob, states, leakout = ctx.leak_job()
-    ngrun.run_all([j for j, _, _ in stage] + [leakjob])
-    evaluate(ctx, [(b, out) for _, b, out in stage])
-    ctx.leak_evaluate(states, leakout)
-    # Stage 2: searches, bracket ends then a fixed count of bisection steps.
+    if only != "constraints":
+        # Stage 1: delay tables with output-arc power, pin capacitance
+        # with input-pin power, leakage (all independent).
+        stage = [ctx.job(ctx.delay_bench(si, li))
+                 for si in range(len(ctx.slews)) for li in range(len(ctx.loads))]
+        stage += [ctx.job(ctx.pin_bench(si)) for si in range(len(ctx.slews))]
+        leakjob, states, leakout = ctx.leak_job()
+        ngrun.run_all([j for j, _, _ in stage] + [leakjob])
+        # leakage first: the energies take out the static power of each state
+        ctx.leak_evaluate(states, leakout)
+        evaluate(ctx, [(b, out) for _, b, out in stage])
+    # Stage 2: searches, bracket ends then a fixed count of bisection rounds.
     run_round(ctx, groups, True)
     while run_round(ctx, groups, False):
         pass
     res = ctx.res
-    n = len(slews)
+    n = len(ctx.cslews)
     searches = [s for g in groups for s in g]
     for s in searches:
-        vals = s.result()
-        if s.kind in ("setup", "hold"):
+        if s.kind == "constraint":
             di, ei, v1 = s.key
-            for i, v in enumerate(vals):
-                res[s.kind].setdefault(i, {}).setdefault(v1, {})[(di, ei)] = v
+            setup, hold = s.result()
+            for i in range(len(setup)):
+                res["setup"].setdefault(i, {}).setdefault(v1, {})[(di, ei)] = setup[i]
+                res["hold"].setdefault(i, {}).setdefault(v1, {})[(di, ei)] = hold[i]
     for ei in range(n):
-        per = [s.result()[0] for s in searches if s.kind == "mpw" and s.key[0] == ei]
-        if len(per) != 2:
-            raise experiments.CharError("min pulse width at slew %d: %d searches" % (ei, len(per)))
-        res["mpw_each"][ei] = {s.key[1]: s.result()[0]
-                               for s in searches if s.kind == "mpw" and s.key[0] == ei}
-        res["mpw"][ei] = experiments.mpw_value(per)
+        each = {s.key[1]: s.result() for s in searches if s.kind == "mpw" and s.key[0] == ei}
+        if sorted(each) != [0, 1]:
+            raise experiments.CharError("min pulse width at slew %d: searches %s"
+                                        % (ei, sorted(each)))
+        res["mpw_each"][ei] = each
+        res["mpw"][ei] = experiments.mpw_value([each[1], each[0]])
     return ctx
 
 
-def header_text(cell, cname, slews, loads, source):
+def header_text(cell, cname, axes, source, judge_scale=1.0, step_scale=1.0):
     """The comment at the head of the Liberty file: what was simulated and
-    how each figure was defined."""
+    how each figure was defined (docs/characterization.md in full)."""
     c = chardefs.CORNERS[cname]
+    slews, loads, cslews = axes
     kit_slews, kit_loads = chardefs.kit_indices()
-    sa = chardefs.SAMPLE_AFTER[cname]
+    J = chardefs.JUDGE_NS[cname] * judge_scale
     cf = 100 * chardefs.CLOSED_FRAC
     sf = 100 * chardefs.SETTLE_FRAC
 
@@ -144,54 +151,64 @@ def header_text(cell, cname, slews, loads, source):
     paras = [
         "%s, %s corner: %s, %.2f V, %g C (eslice specification, section 9). "
         "Written by the eslice characterizer (char/eslice_char.py, ngspice in "
-        "batch) from %s." % (cell.name, cname, c["model"], c["vdd"], c["temp"], source),
+        "batch) from %s.  docs/characterization.md defines every entry and "
+        "how it is measured." % (cell.name, cname, c["model"], c["vdd"], c["temp"], source),
         "Thresholds as the kit's: delay at 50 % of input and output, slew "
         "20 %-80 %, slew_derate_from_library 1.",
-        "Axes: a subset of the kit's own indices (template %s of the kit's typ "
-        "Liberty): input slews %s ns (kit positions %s of %d); loads %s pF (kit "
-        "positions %s of %d).  Setup and hold tables: index_1 the D slew, "
-        "index_2 the E slew, the same values; min_pulse_width: the E slew; "
-        "%g pF on every output for these."
-        % (chardefs.KIT_TEMPLATE, fmt(slews),
+        "Axes, subsets of the kit's own indices holding the least and the "
+        "greatest of each: input slews %s ns (kit %s positions %s of %d); "
+        "loads %s pF (positions %s of %d); setup, hold and min_pulse_width on "
+        "the kit's %s index %s ns (index_1 the D slew, index_2 the E slew); "
+        "%g pF on every output for these, the pin capacitance and the "
+        "input-pin power."
+        % (fmt(slews), chardefs.KIT_TEMPLATE,
            ", ".join(str(i + 1) for i in chardefs.SLEW_PICK), len(kit_slews),
            fmt(loads), ", ".join(str(i + 1) for i in chardefs.LOAD_PICK),
-           len(kit_loads), loads[chardefs.CONSTRAINT_LOAD_POS]),
+           len(kit_loads), chardefs.KIT_CONSTRAINT_TEMPLATE, fmt(cslews),
+           loads[chardefs.CONSTRAINT_LOAD_POS]),
         "Input edges: the output edge of an inverter (0.74/1.12 um, fast input, "
         "50 fF load), scaled so that its 20 %-80 % time equals the index "
         "(char/edges.py).",
         "Arcs: D->Q with E held high; E->Q as E rises with D already at the "
         "new value.  Multi-bit cells: every bit is driven alike and measured "
         "on its own pins.",
-        "Setup and hold (D against the falling E, D's 50 %% point to E's): the "
-        "sample time is %g ns after E has fallen below %g %% and D has passed "
-        "%g %% of its swing.  Setup passes when Q is within %g %% of the new "
-        "rail at the sample time and Q's 50 %% point follows D's by at most "
-        "%g x the D->Q delay with E held open (same slews and load).  Hold "
-        "passes when Q never crosses 50 %% toward the new value and is within "
-        "%g %% of the old rail at the sample time.  min_pulse_width of E high "
-        "(50 %% to 50 %%): Q within %g %% of the new rail %g ns after the "
-        "pulse has fallen below %g %%, for both data values (the greater width "
-        "is written)."
-        % (sa, cf, 100 - cf, sf, chardefs.PUSHOUT, sf, sf, sa, cf),
-        "Each setup, hold and width is the passing end of a bracket whose ends "
-        "were simulated (low end fails, high end passes), then halved a fixed "
-        "number of times set by the bracket width, until it was under %g ps "
-        "or %g %% of the larger input slew, whichever is larger."
-        % (chardefs.RESOLUTION_NS * 1e3, chardefs.RESOLUTION_REL * 100),
-        "Pin capacitance: the charge drawn on %g ns edges, divided by the "
-        "supply; rise and fall are the greatest over the states tried, "
-        "capacitance their mean.  Leakage: DC supply power per state; "
-        "cell_leakage_power is their mean.  Not characterized: internal power, "
-        "wire loads." % slews[chardefs.PINCAP_SLEW_POS],
-        "Size: 3 x 3 tables (a subset of the kit's 7 x 7 and 4 x 4) and the "
-        "search resolution above are chosen so that one cell at both corners "
-        "runs within 4 minutes on 2 cores (ngspice, one thread per run, two "
-        "runs at once).",
+        "Setup and hold (D's 50 %% point against the falling E's) are judged "
+        "on the state the cell settles in, %g ns after E has fallen below %g %% "
+        "and D has passed %g %% of its swing: every output within %g %% of a "
+        "rail (else neither passes).  Setup: the earliest-closing E at which the "
+        "cell settles in the new value.  Hold: the latest D edge after which "
+        "the cell settles in the old value with Q never crossing 50 %% toward "
+        "the new one.  min_pulse_width of E high (50 %% to 50 %%): the "
+        "narrowest pulse that reaches full swing at the pin and after which "
+        "the cell settles in the new value, judged the same way, for both "
+        "data values (the greater is written)."
+        % (J, cf, 100 - cf, sf),
+        "Each is the end of a bisection bracket on its safe side: ends "
+        "simulated first, then a fixed count of halvings until it is under "
+        "%g ps.  Largest time step: %g ps in these searches, %g ps in the "
+        "delay and power runs (less on fast edges), %g ps in the pin runs; "
+        "the PWL vertices of each input edge are breakpoints."
+        % (chardefs.RESOLUTION_NS * 1e3, chardefs.TMAX_SEARCH_NS * 1e3 * step_scale,
+           chardefs.TMAX_NS * 1e3 * step_scale, chardefs.TMAX_PIN_NS * 1e3 * step_scale),
+        "Internal power (pJ per transition): the energy the supply delivers "
+        "from the start of the input edge until the cell has settled, less "
+        "what it delivers into the loads (C V^2 of an output that rises) and "
+        "less the static power over that window; split equally among the "
+        "outputs that switch.  "
+        "Input pins: the same for edges that switch no output, per state "
+        "(when).",
+        "Pin capacitance: the charge the pin's source delivers from the start "
+        "of its edge to its 50 % point, over half the swing, at every input "
+        "slew and state; rise and fall "
+        "capacitance the greatest, the range least to greatest, capacitance "
+        "the mean of rise and fall.  Leakage per state: the DC power "
+        "delivered by every source (the supply and each input at its level); "
+        "cell_leakage_power the mean.  Not characterized: wire loads.",
     ]
     out = []
     for p in paras:
         # a number and its unit stay on one line
-        p = re.sub(r" (?=(%|ns\b|pF\b|ps\b|fF\b|um\b|V\b|C\b|x\b))", "\0", p)
+        p = re.sub(r" (?=(%|ns\b|pF\b|ps\b|fF\b|um\b|V\b|C\b|x\b|pJ\b))", "\0", p)
         out += [l.replace("\0", " ") for l in textwrap.wrap(p, 74, break_on_hyphens=False)]
         out.append("")
     return "\n".join(out[:-1])
@@ -216,9 +233,17 @@ def main(argv=None):
     ap.add_argument("--area", type=float, default=None)
     ap.add_argument("--source", default=None,
                     help="how the netlist is named in the Liberty header")
+    ap.add_argument("--judge-scale", type=float, default=1.0,
+                    help="multiplies the judging time (stability test: 2)")
+    ap.add_argument("--step-scale", type=float, default=1.0,
+                    help="multiplies the largest time steps (stability test: 0.5)")
+    ap.add_argument("--only", choices=("constraints",), default=None,
+                    help="run the searches alone and write their record, no Liberty")
     a = ap.parse_args(argv)
     t_start = time.time()
     try:
+        if not (a.judge_scale > 0 and a.step_scale > 0):
+            raise RuntimeError("--judge-scale and --step-scale must be positive")
         with open(a.desc) as fh:
             desc = json.load(fh)
         cell = bench.Cell(desc, a.netlist)
@@ -226,14 +251,15 @@ def main(argv=None):
         for cn in corners:
             if cn not in chardefs.CORNERS:
                 raise RuntimeError("unknown corner %s" % cn)
-        slews, loads = chardefs.axes()
+        axes = chardefs.axes()
         os.makedirs(a.workdir, exist_ok=True)
         results = {}
         errors = []
 
         def worker(cn):
             try:
-                results[cn] = characterize(cell, cn, a.workdir, slews, loads)
+                results[cn] = characterize(cell, cn, a.workdir, axes, a.judge_scale,
+                                           a.step_scale, a.only)
             except Exception as e:  # noqa: BLE001 - reported below
                 errors.append((cn, e))
                 ngrun.abort.set()
@@ -252,14 +278,22 @@ def main(argv=None):
         texts = {}
         for cn in corners:
             ctx = results[cn]
-            texts[cn] = libwrite.write(
-                os.path.join(a.workdir, "%s_%s.lib" % (cell.name, chardefs.CORNERS[cn]["tag"])),
-                cell, cn, slews, loads, ctx.res, header_text(cell, cn, slews, loads, source),
-                a.area)
             with open(os.path.join(a.workdir, "%s_%s.json" % (cell.name, cn)), "w") as fh:
                 json.dump(plain(ctx.res), fh, indent=1)
+            if a.only:
+                continue
+            texts[cn] = libwrite.write(
+                os.path.join(a.workdir, "%s_%s.lib" % (cell.name, chardefs.CORNERS[cn]["tag"])),
+                cell, cn, axes, ctx.res,
+                header_text(cell, cn, axes, source, a.judge_scale, a.step_scale), a.area)
+        if a.only:
+            # the record of the searches: setup, hold and width per corner
+            with open(os.path.join(a.outdir, "%s_constraints.json" % cell.name), "w") as fh:
+                json.dump({cn: plain({k: results[cn].res[k]
+                                      for k in ("setup", "hold", "mpw", "mpw_each")})
+                           for cn in corners}, fh, indent=1, sort_keys=True)
         # Only now, with every corner complete, do the Liberty files appear.
-        for cn in corners:
+        for cn in texts:
             name = "%s_%s.lib" % (cell.name, chardefs.CORNERS[cn]["tag"])
             with open(os.path.join(a.outdir, name), "w") as fh:
                 fh.write(texts[cn])

@@ -1,6 +1,8 @@
-"""The measurements of one corner: delay and transition tables (D->Q while
-transparent, E->Q on the opening edge), setup, hold and min pulse width
-searches, input pin capacitance and leakage.
+"""The measurements of one corner: delay, transition and internal power
+of every output arc, setup and hold (searched together) and the minimum
+pulse width of E, input pin capacitance and input-pin internal power, and
+leakage (docs/characterization.md says what each one means and how it is
+measured).
 
 Every phase of a transient starts and ends with E high (the latch
 transparent), so the state at the start of each phase is set by D alone
@@ -24,8 +26,50 @@ class CharError(Exception):
     pass
 
 
+def upward(t, v, t0, t1, noise):
+    """The upward variation of v over [t0, t1]: the sum of its rises, each
+    counted from the lowest point before it, ignoring wiggles under noise
+    (a load's charge that came through the cell's pull-up is C times this)."""
+    base = measure.value_at(t, v, t0)
+    total = 0.0
+    for j in range(len(t)):
+        if t[j] <= t0:
+            continue
+        x = v[j] if t[j] < t1 else measure.value_at(t, v, t1)
+        if x < base:
+            base = x
+        elif x - base > noise:
+            total += x - base
+            base = x
+        if t[j] >= t1:
+            break
+    return total
+
+
+def energy_pj(t, cols, k, loads, vdd, t0, t1, p_static):
+    """Internal energy (pJ) of instance k over [t0, t1]: the energy its
+    supply source delivers, less the energy it delivers into the loads
+    (VDD times each load's capacitance times the upward variation of its
+    output: the charge that came through the cell's pull-up), less the
+    static power p_static (W, the supply's DC power in the state the cell
+    settles in, from the leakage run) times the window.  ngspice's current
+    of a voltage source flows into its + terminal, so the supply delivers
+    -V * I(VVDD).  (A capacitor's current in the trapezoidal method can
+    alternate from step to step while its voltage stays put; its integral
+    is exact, its samples are not, so only integrals and voltages are
+    used.)"""
+    e = -measure.integral(t, cols["i(vvdd%d)" % k], t0, t1) * vdd
+    for role, cl in loads.items():
+        e -= vdd * cl * 1e-12 * upward(t, cols["v(%s_%d)" % (role, k)], t0, t1, UPWARD_NOISE)
+    return (e - p_static * (t1 - t0)) * 1e12
+
+
+# Wiggles of an output's voltage (V) not counted as charging its load.
+UPWARD_NOISE = 1e-4
+
+
 class Corner:
-    def __init__(self, cell, cname, workdir, slews, loads):
+    def __init__(self, cell, cname, workdir, axes, judge_scale=1.0, step_scale=1.0):
         self.cell = cell
         self.cname = cname
         self.corner = chardefs.CORNERS[cname]
@@ -35,13 +79,18 @@ class Corner:
         if os.path.isdir(self.dir):
             shutil.rmtree(self.dir)
         ngrun.prepare(self.dir)
+        slews, loads, cslews = axes
         self.slews = [s * NS for s in slews]
         self.loads = list(loads)
+        self.cslews = [s * NS for s in cslews]
+        self.judge = chardefs.JUDGE_NS[cname] * judge_scale * NS
+        self.step_scale = step_scale
         self.shapes = None
         self.res = {"dq": {}, "eq": {}, "setup": {}, "hold": {}, "mpw": {},
-                    "mpw_each": {}, "cap": {}, "leak": []}
-        self.dref = {}
+                    "mpw_each": {}, "cap": {}, "pinpower": {}, "leak": []}
         self.ndeck = 0
+        # the supply's DC power (W) per state (e, ds, qs), from the leakage run
+        self.leak_supply = {}
         self.write_wait = chardefs.WRITE_WAIT[cname] * NS
 
     # ------------------------------------------------------------------
@@ -49,8 +98,8 @@ class Corner:
         text = edges.shape_deck(self.cname, self.corner, "shape.txt")
         ngrun.run_deck(self.dir, "shape", text, ["shape.txt"])
         rise, fall = edges.shapes_from_wrdata(os.path.join(self.dir, "shape.txt"), self.vdd)
-        edges.write_shape_table(os.path.join(self.dir, "shape.tab"), rise, fall)
         self.shapes = edges.Shapes(rise, fall)
+        self.shapes.write_table(os.path.join(self.dir, "shape.tab"))
 
     def job(self, b):
         """A deck job for bench b; returns (job, bench, out)."""
@@ -60,19 +109,45 @@ class Corner:
         return (self.dir, name, b.deck(out), [out]), b, out
 
     # -- helpers --------------------------------------------------------
-    def q(self, cols, bit, inst=0):
-        return cols["v(q%d_%d)" % (bit, inst)]
+    def wave(self, cols, role, inst=0):
+        return cols["v(%s_%d)" % (role, inst)]
+
+    def out_level(self, level, inverted):
+        """The rail (0 or 1) of an output when its bit holds level."""
+        return 1 - level if inverted else level
 
     def expect_level(self, t, cols, bit, inst, at, level, what):
-        v = measure.value_at(t, self.q(cols, bit, inst), at)
-        if abs(v - level * self.vdd) > chardefs.SETTLE_FRAC * self.vdd:
-            raise CharError("%s: Q of bit %d is %.3f V at %.4g s, expected %s (%s)"
-                            % (self.cname, bit, v, at, "high" if level else "low", what))
+        """Every output of bit within SETTLE_FRAC of the rail of level."""
+        for role, pin, inv in self.cell.outputs(bit):
+            v = measure.value_at(t, self.wave(cols, role, inst), at)
+            want = self.out_level(level, inv)
+            if abs(v - want * self.vdd) > chardefs.SETTLE_FRAC * self.vdd:
+                raise CharError("%s: %s is %.3f V at %.4g s, expected %s (%s)"
+                                % (self.cname, pin, v, at, "high" if want else "low", what))
+
+    def settled_state(self, t, cols, bit, inst, at):
+        """The value (0 or 1) bit i has settled in at time at: Q within
+        SETTLE_FRAC of a rail and the inverted output, if any, within
+        SETTLE_FRAC of the other rail; None when it has not settled (an
+        output between, or Q_N not the complement of Q)."""
+        level = None
+        for role, pin, inv in self.cell.outputs(bit):
+            v = measure.value_at(t, self.wave(cols, role, inst), at)
+            if v >= (1 - chardefs.SETTLE_FRAC) * self.vdd:
+                lv = self.out_level(1, inv)
+            elif v <= chardefs.SETTLE_FRAC * self.vdd:
+                lv = self.out_level(0, inv)
+            else:
+                return None
+            if level is not None and lv != level:
+                return None
+            level = lv
+        return level
 
     def write(self, b, level):
         """With E high, move every D to level (a fast ramp) and wait until
         the latch has written it; returns the time the wait ends.  Checked
-        on Q."""
+        on the outputs."""
         slew = self.slews[0]
         if all(b.level("d%d" % i) == level for i in range(self.cell.nbits)):
             # D is already there and the phase before ended with E high
@@ -85,7 +160,7 @@ class Corner:
                 end = max(end, b.edge("d%d" % i, level, t50, slew, False))
             tw = end + self.write_wait
         for i in range(self.cell.nbits):
-            for k in range(len(b.loads)):
+            for k in range(len(b.insts)):
                 b.evals.append((0, lambda t, c, i=i, k=k, tw=tw:
                                 self.expect_level(t, c, i, k, tw, level, "after a write")))
         b.t = tw
@@ -100,13 +175,38 @@ class Corner:
         b.t = end + self.write_wait
         return t50
 
-    # -- delay tables -----------------------------------------------------
-    def delay_bench(self, si):
-        """All loads at once (one instance per load), input slew si."""
+    def expect_steady(self, t, cols, bit, inst, t0, t1, level):
+        """No output of bit crosses 50 % in [t0, t1], and each is at the
+        rail of level at t1."""
+        for role, pin, inv in self.cell.outputs(bit):
+            want = self.out_level(level, inv)
+            if measure.crosses(t, self.wave(cols, role, inst), 0.5 * self.vdd, want == 0, t0, t1):
+                raise CharError("%s: %s changed while the latch was closed" % (self.cname, pin))
+        self.expect_level(t, cols, bit, inst, t1, level, "closed latch")
+
+    # -- delay, transition and output-arc internal power ------------------
+    def delay_insts(self, li):
+        """Instances of the delay deck of load li: (kind, load index, load
+        map).  kind is 'q' (every Q loaded with the load) or 'qn' (every
+        inverted output loaded, Q at the least load)."""
+        kinds = ["q"] + (["qn"] if any(self.cell.qn) else [])
+        out = []
+        for kind in kinds:
+            m = {}
+            for i in range(self.cell.nbits):
+                m["%s%d" % (kind, i)] = self.loads[li]
+            out.append((kind, li, m))
+        return out
+
+    def delay_bench(self, si, li):
+        """One deck per input slew si and load li (one instance per output
+        kind), so that each waits only as long as its own load needs."""
         s = self.slews[si]
-        b = bench.Bench(self, "delay slew %.4g ns" % (s / NS), self.loads)
+        insts = self.delay_insts(li)
+        b = bench.Bench(self, "delay slew %.4g ns load %g pF" % (s / NS, self.loads[li]),
+                        [m for _, _, m in insts], chardefs.TMAX_NS)
         settle = (chardefs.DELAY_SETTLE_FIXED[self.cname]
-                  + chardefs.DELAY_SETTLE_PER_PF[self.cname] * max(self.loads)) * NS
+                  + chardefs.DELAY_SETTLE_PER_PF[self.cname] * self.loads[li]) * NS
         nb = self.cell.nbits
 
         def arc(kind, src, level, qlevel):
@@ -119,11 +219,10 @@ class Corner:
             tend = t50 + b.post(s, level == 1) + settle
             b.t = tend
             t0 = t50 - b.pre(s, level == 1)
-            for i in range(nb):
-                for k in range(len(self.loads)):
-                    b.evals.append((1, lambda t, c, i=i, k=k, t0=t0, t50=t50, tend=tend:
-                                    self.measure_arc(t, c, kind, i, k, si, qlevel,
-                                                     t0, t50, tend)))
+            for k, (ikind, li, m) in enumerate(insts):
+                b.evals.append((1, lambda t, c, k=k, ikind=ikind, li=li, t0=t0, t50=t50, tend=tend:
+                                self.measure_arc(t, c, kind, k, ikind, si, li, qlevel,
+                                                 t0, t50, tend)))
 
         def quiet(src, level, hold):
             # an edge that is not measured: a fast ramp
@@ -138,7 +237,7 @@ class Corner:
             b.t = t50 + b.post(sq, level == 1, False) + 0.3 * NS
             tend = b.t
             for i in range(nb):
-                for k in range(len(self.loads)):
+                for k in range(len(insts)):
                     b.evals.append((0, lambda t, c, i=i, k=k, t0=t0, tend=tend:
                                     self.expect_steady(t, c, i, k, t0, tend, hold)))
 
@@ -153,73 +252,148 @@ class Corner:
         arc("eq", "e", 1, 0)        # E rises, Q falls
         return b
 
-    def expect_steady(self, t, cols, bit, inst, t0, t1, level):
-        q = self.q(cols, bit, inst)
-        thr = 0.5 * self.vdd
-        if measure.crosses(t, q, thr, level == 0, t0, t1):
-            raise CharError("%s: Q of bit %d changed while the latch was closed"
-                            % (self.cname, bit))
-        self.expect_level(t, cols, bit, inst, t1, level, "closed latch")
-
-    def measure_arc(self, t, cols, kind, bit, inst, si, qlevel, t0, t50, tend):
-        q = self.q(cols, bit, inst)
-        rising = qlevel == 1
-        tq = measure.crossing(t, q, 0.5 * self.vdd, rising, t0, tend)
-        tr = measure.slew(t, q, self.vdd, rising, t0, tend)
-        self.expect_level(t, cols, bit, inst, tend, qlevel, "settled after the arc")
-        vend = measure.value_at(t, q, tend)
-        if abs(vend - qlevel * self.vdd) > 0.02 * self.vdd:
-            raise CharError("%s: Q of bit %d has not settled within 2 %% by the end of"
-                            " its delay phase" % (self.cname, bit))
-        d = (tq - t50) / NS
-        tr = tr / NS
-        edge = "rise" if rising else "fall"
-        key = (si, inst)
-        self.res[kind].setdefault(bit, {}).setdefault(edge, {})[key] = (
-            measure.finite(d, "delay"), measure.finite(tr, "transition"))
-
-    # -- pin capacitance --------------------------------------------------
-    def pincap_bench(self):
-        s = self.slews[chardefs.PINCAP_SLEW_POS]
-        load = self.loads[chardefs.CONSTRAINT_LOAD_POS]
-        b = bench.Bench(self, "input capacitance", [load], chardefs.TMAX_PINCAP_NS)
+    def measure_arc(self, t, cols, kind, k, ikind, si, li, qlevel, t0, t50, tend):
+        """Delay and transition of the loaded outputs of instance k, and the
+        internal energy of the event, split equally among the outputs that
+        switched (every output of the cell switches in these arcs)."""
+        vdd = self.vdd
+        switched = []
+        for i in range(self.cell.nbits):
+            for role, pin, inv in self.cell.outputs(i):
+                rising = self.out_level(qlevel, inv) == 1
+                w = self.wave(cols, role, k)
+                tq = measure.crossing(t, w, 0.5 * vdd, rising, t0, tend)
+                vend = measure.value_at(t, w, tend)
+                if abs(vend - (vdd if rising else 0.0)) > 0.02 * vdd:
+                    raise CharError("%s: %s has not settled within 2 %% by the end of its"
+                                    " delay phase" % (self.cname, pin))
+                switched.append((role, rising, tq))
         nb = self.cell.nbits
-        gap = 1.0 * NS + self.write_wait
+        after = (1, (qlevel,) * nb, (qlevel,) * nb)
+        loads = {r: self.delay_insts(li)[k][2].get(r, self.loads[0]) for r in self.cell.roles()}
+        e = energy_pj(t, cols, k, loads, vdd, t0, tend, self.leak_supply[after])
+        e_each = e / len(switched)
+        for role, rising, tq in switched:
+            if not role.startswith(ikind) or not role[len(ikind):].isdigit():
+                continue
+            tr = measure.slew(t, self.wave(cols, role, k), vdd, rising, t0, tend)
+            d = (tq - t50) / NS
+            edge = "rise" if rising else "fall"
+            self.res[kind].setdefault(role, {}).setdefault(edge, {})[(si, li)] = (
+                measure.finite(d, "delay"), measure.finite(tr / NS, "transition"),
+                measure.finite(e_each, "internal energy"))
 
-        def step(name, level, pin, cond):
-            t50 = b.t + b.pre(s, level == 1)
-            b.edge(name, level, t50, s)
-            t0 = t50 - b.pre(s, level == 1)
-            b.t = t50 + b.post(s, level == 1) + gap
-            t1 = b.t
-            b.evals.append((1, lambda t, c, t0=t0, t1=t1:
-                            self.measure_cap(t, c, name, pin, level, cond, t0, t1)))
+    # -- pin capacitance and input-pin internal power ----------------------
+    def pin_bench(self, si):
+        """One instance at the least load; every input edge at slew si in
+        every state of the docs.  Each measured edge gives the pin's
+        capacitance (the charge its source delivers from the start of the
+        edge to its 50 % point, over half the swing); an edge that switches no output also gives the pin's
+        internal energy (the supply's, less its static power)."""
+        s = self.slews[si]
+        b = bench.Bench(self, "pins slew %.4g ns" % (s / NS), [{}], chardefs.TMAX_PIN_NS)
+        nb = self.cell.nbits
+        settle = chardefs.PASSIVE_SETTLE[self.cname] * NS
+        cell = self.cell
 
+        # the state of the cell, followed edge by edge
+        st = {"e": 1, "d": [0] * nb, "q": [0] * nb}
+
+        def follow(name, level):
+            if name == "e":
+                st["e"] = level
+            else:
+                st["d"][int(name[1:])] = level
+            if st["e"] == 1:
+                st["q"] = list(st["d"])
+            return (st["e"], tuple(st["d"]), tuple(st["q"]))
+
+        def fast(name, level):
+            sq = self.slews[0]
+            t50 = b.t + b.pre(sq, level == 1, False)
+            b.t = b.edge(name, level, t50, sq, False) + self.write_wait
+            follow(name, level)
+
+        def measured(name, level, pin, cond, when, quiet_bits):
+            rising = level == 1
+            t50 = b.t + b.pre(s, rising)
+            t0 = t50 - b.pre(s, rising)
+            t1 = b.edge(name, level, t50, s)
+            if t1 == t50:
+                raise CharError("pin bench: %s is already at %d" % (name, level))
+            t2 = t1 + settle
+            b.t = t2
+            after = follow(name, level)
+            b.evals.append((1, lambda t, c, t0=t0, t50=t50, t2=t2, after=after:
+                            self.measure_pin(t, c, name, pin, level, si, cond, when,
+                                             quiet_bits, after, t0, t50, t2)))
+
+        allbits = list(range(nb))
+        qstate = lambda v: "&".join(("" if v else "!") + q for _, q in cell.bits)
+        dqstate = lambda v: "&".join("%s%s&%s%s" % ("" if v else "!", d, "" if v else "!", q)
+                                     for d, q in cell.bits)
+        en = cell.enable
+        # D pins.  Start: E high, D low, Q low.
         for i in range(nb):
-            step("d%d" % i, 1, self.cell.bits[i][0], "E")
-            step("d%d" % i, 0, self.cell.bits[i][0], "E")
-        step("e", 0, self.cell.enable, "!D")
+            d, q = cell.bits[i]
+            dn = "d%d" % i
+            measured(dn, 1, d, "%s (Q follows)" % en, None, None)
+            measured(dn, 0, d, "%s (Q follows)" % en, None, None)
+            fast("e", 0)
+            measured(dn, 1, d, "!%s&!%s" % (en, q), "!%s&!%s" % (en, q), [i])
+            measured(dn, 0, d, "!%s&!%s" % (en, q), "!%s&!%s" % (en, q), [i])
+            fast("e", 1)
+            fast(dn, 1)
+            fast("e", 0)
+            measured(dn, 0, d, "!%s&%s" % (en, q), "!%s&%s" % (en, q), [i])
+            measured(dn, 1, d, "!%s&%s" % (en, q), "!%s&%s" % (en, q), [i])
+            fast("e", 1)
+            fast(dn, 0)
+        # E.  E high, every D low, every Q low.
+        measured("e", 0, en, dqstate(0), dqstate(0), allbits)
+        measured("e", 1, en, dqstate(0), dqstate(0), allbits)
         for i in range(nb):
-            step("d%d" % i, 1, self.cell.bits[i][0], "!E&!Q")
-        step("e", 1, self.cell.enable, "D, writing")
-        step("e", 0, self.cell.enable, "D")
+            fast("d%d" % i, 1)
+        measured("e", 0, en, dqstate(1), dqstate(1), allbits)
+        measured("e", 1, en, dqstate(1), dqstate(1), allbits)
+        fast("e", 0)
         for i in range(nb):
-            step("d%d" % i, 0, self.cell.bits[i][0], "!E&Q")
-        step("e", 1, self.cell.enable, "!D, writing")
+            fast("d%d" % i, 0)
+        measured("e", 1, en, "writing 0 (%s)" % qstate(1), None, None)
+        fast("e", 0)
+        for i in range(nb):
+            fast("d%d" % i, 1)
+        measured("e", 1, en, "writing 1 (%s)" % qstate(0), None, None)
         return b
 
-    def measure_cap(self, t, cols, name, pin, level, cond, t0, t1):
+    def measure_pin(self, t, cols, name, pin, level, si, cond, when, quiet_bits, after,
+                    t0, t50, t2):
         i = cols["i(v%s)" % name]
         # The source's current flows into its + terminal; the charge it
-        # delivers to the pin is minus the integral.
-        qc = -measure.integral(t, i, t0, t1)
-        c = qc / (self.vdd if level == 1 else -self.vdd) * 1e12
+        # delivers to the pin from the start of its edge to its 50 % point,
+        # over half the swing: the capacitance a driver charges until its
+        # own delay threshold.
+        qc = -measure.integral(t, i, t0, t50)
+        c = qc / (0.5 * self.vdd if level == 1 else -0.5 * self.vdd) * 1e12
         if not (c > 0):
             raise CharError("%s: pin %s drew no charge on its %s edge (%g pF)"
                             % (self.cname, pin, "rising" if level else "falling", c))
         edge = "rise" if level == 1 else "fall"
         self.res["cap"].setdefault(pin, {}).setdefault(edge, []).append(
-            (measure.finite(c, "capacitance"), cond))
+            (measure.finite(c, "capacitance"), si, cond))
+        if when is None:
+            return
+        for bit in quiet_bits:
+            for role, opin, inv in self.cell.outputs(bit):
+                w = self.wave(cols, role, 0)
+                if measure.crosses(t, w, 0.5 * self.vdd, True, t0, t2) or \
+                        measure.crosses(t, w, 0.5 * self.vdd, False, t0, t2):
+                    raise CharError("%s: %s switched on a %s edge of %s meant to switch no"
+                                    " output (%s)" % (self.cname, opin, edge, pin, when))
+        loads = {r: self.loads[0] for r in self.cell.roles()}
+        e = energy_pj(t, cols, 0, loads, self.vdd, t0, t2, self.leak_supply[after])
+        self.res["pinpower"].setdefault(pin, {}).setdefault(when, {}).setdefault(edge, {})[si] = \
+            measure.finite(e, "input-pin energy")
 
     # -- leakage ------------------------------------------------------------
     def leak_states(self):
@@ -244,17 +418,26 @@ class Corner:
         return (self.dir, name, text, [out]), states, out
 
     def leak_evaluate(self, states, out):
+        """Leakage per state: the DC power delivered by every source, the
+        supply and each input source at its level (-V * I of each)."""
         s, cols = edges.read_wrdata(os.path.join(self.dir, out))
         if abs(s[-1] - 2.0) > 1e-6:
             raise CharError("%s: the leakage sweep ended at %g, not 2" % (self.cname, s[-1]))
         for k, (e, ds, qs) in enumerate(states):
             for i in range(self.cell.nbits):
-                v = cols["v(q%d_%d)" % (i, k)][-1]
-                if abs(v - qs[i] * self.vdd) > chardefs.SETTLE_FRAC * self.vdd:
-                    raise CharError("%s: leakage state %d: Q of bit %d is %.3f V, expected %d"
-                                    % (self.cname, k, i, v, qs[i]))
-            cur = -cols["i(vvdd%d)" % k][-1]
-            p = cur * self.vdd * 1e12
+                for role, pin, inv in self.cell.outputs(i):
+                    v = cols["v(%s_%d)" % (role, k)][-1]
+                    want = self.out_level(qs[i], inv)
+                    if abs(v - want * self.vdd) > chardefs.SETTLE_FRAC * self.vdd:
+                        raise CharError("%s: leakage state %d: %s is %.3f V, expected %d"
+                                        % (self.cname, k, pin, v, want))
+            p = -cols["i(vvdd%d)" % k][-1] * self.vdd
+            self.leak_supply[(e, tuple(ds), tuple(qs))] = p
+            # input sources: V(pin) times the current into the pin
+            p += cols["v(e%d)" % k][-1] * cols["i(vie_%d)" % k][-1]
+            for i in range(self.cell.nbits):
+                p += cols["v(d%d_%d)" % (i, k)][-1] * cols["i(vid%d_%d)" % (i, k)][-1]
+            p *= 1e12
             if not (p > 0) or not math.isfinite(p):
                 raise CharError("%s: leakage state %d draws %g pW" % (self.cname, k, p))
             self.res["leak"].append(((e, ds, qs), p))
@@ -262,207 +445,272 @@ class Corner:
     # -- searches -----------------------------------------------------------
     def searches(self):
         """Every search of this corner, in groups that share their slews
-        and step count: setup and hold per (D slew, E slew) for a rising
-        and a falling D, min pulse width per E slew for both data values.
-        In each group D alternates, so no phase needs an extra D edge."""
+        and round count: setup and hold together per (D slew, E slew) for
+        a rising and a falling D, min pulse width per E slew for both data
+        values.  In each group D alternates, so no phase needs an extra D
+        edge."""
         out = []
-        n = len(self.slews)
+        n = len(self.cslews)
         nb = self.cell.nbits
         for di in range(n):
             for ei in range(n):
-                group = [Search(self, kind, (di, ei, v1), nb)
-                         for kind in ("setup", "hold") for v1 in (1, 0)]
-                steps = max(s.steps for s in group)
-                for s in group:
-                    s.steps = steps
-                out.append(group)
+                out.append([ConstraintSearch(self, (di, ei, v1), nb) for v1 in (1, 0)])
         for ei in range(n):
-            group = [Search(self, "mpw", (ei, v1), 1) for v1 in (1, 0)]
+            out.append([MpwSearch(self, (ei, v1)) for v1 in (1, 0)])
+        for group in out:
             steps = max(s.steps for s in group)
             for s in group:
                 s.steps = steps
-            out.append(group)
         return out
 
-    def ref_phase(self, b, di, v1):
-        """D->Q delay with E held open: the reference of the setup pushout."""
-        sD = self.slews[di]
-        self.write(b, 1 - v1)
-        t50 = b.t + b.pre(sD, v1 == 1)
-        end = t50
-        for i in range(self.cell.nbits):
-            end = b.edge("d%d" % i, v1, t50, sD)
-        t0 = t50 - b.pre(sD, v1 == 1)
-        b.t = end + self.write_wait
 
-        def ev(t, c, t0=t0, t50=t50, tend=b.t):
-            for i in range(self.cell.nbits):
-                tq = measure.crossing(t, self.q(c, i), 0.5 * self.vdd, v1 == 1, t0, tend)
-                self.dref[(di, v1, i)] = (tq - t50)
-        b.evals.append((0, ev))
+def _steps(width, res):
+    return max(1, int(math.ceil(math.log2(width / res))))
 
 
-class Search:
-    """Bisection of one setup, hold or min pulse width value.  Pass is
-    monotone in x: a larger x passes.  The bracket [lo, hi] starts at
-    values that must fail and pass; both are simulated first."""
+class ConstraintSearch:
+    """Setup and hold of one D edge (v1 the new value) at one pair of D
+    and E slews, per bit, searched together.  x is the setup offset, E's
+    50 % point minus D's (s); a probe at x gives per bit
+      'S' the cell settles in the new value (setup passes),
+      'H' it settles in the old value and Q never crossed 50 % toward the
+          new one (hold passes),
+      'N' it settles in the old value after Q crossed 50 % (neither).
+    Setup passes for x at or above its boundary, hold for x at or below
+    its own; both brackets start as one, [lo, hi] with lo 'H' and hi 'S'
+    (simulated first), and split when a probe gives 'N'."""
 
-    def __init__(self, ctx, kind, key, n):
+    kind = "constraint"
+
+    def __init__(self, ctx, key, n):
         self.ctx = ctx
-        self.kind = kind
         self.key = key
         self.n = n
         lo, hi = self.bracket()
-        self.lo = [lo] * n
-        self.hi = [hi] * n
+        self.br = [[lo, hi, lo, hi] for _ in range(n)]   # lo_h, hi_h, lo_s, hi_s
         self.round = 0
-        # Bisection steps: a fixed count set by the bracket and the slews
-        # (chardefs, RESOLUTION_NS and RESOLUTION_REL).
-        if kind == "mpw":
-            smax = ctx.slews[key[0]]
-        else:
-            smax = max(ctx.slews[key[0]], ctx.slews[key[1]])
-        res = max(chardefs.RESOLUTION_NS * NS, chardefs.RESOLUTION_REL * smax)
-        self.res = res
-        self.steps = max(1, int(math.ceil(math.log2((hi - lo) / res))))
+        self.res = chardefs.RESOLUTION_NS * NS
+        self.steps = _steps(hi - lo, self.res)
 
     def bracket(self):
         c = self.ctx
         sh = c.shapes
-        ww = c.write_wait
-        if self.kind == "mpw":
-            sE = c.slews[self.key[0]]
-            return 0.0, sh.span(sE, True)[1] + sh.span(sE, False)[0] + ww
         di, ei, v1 = self.key
-        sD, sE = c.slews[di], c.slews[ei]
-        d_pre, d_post = sh.span(sD, v1 == 1)
-        e_pre, e_post = sh.span(sE, False)
-        if self.kind == "setup":
-            # lo: D starts to move 0.1 ns after E has finished falling.
-            # hi: D has settled a write wait before E starts to fall.
-            return -(e_post + d_pre + 0.1 * NS), d_post + e_pre + ww
-        # hold, lo: D has settled a write wait before E starts to fall.
-        # hold, hi: D starts to move 0.1 ns after E has finished falling.
-        return -(d_post + e_pre + ww), e_post + d_pre + 0.1 * NS
+        sD, sE = c.cslews[di], c.cslews[ei]
+        ww = c.write_wait
+        # hi: D has passed 90 % of its swing a write wait before E has
+        #     fallen to 90 % (the latch still open): captured.
+        # lo: D has not yet reached 10 % of its swing 0.1 ns after E has
+        #     fallen to 10 % (the latch closed): held.
+        d90 = sh.at(0.9, v1 == 1, sD)
+        d10 = sh.at(0.1, v1 == 1, sD)
+        e90 = sh.at(0.1, False, sE)     # fall progress 0.1: E at 90 %
+        e10 = sh.at(0.9, False, sE)     # fall progress 0.9: E at 10 %
+        hi = d90 - e90 + ww
+        lo = -(e10 - d10 + 0.1 * NS)
+        return lo, hi
+
+    def joint(self, i):
+        b = self.br[i]
+        return b[0] == b[2] and b[1] == b[3]
 
     def probes(self):
-        """The x values to simulate this round (per bit)."""
+        """The per-bit x values (None: no D edge) of each phase this round."""
         if self.round == 0:
-            return [list(self.lo), list(self.hi)]
+            return [[b[0] for b in self.br], [b[1] for b in self.br]]
         if self.round > self.steps:
             return []
-        return [[(a + b) / 2 for a, b in zip(self.lo, self.hi)]]
+        a = []
+        bset = []
+        for i, b in enumerate(self.br):
+            if self.joint(i):
+                a.append((b[0] + b[1]) / 2)
+                bset.append(None)
+            else:
+                a.append((b[0] + b[1]) / 2)
+                bset.append((b[2] + b[3]) / 2)
+        return [a] + ([bset] if any(x is not None for x in bset) else [])
 
-    def update(self, xs_list, passes_list):
+    def update(self, xs_list, out_list):
         if self.round == 0:
-            (xlo, xhi), (plo, phi) = xs_list, passes_list
+            (olo, ohi) = out_list
             for i in range(self.n):
-                if plo[i] or not phi[i]:
+                if olo[i] != "H" or ohi[i] != "S":
                     raise CharError(
-                        "%s %s %s bit %d: bracket does not hold (low end %s, high end %s)"
-                        % (self.ctx.cname, self.kind, self.key, i,
-                           "passes" if plo[i] else "fails", "passes" if phi[i] else "fails"))
+                        "%s setup/hold %s bit %d: bracket does not hold (low end %s, high end %s;"
+                        " expected H and S)" % (self.ctx.cname, self.key, i, olo[i], ohi[i]))
         else:
-            (xs,), (ps,) = xs_list, passes_list
+            joint = [self.joint(i) for i in range(self.n)]
             for i in range(self.n):
-                if ps[i]:
-                    self.hi[i] = xs[i]
+                b = self.br[i]
+                xa, oa = xs_list[0][i], out_list[0][i]
+                if joint[i]:
+                    if oa == "S":
+                        b[1] = b[3] = xa
+                    elif oa == "H":
+                        b[0] = b[2] = xa
+                    else:
+                        # N or U: neither passes
+                        b[1] = xa
+                        b[2] = xa
                 else:
-                    self.lo[i] = xs[i]
+                    if oa == "H":
+                        b[0] = xa
+                    else:
+                        b[1] = xa
+                    xb, ob = xs_list[1][i], out_list[1][i]
+                    if ob == "S":
+                        b[3] = xb
+                    else:
+                        b[2] = xb
         self.round += 1
 
     def result(self):
+        """(setup per bit, hold per bit) in ns."""
         if self.round <= self.steps:
-            raise CharError("%s %s %s: %d of %d bisection steps done"
-                            % (self.ctx.cname, self.kind, self.key, self.round - 1, self.steps))
-        return [h / NS for h in self.hi]
+            raise CharError("%s setup/hold %s: %d of %d bisection rounds done"
+                            % (self.ctx.cname, self.key, self.round - 1, self.steps))
+        for i, b in enumerate(self.br):
+            if b[1] - b[0] > self.res * 1.0001 or b[3] - b[2] > self.res * 1.0001:
+                raise CharError("%s setup/hold %s bit %d: last bracket wider than %g ps"
+                                % (self.ctx.cname, self.key, i, self.res / NS * 1e3))
+        return [b[3] / NS for b in self.br], [-b[0] / NS for b in self.br]
 
-    # -- phases -------------------------------------------------------------
     def phase(self, b, xs, sink):
-        """Add the probe phase for per-bit values xs to bench b; the
-        evaluation appends per-bit pass flags to sink."""
+        """Add the probe phase for per-bit offsets xs to bench b; the
+        evaluation appends the per-bit outcomes to sink."""
         c = self.ctx
         nb = c.cell.nbits
-        q = c.q
         vdd = c.vdd
-        if self.kind == "mpw":
-            ei, v1 = self.key
-            sE = c.slews[ei]
-            sD = c.slews[0]
-            w = xs[0]
-            c.write(b, 1 - v1)
-            tf = b.t + b.pre(sD, False, False)
-            tf_end = b.edge("e", 0, tf, sD, False)
-            td = tf_end + b.pre(sD, v1 == 1, False) + 0.1 * NS
-            td_end = td
-            for i in range(nb):
-                td_end = b.edge("d%d" % i, v1, td, sD, False)
-            tp = td_end + 0.3 * NS + b.pre(sE, True)
-            b.edge("e", 1, tp, sE)
-            tpf = tp + w
-            b.edge("e", 0, tpf, sE)
-            ts = tpf + c.shapes.at(1 - chardefs.CLOSED_FRAC, False, sE) \
-                + chardefs.SAMPLE_AFTER[c.cname] * NS
-            c.reopen(b, ts)
-
-            tq0, tq1 = tf_end, tp - b.pre(sE, True)
-
-            def ev(t, cols, ts=ts, tq0=tq0, tq1=tq1):
-                ok = True
-                for i in range(nb):
-                    # closed before the pulse: Q still holds the old value
-                    c.expect_steady(t, cols, i, 0, tq0, tq1, 1 - v1)
-                    v = measure.value_at(t, q(cols, i), ts)
-                    ok = ok and abs(v - v1 * vdd) <= chardefs.SETTLE_FRAC * vdd
-                sink.append([ok])
-            b.evals.append((1, ev))
-            return
         di, ei, v1 = self.key
-        sD, sE = c.slews[di], c.slews[ei]
+        sD, sE = c.cslews[di], c.cslews[ei]
         v0 = 1 - v1
         tw = c.write(b, v0)
         d_pre = b.pre(sD, v1 == 1)
-        d_post = b.post(sD, v1 == 1)
         e_pre = b.pre(sE, False)
-        e_post = b.post(sE, False)
-        if self.kind == "setup":
-            te = tw + max(e_pre, max(x + d_pre for x in xs))
-            tds = [te - x for x in xs]
-        else:
-            te = tw + max(e_pre, max(d_pre - x for x in xs))
-            tds = [te + x for x in xs]
+        live = [x for x in xs if x is not None]
+        te = tw + max(e_pre, max(x + d_pre for x in live))
+        tds = [None if x is None else te - x for x in xs]
         b.edge("e", 0, te, sE)
         for i in range(nb):
-            b.edge("d%d" % i, v1, tds[i], sD)
-        # sample SAMPLE_AFTER after E has fallen below CLOSED_FRAC and every
-        # D has passed 1 - CLOSED_FRAC of its swing
+            if tds[i] is not None:
+                b.edge("d%d" % i, v1, tds[i], sD)
+        # judge a judging time after E has fallen below CLOSED_FRAC and
+        # every D has passed 1 - CLOSED_FRAC of its swing
         e_low = te + c.shapes.at(1 - chardefs.CLOSED_FRAC, False, sE)
-        d_done = max(tds) + c.shapes.at(1 - chardefs.CLOSED_FRAC, v1 == 1, sD)
-        ts = max(e_low, d_done) + chardefs.SAMPLE_AFTER[c.cname] * NS
-        c.reopen(b, ts)
-        kind = self.kind
+        d_done = max(td for td in tds if td is not None) + \
+            c.shapes.at(1 - chardefs.CLOSED_FRAC, v1 == 1, sD)
+        tj = max(e_low, d_done) + c.judge
+        c.reopen(b, tj)
 
-        def ev(t, cols, te=te, tds=tds, ts=ts):
-            flags = []
+        def ev(t, cols, te=te, tds=tds, tj=tj):
+            outs = []
             for i in range(nb):
-                qi = q(cols, i)
-                vend = measure.value_at(t, qi, ts)
-                if kind == "setup":
-                    ok = abs(vend - v1 * vdd) <= chardefs.SETTLE_FRAC * vdd
-                    if ok:
-                        try:
-                            tq = measure.crossing(t, qi, 0.5 * vdd, v1 == 1,
-                                               tds[i] - d_pre, ts)
-                        except measure.MeasureError:
-                            tq = None
-                        dref = c.dref[(di, v1, i)]
-                        ok = tq is not None and (tq - tds[i]) <= chardefs.PUSHOUT * dref
-                else:
-                    t0 = min(tds[i] - d_pre, te - e_pre)
-                    ok = (abs(vend - v0 * vdd) <= chardefs.SETTLE_FRAC * vdd
-                          and not measure.crosses(t, qi, 0.5 * vdd, v1 == 1, t0, ts))
-                flags.append(ok)
-            sink.append(flags)
+                if tds[i] is None:
+                    outs.append(None)
+                    continue
+                level = c.settled_state(t, cols, i, 0, tj)
+                if level is None:
+                    # not settled at the judging time: neither passes
+                    outs.append("U")
+                    continue
+                if level == v1:
+                    outs.append("S")
+                    continue
+                t0 = min(tds[i] - d_pre, te - e_pre)
+                q = c.wave(cols, "q%d" % i)
+                glitch = measure.crosses(t, q, 0.5 * vdd, v1 == 1, t0, tj)
+                outs.append("N" if glitch else "H")
+            sink.append(outs)
+        b.evals.append((1, ev))
+
+
+class MpwSearch:
+    """Minimum pulse width of E high for one data value v1 at one E slew.
+    The narrowest pulse that reaches full swing at the pin (its rising
+    edge has ended before its falling edge starts) is tried first; if it
+    stores v1 it is the result, else a bisection above it.  A width
+    passes when every bit settles in v1."""
+
+    kind = "mpw"
+
+    def __init__(self, ctx, key):
+        self.ctx = ctx
+        self.key = key
+        self.n = 1
+        ei, v1 = key
+        sE = ctx.cslews[ei]
+        self.wfs = ctx.shapes.span(sE, True)[1] + ctx.shapes.span(sE, False)[0]
+        self.lo = self.wfs
+        self.hi = self.wfs + ctx.write_wait
+        self.round = 0
+        self.done = False
+        self.res = chardefs.RESOLUTION_NS * NS
+        self.steps = _steps(self.hi - self.lo, self.res)
+
+    def probes(self):
+        if self.round == 0:
+            return [[self.lo], [self.hi]]
+        if self.done or self.round > self.steps:
+            return []
+        return [[(self.lo + self.hi) / 2]]
+
+    def update(self, xs_list, out_list):
+        if self.round == 0:
+            (plo,), (phi,) = out_list
+            if not phi:
+                raise CharError("%s min pulse width %s: a pulse %g ns wider than full swing"
+                                " does not store the data" % (self.ctx.cname, self.key,
+                                                               self.ctx.write_wait / NS))
+            if plo:
+                self.hi = self.lo
+                self.done = True
+        else:
+            (x,), (p,) = xs_list[0], out_list[0]
+            if p:
+                self.hi = x
+            else:
+                self.lo = x
+        self.round += 1
+
+    def result(self):
+        if not self.done and self.round <= self.steps:
+            raise CharError("%s min pulse width %s: %d of %d bisection rounds done"
+                            % (self.ctx.cname, self.key, self.round - 1, self.steps))
+        if self.hi < self.wfs:
+            raise CharError("%s min pulse width %s: below full swing" % (self.ctx.cname, self.key))
+        return self.hi / NS
+
+    def phase(self, b, xs, sink):
+        c = self.ctx
+        nb = c.cell.nbits
+        ei, v1 = self.key
+        sE = c.cslews[ei]
+        sD = c.slews[0]
+        w = xs[0]
+        c.write(b, 1 - v1)
+        tf = b.t + b.pre(sD, False, False)
+        tf_end = b.edge("e", 0, tf, sD, False)
+        td = tf_end + b.pre(sD, v1 == 1, False) + 0.1 * NS
+        td_end = td
+        for i in range(nb):
+            td_end = b.edge("d%d" % i, v1, td, sD, False)
+        tp = td_end + 0.3 * NS + b.pre(sE, True)
+        b.edge("e", 1, tp, sE)
+        tpf = tp + w
+        b.edge("e", 0, tpf, sE)
+        tj = tpf + c.shapes.at(1 - chardefs.CLOSED_FRAC, False, sE) + c.judge
+        c.reopen(b, tj)
+        tq0, tq1 = tf_end, tp - b.pre(sE, True)
+
+        def ev(t, cols, tj=tj, tq0=tq0, tq1=tq1):
+            ok = True
+            for i in range(nb):
+                # closed before the pulse: the old value held
+                c.expect_steady(t, cols, i, 0, tq0, tq1, 1 - v1)
+                # not settled at the judging time (None) fails
+                ok = c.settled_state(t, cols, i, 0, tj) == v1 and ok
+            sink.append([ok])
         b.evals.append((1, ev))
 
 

@@ -67,22 +67,48 @@ def when_string(cell, state):
     terms.append(("" if e else "!") + cell.enable)
     for i, (d, q) in enumerate(cell.bits):
         terms.append(("" if qs[i] else "!") + q)
+        if cell.qn[i]:
+            terms.append(("!" if qs[i] else "") + cell.qn[i])
     return "&".join(terms)
 
 
 def pin_caps(entries):
-    """(capacitance, rise_capacitance, fall_capacitance) of a pin from its
-    measured edges {"rise": [(pF, state)...], "fall": [...]}: rise and fall
-    are the greatest over the states (the worst load on a driver), and
-    capacitance is their mean, as in the kit's Liberty."""
-    capr = measure.worst([x for x, _ in entries["rise"]], largest=True)
-    capf = measure.worst([x for x, _ in entries["fall"]], largest=True)
-    return (capr + capf) / 2, capr, capf
+    """Capacitance entries of a pin from its measured edges
+    {"rise": [(pF, slew index, state)...], "fall": [...]}: rise and fall
+    capacitance are the greatest over every state and slew (the heaviest
+    load a driver sees), their ranges the least and the greatest, and
+    capacitance the mean of rise and fall, as in the kit's Liberty.
+    Returns (capacitance, rise, (rise least, rise greatest), fall,
+    (fall least, fall greatest))."""
+    r = [x for x, _, _ in entries["rise"]]
+    f = [x for x, _, _ in entries["fall"]]
+    capr = measure.worst(r, largest=True)
+    capf = measure.worst(f, largest=True)
+    return ((capr + capf) / 2, capr, (measure.worst(r, largest=False), capr),
+            capf, (measure.worst(f, largest=False), capf))
 
 
-def write(path, cell, cname, slews, loads, res, header, area=None):
+def greatest_load(loads):
+    """max_capacitance: the greatest load characterized."""
+    return measure.worst(loads, largest=True)
+
+
+def least_load(loads):
+    """min_capacitance: the least load characterized."""
+    return measure.worst(loads, largest=False)
+
+
+def greatest_slew(slews):
+    """max_transition: the greatest input slew characterized."""
+    return measure.worst(slews, largest=True)
+
+
+def write(path, cell, cname, axes, res, header, area=None):
+    slews, loads, cslews = axes
     c = chardefs.CORNERS[cname]
     libname = "%s_%s" % (cell.name, c["tag"])
+    maxcap = greatest_load(loads)
+    maxtran = greatest_slew(slews + cslews)
     W = Writer()
     W.lines.append("/*")
     for l in header.rstrip("\n").split("\n"):
@@ -103,9 +129,9 @@ def write(path, cell, cname, slews, loads, res, header, area=None):
     W.attr("default_inout_pin_cap", "0.006")
     W.attr("default_input_pin_cap", "0.006")
     W.attr("default_leakage_power_density", "0")
-    W.attr("default_max_capacitance", num(max(loads)))
+    W.attr("default_max_capacitance", num(maxcap))
     W.attr("default_max_fanout", "8")
-    W.attr("default_max_transition", num(max(slews)))
+    W.attr("default_max_transition", num(maxtran))
     W.attr("default_output_pin_cap", "0")
     W.attr("in_place_swap_mode", "match_footprint")
     W.attr("input_threshold_pct_fall", num(chardefs.DELAY_PCT))
@@ -128,23 +154,36 @@ def write(path, cell, cname, slews, loads, res, header, area=None):
     W.attr("default_operating_conditions", libname)
     n = len(slews)
     m = len(loads)
+    nc = len(cslews)
     tdelay = "TIMING_DELAY_%dx%d" % (n, m)
-    tcons = "CONSTRAINT_%dx%d" % (n, n)
-    tmpw = "mpw_CONSTRAINT_%d" % n
+    tpower = "POWER_%dx%d" % (n, m)
+    tpassive = "passive_POWER_%dx1" % n
+    tcons = "CONSTRAINT_%dx%d" % (nc, nc)
+    tmpw = "mpw_CONSTRAINT_%dx%d" % (nc, nc)
+    W.open("lu_table_template (%s)" % tcons)
+    W.attr("variable_1", "constrained_pin_transition")
+    W.attr("variable_2", "related_pin_transition")
+    W.w('index_1 ("%s");' % row(cslews))
+    W.w('index_2 ("%s");' % row(cslews))
+    W.close()
+    W.open("power_lut_template (%s)" % tpower)
+    W.attr("variable_1", "input_transition_time")
+    W.attr("variable_2", "total_output_net_capacitance")
+    W.w('index_1 ("%s");' % row(slews))
+    W.w('index_2 ("%s");' % row(loads))
+    W.close()
     W.open("lu_table_template (%s)" % tdelay)
     W.attr("variable_1", "input_net_transition")
     W.attr("variable_2", "total_output_net_capacitance")
     W.w('index_1 ("%s");' % row(slews))
     W.w('index_2 ("%s");' % row(loads))
     W.close()
-    W.open("lu_table_template (%s)" % tcons)
-    W.attr("variable_1", "constrained_pin_transition")
-    W.attr("variable_2", "related_pin_transition")
-    W.w('index_1 ("%s");' % row(slews))
-    W.w('index_2 ("%s");' % row(slews))
-    W.close()
     W.open("lu_table_template (%s)" % tmpw)
     W.attr("variable_1", "constrained_pin_transition")
+    W.w('index_1 ("%s");' % row(cslews))
+    W.close()
+    W.open("power_lut_template (%s)" % tpassive)
+    W.attr("variable_1", "input_transition_time")
     W.w('index_1 ("%s");' % row(slews))
     W.close()
     for bus, (bfrom, bto) in sorted(cell.buses.items()):
@@ -172,42 +211,62 @@ def write(path, cell, cname, slews, loads, res, header, area=None):
         base = pin.split("[")[0]
         return base if base in cell.buses else None
 
-    def out_pin(i):
+    def out_pin(i, role, pin, inverted):
         d, q = cell.bits[i]
-        W.open("pin (%s)" % q)
+        W.open("pin (%s)" % pin)
         W.attr("direction", '"output"')
-        if busof(q) is None:
-            W.attr("function", '"IQ"')
-        W.attr("min_capacitance", num(min(loads)))
-        W.attr("max_capacitance", num(max(loads)))
-        for kind, rel, sense, ttype in (("dq", d, "positive_unate", "combinational"),
-                                        ("eq", cell.enable, "non_unate", "rising_edge")):
+        if busof(pin) is None:
+            W.attr("function", '"IQN"' if inverted else '"IQ"')
+        W.attr("min_capacitance", num(least_load(loads)))
+        W.attr("max_capacitance", num(maxcap))
+        arcs = (("dq", d, "negative_unate" if inverted else "positive_unate", "combinational"),
+                ("eq", cell.enable, "non_unate", "rising_edge"))
+        for kind, rel, sense, ttype in arcs:
             W.open("timing ()")
             W.attr("related_pin", '"%s"' % rel)
             if kind == "eq":
                 W.attr("sdf_edges", "start_edge")
             W.attr("timing_sense", sense)
             W.attr("timing_type", ttype)
-            tab = res[kind][i]
+            tab = res[kind][role]
             for edge in ("rise", "fall"):
                 for j, name in ((0, "cell_%s" % edge), (1, "%s_transition" % edge)):
                     vals = [[tab[edge][(si, li)][j] for li in range(m)] for si in range(n)]
                     W.table(name, tdelay, slews, loads, vals)
             W.close()
+        for kind, rel, sense, ttype in arcs:
+            W.open("internal_power ()")
+            W.attr("related_pin", '"%s"' % rel)
+            tab = res[kind][role]
+            for edge in ("rise", "fall"):
+                vals = [[tab[edge][(si, li)][2] for li in range(m)] for si in range(n)]
+                W.table("%s_power" % edge, tpower, slews, loads, vals)
+            W.close()
         W.close()
 
-    def cap_attrs(pin):
-        cap, capr, capf = pin_caps(res["cap"][pin])
+    def in_attrs(pin):
+        W.attr("max_transition", num(maxtran))
+        cap, capr, rr, capf, fr = pin_caps(res["cap"][pin])
         W.attr("capacitance", num(cap))
         W.attr("rise_capacitance", num(capr))
+        W.w("rise_capacitance_range (%s, %s);" % (num(rr[0]), num(rr[1])))
         W.attr("fall_capacitance", num(capf))
+        W.w("fall_capacitance_range (%s, %s);" % (num(fr[0]), num(fr[1])))
+
+    def in_power(pin):
+        for when, tab in sorted(res["pinpower"][pin].items()):
+            W.open("internal_power ()")
+            W.attr("when", '"%s"' % when)
+            for edge in ("rise", "fall"):
+                W.table("%s_power" % edge, tpassive, slews, None,
+                        [tab[edge][si] for si in range(n)])
+            W.close()
 
     def in_pin(i):
         d, q = cell.bits[i]
         W.open("pin (%s)" % d)
         W.attr("direction", '"input"')
-        W.attr("max_transition", num(max(slews)))
-        cap_attrs(d)
+        in_attrs(d)
         for kind, ttype in (("hold", "hold_falling"), ("setup", "setup_falling")):
             W.open("timing ()")
             W.attr("related_pin", '"%s"' % cell.enable)
@@ -215,43 +274,55 @@ def write(path, cell, cname, slews, loads, res, header, area=None):
             W.attr("timing_type", ttype)
             for v1, name in ((1, "rise_constraint"), (0, "fall_constraint")):
                 tab = res[kind][i][v1]
-                vals = [[tab[(di, ei)] for ei in range(n)] for di in range(n)]
-                W.table(name, tcons, slews, slews, vals)
+                vals = [[tab[(di, ei)] for ei in range(nc)] for di in range(nc)]
+                W.table(name, tcons, cslews, cslews, vals)
             W.close()
+        in_power(d)
         W.close()
 
-    # outputs, then inputs, then the enable, as the kit's dlhq entry
+    # outputs, then inputs, then the enable, as the kit's latch entries
+    units = []
+    for i, (d, q) in enumerate(cell.bits):
+        units.append(("q", i, q, "q%d" % i, False))
+    if any(cell.qn):
+        for i in range(cell.nbits):
+            units.append(("q", i, cell.qn[i], "qn%d" % i, True))
+    for i, (d, q) in enumerate(cell.bits):
+        units.append(("d", i, d, None, False))
     done = set()
-    for kind in ("q", "d"):
-        for i, (d, q) in enumerate(cell.bits):
-            pin = q if kind == "q" else d
-            bus = busof(pin)
-            if bus is None:
-                (out_pin if kind == "q" else in_pin)(i)
-                continue
-            if bus in done:
-                continue
-            done.add(bus)
-            bfrom, bto = cell.buses[bus]
-            W.open("bus (%s)" % bus)
-            W.attr("bus_type", "bus_%s_%d_%d" % (bus, bfrom, bto))
-            W.attr("direction", '"output"' if kind == "q" else '"input"')
-            if kind == "q":
-                W.attr("function", '"IQ"')
-            for j, (dj, qj) in enumerate(cell.bits):
-                if busof(qj if kind == "q" else dj) == bus:
-                    (out_pin if kind == "q" else in_pin)(j)
-            W.close()
+    for kind, i, pin, role, inv in units:
+        emit = (lambda i=i, pin=pin, role=role, inv=inv: out_pin(i, role, pin, inv)) \
+            if kind == "q" else (lambda i=i: in_pin(i))
+        bus = busof(pin)
+        if bus is None:
+            emit()
+            continue
+        if bus in done:
+            continue
+        done.add(bus)
+        bfrom, bto = cell.buses[bus]
+        W.open("bus (%s)" % bus)
+        W.attr("bus_type", "bus_%s_%d_%d" % (bus, bfrom, bto))
+        W.attr("direction", '"output"' if kind == "q" else '"input"')
+        if kind == "q":
+            W.attr("function", '"IQN"' if inv else '"IQ"')
+        for k2, i2, pin2, role2, inv2 in units:
+            if k2 == kind and busof(pin2) == bus:
+                if kind == "q":
+                    out_pin(i2, role2, pin2, inv2)
+                else:
+                    in_pin(i2)
+        W.close()
     W.open("pin (%s)" % cell.enable)
     W.attr("clock", "true")
     W.attr("direction", '"input"')
-    W.attr("max_transition", num(max(slews)))
-    cap_attrs(cell.enable)
+    in_attrs(cell.enable)
     W.open("timing ()")
     W.attr("related_pin", '"%s"' % cell.enable)
     W.attr("timing_type", "min_pulse_width")
-    W.table("rise_constraint", tmpw, slews, None, [res["mpw"][ei] for ei in range(n)])
+    W.table("rise_constraint", tmpw, cslews, None, [res["mpw"][ei] for ei in range(nc)])
     W.close()
+    in_power(cell.enable)
     W.close()
     dbus = busof(cell.bits[0][0])
     if cell.nbits == 1:

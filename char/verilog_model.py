@@ -8,8 +8,9 @@ section 6).
 
 Which Liberty values: the typ corner (mos_tt, 1.20 V, 25 C), single
 values (no min:typ:max triples), at the table point SPECIFY_SLEW ns input
-slew and SPECIFY_LOAD pF load (the middle point of the characterized
-axes):
+slew and SPECIFY_LOAD pF load (the least slew, the one point of both the
+delay and the constraint index besides the greater ones, and the second
+load of the delay index):
   (D => Q)                 = (cell_rise, cell_fall) of Q's D arc
   (posedge E => (Q : D))   = (cell_rise, cell_fall) of Q's E arc
   $setuphold(negedge E, posedge D, setup, hold)  rise_constraint of
@@ -31,7 +32,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import libparse  # noqa: E402
 
-SPECIFY_SLEW = 0.3294
+SPECIFY_SLEW = 0.0186
 SPECIFY_LOAD = 0.039
 
 
@@ -70,7 +71,7 @@ def header(name, libname):
         "// %s: behavioural model with specify delays (eslice specification," % name,
         "// section 6), written by char/verilog_model.py from the Liberty file",
         "// %s.lib: the typ corner (mos_tt, 1.20 V, 25 C), single values," % libname,
-        "// at input slew %g ns and load %g pF (the middle point of its tables);" % (s, c),
+        "// at input slew %g ns and load %g pF (points of its tables);" % (s, c),
         "// setup, hold and width at D and E slew %g ns." % s,
         "// Function: Q follows D while E is high and holds while E is low.",
         "// eslice-specify: corner typ library %s slew %g load %g" % (libname, s, c),

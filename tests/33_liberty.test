@@ -9,12 +9,12 @@
 # delays and transitions, setup and hold (a run just inside each value
 # must pass its criterion, a run just outside must fail it), the minimum
 # pulse width, the input pin capacitances and the leakage.  The
-# characterizer itself must fail closed on a bad netlist.
+# characterizer's own tests (failing closed, its least and greatest
+# values, the stability of its constraints) are in tests/40_char.test.
 #
 # Test inputs: the base files tests/cases/liberty/dice_latch_*.lib and
 # dice_latch.v (a characterization of dice_latch by char/eslice_char.py and
-# its model by char/verilog_model.py), syntax_error.lib, the netlists
-# bad_*.spice; the variants that the tests write also go to
+# its model by char/verilog_model.py), syntax_error.lib; the variants that the tests write also go to
 # tests/cases/liberty/.
 package require tcltest 2
 namespace import -force ::tcltest::*
@@ -232,23 +232,6 @@ test liberty-4.2 {7.5: the deviation is taken against its own limit (floor), in 
          [lindex [eslice::checks::largest_deviation [list $b $a]] 1]
 } -result {small small}
 
-test liberty-4.3 {characterizer: the worst values written to Liberty are the greatest, in both orders} -body {
-    set py [file join $::t33::work worst.py]
-    eslice::spit $py [string map [list @CHAR@ [file join $::t33::root char]] {
-import sys
-sys.path.insert(0, "@CHAR@")
-import measure, experiments, libwrite
-out = []
-out.append(measure.worst([0.2, 0.3]) == 0.3 and measure.worst([0.3, 0.2]) == 0.3)
-out.append(experiments.mpw_value([0.112, 0.121]) == 0.121 and experiments.mpw_value([0.121, 0.112]) == 0.121)
-a = {"rise": [(0.011, "E"), (0.012, "!E")], "fall": [(0.010, "E"), (0.009, "!E")]}
-b = {"rise": [(0.012, "!E"), (0.011, "E")], "fall": [(0.009, "!E"), (0.010, "E")]}
-out.append(libwrite.pin_caps(a) == libwrite.pin_caps(b) == ((0.012 + 0.010) / 2, 0.012, 0.010))
-print(" ".join(str(int(x)) for x in out))
-}]
-    exec [eslice::tool python3] $py
-} -result {1 1 1}
-
 # ---------------------------------------------------------------------------
 # 7.8 specify
 # ---------------------------------------------------------------------------
@@ -343,36 +326,6 @@ test liberty-6.2 {7.4, 7.5 and 7.8 as registered fail without the committed typ 
     list [dict get $r code] [::etest::verdict $out 7.4] [::etest::verdict $out 7.5] \
         [::etest::verdict $out 7.8] [regexp {missing views/lib/dice_latch_typ_1p20V_25C.lib} $out]
 } -result {1 FAIL FAIL FAIL 1}
-
-# ---------------------------------------------------------------------------
-# The characterizer fails closed (typ corner only, to keep it short)
-# ---------------------------------------------------------------------------
-
-proc ::t33::charrun {netlist tag} {
-    set out [file join $::t33::work char_$tag out]
-    set wk [file join $::t33::work char_$tag work]
-    file delete -force $out $wk
-    set log [file join $::t33::work char_$tag.log]
-    set code [eslice::run $log -ok {0 1} [eslice::tool python3] \
-        [file join $::t33::root char eslice_char.py] \
-        --desc [file join $::t33::root char cells dice_latch.json] \
-        --netlist [file join $::t33::cases $netlist] --outdir $out --workdir $wk --corners typ]
-    set msg ""
-    regexp -line {^eslice_char: FAILED: .*$} [eslice::slurp $log] msg
-    return [list $code [llength [glob -nocomplain -directory $out *.lib]] $msg]
-}
-
-test liberty-7.1 {characterizer: a netlist whose ports do not match the cell fails, no Liberty} -body {
-    ::t33::charrun bad_ports.spice ports
-} -match glob -result {1 0 {eslice_char: FAILED: *do not match the description*}}
-
-test liberty-7.2 {characterizer: an ngspice error fails, no Liberty} -body {
-    ::t33::charrun bad_model.spice model
-} -match glob -result {1 0 {eslice_char: FAILED: typ corner: ngspice *}}
-
-test liberty-7.3 {characterizer: a missing measurement (Q never follows D) fails, no Liberty} -body {
-    ::t33::charrun bad_output.spice output
-} -match glob -result {1 0 {eslice_char: FAILED: typ corner: *}}
 
 # ---------------------------------------------------------------------------
 # Independent simulations of each Liberty entry type (dice_latch, typ)

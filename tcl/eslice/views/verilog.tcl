@@ -2,8 +2,9 @@
 # specify block whose delays are read from the typ Liberty file written by
 # the liberty view (eslice specification, section 6), by
 # char/verilog_model.py.  Which values: the typ corner, single values, at
-# the middle point of the tables (input slew 0.3294 ns, load 0.039 pF;
-# setup, hold and width at slew 0.3294 ns); the file's
+# input slew 0.0186 ns (a point of both the delay and the constraint
+# index) and load 0.039 pF; setup, hold and width at slew 0.0186 ns; the
+# file's
 # "// eslice-specify:" line names the library and the point, and check
 # 7.8 (specify) compares every delay with the Liberty.  A cell with buses
 # is written as one module per bit under a wrapper, since Icarus Verilog

@@ -1,4 +1,4 @@
-* Test input of tests/33_liberty.test: a dice_latch netlist with a device of
+* Test input of tests/40_char.test: a dice_latch netlist with a device of
 * a model that does not exist; ngspice reports an error and the
 * characterizer must stop.
 .subckt dice_latch D E Q VDD VSS

@@ -106,15 +106,16 @@ Arcs, for each output (Q, and Q_N where the cell has one):
   rises and the output follows.  cell_rise is measured with D high,
   cell_fall with D low.
 
-Deck: one per input slew; one instance per load (and, for a cell with
-Q_N, one more set of instances with the load on Q_N and 0.001 pF on Q),
-all instances sharing the input sources, each with its own supply source.
+Deck: one per input slew and load; one instance with the load on Q (and,
+for a cell with Q_N, one more instance with the load on Q_N and 0.001 pF
+on Q), the instances sharing the input sources, each with its own supply
+source.
 Sequence, starting at the transparent operating point (E high, D low):
 D rises (measured), D falls (measured), E falls, D rises (latch closed, Q
 must not move), E rises (measured, Q rises), E falls, D falls, E rises
 (measured, Q falls).  After each measured edge the deck waits
-0.5 ns + 12 ns/pF x 0.3 pF (typ) or 0.8 ns + 20 ns/pF x 0.3 pF (slow)
-from the end of the input edge; the output must then be within 2 % of its
+0.5 ns + 12 ns/pF x load (typ) or 0.8 ns + 20 ns/pF x load (slow) from
+the end of the input edge; the output must then be within 2 % of its
 rail.  Multi-bit cells: every bit is driven alike and measured on its own
 pins.
 
@@ -135,15 +136,16 @@ fall_constraint), D slew SD, E slew SE and offset x (ns):
    slew SD, its 50 % point at tE - x.  (x > 0: D changes before E's 50 %
    point.)
 3. The judging time tJ is J after the later of: E has fallen to 10 % of
-   VDD, and D has passed 90 % of its swing.  J = 1.0 ns (typ) or 1.5 ns
+   VDD, and D has passed 90 % of its swing.  J = 1.0 ns (typ) or 2.0 ns
    (slow).
-4. At tJ every output must be within 10 % of VDD of a rail, Q_N at the
-   other rail from Q; otherwise the cell has not settled and the run
-   fails.  The rail Q is at is the state the cell settled in.
-5. Outcome: S if the cell settled in V; else H if Q never crossed 50 % of
-   VDD toward V between the first edge of the probe (the earlier of D's
-   and E's edge starts) and tJ; else N (settled in the old value, after a
-   glitch through 50 %).
+4. At tJ the cell has settled when every output is within 10 % of VDD of
+   a rail (Q_N, where the cell has one, at the other rail from Q); the
+   rail Q is at is the state the cell settled in.
+5. Outcome: U if the cell has not settled at tJ (a capture near the
+   boundary can take longer than J to resolve); S if it settled in V;
+   else H if Q never crossed 50 % of VDD toward V between the first edge
+   of the probe (the earlier of D's and E's edge starts) and tJ; else N
+   (settled in the old value, after a glitch through 50 %).
 
 Setup passes when the outcome is S; hold passes when it is H.  The setup
 value is the least x at which setup passes; the hold value is -x at the
@@ -161,7 +163,8 @@ its own D source and its own x):
 - Rounds: N = ceil(log2((xh - xl) / 0.5 ps)), fixed before the run.  While
   the setup and hold brackets coincide, each round probes the middle: S
   moves both upper ends down to it, H moves both lower ends up to it, N
-  splits them (hold's upper end and setup's lower end to the middle).
+  or U splits them (hold's upper end and setup's lower end to the
+  middle).
   Once split, each round probes the middle of each (two probes): H (hold)
   or S (setup) moves the lower (hold) or upper (setup) end, anything else
   the other end.
@@ -204,8 +207,8 @@ both data values; the greater of the two is written.
   ramp); Q must stay at the old value until the pulse starts; E rises
   with slew SE, its 50 % point 0.3 ns after D's edge ends; E falls with
   slew SE, its 50 % point w later.  tJ is J after E has fallen below 10 %
-  of VDD; at tJ every output must be within 10 % of a rail (else the run
-  fails); the width passes when the cell settled in V.
+  of VDD; the width passes when at tJ the cell has settled (as in
+  section 6) in V.
 - Search: wFS is tried first; if it passes, it is the value.  Otherwise
   bisection between wFS (fails) and wFS + the write wait (must pass, else
   the run fails), N = ceil(log2(write wait / 0.5 ps)) rounds, the passing
@@ -221,14 +224,20 @@ total_output_net_capacitance), input pins on `passive_POWER_4x1`
 
 Output arcs (`internal_power` in the output pin, `related_pin` D or E):
 measured in the same instances and events as the delays (section 5).
-For instance k and a measured event whose input edge starts at t0 and
-whose deck waits until tend (section 5):
+Each load hangs on its output through a 0 V source that reads the load's
+current IL (into the load).  For instance k and a measured event whose
+input edge starts at t0 and whose deck waits until tend (section 5):
 
-    E = integral over [t0, tend] of -I(VVDDk) x VDD  (energy from the supply)
-        - P0 x (tend - t0)      (P0: the static supply power at t0)
-        - sum over outputs that rise of Cload x VDD^2
+    P(t) = -I(VVDDk) x VDD  -  sum over outputs of VDD x max(0, IL(t))
+    E    = integral of P over [t0, tend]  -  P(tend) x (tend - t0)
     rise_power (or fall_power) of an output = E / (number of outputs that switched)
 
+The first term of P is the power the supply delivers; the second is the
+part of it that flows into the loads (while a load's current is positive
+it is charged through the cell's pull-up, from the supply), so that a
+full rising output takes out Cload x VDD^2, the load's energy.  P(tend),
+with the cell settled, is the static (leakage) power, taken out over the
+window; it must be under 0.1 uW, or the run fails.
 `rise_power` is the event in which that output rises, `fall_power` the
 one in which it falls.  Only the supply's energy counts: the energy the
 input source delivers (the input pin's capacitance) belongs to the driving
@@ -239,12 +248,43 @@ load.  An event switches every output of the cell (Q and Q_N, every bit of
 a multi-bit cell), and its energy is split equally among them, as the
 kit's sg13g2_dlhr_1 splits it between Q and Q_N.
 
+The kit's convention, as read from its typ Liberty (sg13g2_dlhrq_1 and
+sg13g2_dlhr_1) and set beside the characterizer's own runs on those cells
+(section 11):
+
+- Units: pJ per transition, from `capacitive_load_unit (1,pf)` and
+  `voltage_unit "1V"` (pF x V^2 = pJ).  The kit's values are 1 to 25 fJ.
+- Load taken out: the output-arc tables are flat against load (the
+  GATE -> Q arc of sg13g2_dlhrq_1 is 9.1 to 9.7 fJ from 0.001 to 0.3 pF,
+  where C V^2 alone grows by 430 fJ), so the load's C V^2 is not in them.
+- Leakage over the window: taken out (a few nW over a few ns is under
+  0.01 fJ, far below the kit's last digit, so its tables cannot show it
+  either way; the characterizer takes it out).
+- One event, several outputs: sg13g2_dlhr_1's GATE and D arcs of Q and
+  Q_N hold near-equal values whose last digits show halves (0.00857015,
+  0.00420055): the event's energy is split equally between the outputs
+  that switch.  The characterizer does the same.
+- Input pins: `when` groups hold the supply's energy of edges that switch
+  no output, including small negative values (sg13g2_dlhrq_1 RESET_B
+  rising: -0.01 fJ; the edge couples charge back into the supply), so the
+  input source's own energy is not in them.  The characterizer does the
+  same.
+- Output arcs against input pins: the kit also writes each input pin a
+  group without `when` (equal to one of its conditioned groups) and keeps
+  its output arcs nearly free of the input stage's energy:
+  sg13g2_dlhrq_1's D -> Q arc is +0.3 fJ rising and exactly -0.3 fJ
+  falling at every point, while its D pin's group without `when` holds 18
+  to 22 fJ.  The characterizer keeps the whole event in the output arc and
+  writes no input-pin group without `when`, so that an input edge that
+  switches an output is counted once (by its arc) and one that switches
+  none once (by its pin's matching `when`).  The correlation report
+  therefore compares the energy of whole events (section 11).
+
 Input pins: measured in the pin decks (section 9) on the edges that
 switch no output.  For the edge starting at t0 and ending at t1, the
 window is [t0, t1 + 0.5 ns] (typ) or [t0, t1 + 0.8 ns] (slow); the
-energy is the supply's energy over the window less P0 x window, as above
-(no load term: no output switches, and this is checked: no output may
-cross 50 % in the window).  Conditions (`when`):
+energy is E over that window, as above (no output switches, and this is
+checked: no output may cross 50 % in the window).  Conditions (`when`):
 
 | pin | when | edges |
 |---|---|---|
@@ -265,10 +305,17 @@ equal to Q) has its energy in the output arc and no pin group.
 as the kit writes them.
 
 Deck: one per input slew of the delay axis, one instance at the least
-load.  For every measured input edge, starting at t0 and ending at t1 (the
-ends of the edge shape, section 2), the charge that the pin's own source
-delivers over [t0, t1], divided by VDD (the swing), is the capacitance of
-that edge in that state:
+load.  For every measured input edge, starting at t0 (the start of the
+edge shape, section 2) with its 50 % point at t50, the charge that the
+pin's own source delivers over [t0, t50], divided by VDD / 2 (the swing
+up to the delay threshold), is the capacitance of that edge in that
+state: the capacitance a driving cell has to charge until its own output
+reaches the delay threshold, which is what a delay calculator does with
+it.  (The gate capacitance is not linear: the charge over the whole edge
+over the whole swing gives 20 to 90 % more on the kit's sg13g2_dlhrq_1,
+whose Liberty values the half-swing charge comes within about 10 % of;
+typ, the kit's schematic netlist, development runs under
+build/chardev.)
 
 | pin | states (each with a rising and a falling edge) |
 |---|---|

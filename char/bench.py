@@ -121,6 +121,27 @@ def wrap(line, width=100):
     return "\n".join(out)
 
 
+def step_points(windows, tstop):
+    """PWL points (t, V) of the step source: a vertex every spacing inside
+    each window (merged where windows overlap, the finer spacing kept), a
+    small zigzag so that no two vertices are alike."""
+    times = set()
+    for a, b, h in windows:
+        a = max(a, 1e-12)
+        b = min(b, tstop * 0.999)
+        n = int((b - a) / h) + 1
+        for k in range(n + 1):
+            times.add(round((a + k * (b - a) / max(n, 1)) * 1e15))
+    ts = sorted(times)
+    pts = [(0.0, 0.0)]
+    for j, tf in enumerate(ts):
+        t = tf * 1e-15
+        if t > pts[-1][0]:
+            pts.append((t, 1e-3 * (j % 2)))
+    pts.append((tstop, 0.0))
+    return pts
+
+
 class Bench:
     """One transient deck: sources E and D<i>, instances with loads.
 
@@ -140,6 +161,8 @@ class Bench:
             self.src["d%d" % i] = edges.Source(0)
         self.t = 0.2 * NS
         self.evals = []
+        # step windows: (start s, end s, vertex spacing s); see deck()
+        self.windows = []
 
     # -- time helpers (s) --------------------------------------------------
     def pre(self, slew, rising, shaped=True):
@@ -183,6 +206,12 @@ class Bench:
         for name in sorted(self.src):
             pts = self.src[name].pwl(ctx.shapes, vdd, tstop)
             L.append(wrap("V%s %s 0 PWL(%s)" % (name.upper(), name, edges.pwl_text(pts))))
+        if self.windows:
+            # A source tied to nothing else whose PWL vertices, spaced as
+            # each window asks, are breakpoints: ngspice lands on each and
+            # restarts with a step a tenth of the distance to the next, so
+            # the step inside a window is under its spacing.
+            L.append(wrap("VSTEP stp 0 PWL(%s)" % edges.pwl_text(step_points(self.windows, tstop))))
         roles = ctx.cell.roles()
         for k in range(len(self.insts)):
             L.append("VVDD%d vdd%d 0 %g" % (k, k, vdd))

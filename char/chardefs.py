@@ -71,8 +71,9 @@ RESOLUTION_NS = 0.0005
 #        (its rising edge has ended, the pin at VDD, before its falling
 #        edge starts) and the cell settles in the new value, for both data
 #        values.
-# JUDGE_SCALE multiplies the judging time (the test that doubling it
-# moves no constraint by more than 2 ps uses 2).
+# The option --judge-scale of char/eslice_char.py multiplies the judging
+# time (the test that doubling it moves no constraint by more than 2 ps
+# uses 2).
 SETTLE_FRAC = 0.10
 CLOSED_FRAC = 0.10
 JUDGE_NS = {"typ": 1.0, "slow": 2.0}
@@ -83,14 +84,17 @@ JUDGE_NS = {"typ": 1.0, "slow": 2.0}
 # distance to the next one, so the step inside an edge is tied to the
 # edge (a few ps on the fastest, 0.0186 ns edges); the largest step bounds
 # the step between vertices of slow edges and in the cell's own response.
-#   TMAX_NS: delay, transition and output-arc power decks;
+#   TMAX_NS: delay, transition and output-arc power decks (run twice:
+#            the second run adds breakpoints a tenth of each output edge's
+#            20 %-80 % time apart around that edge, found by the first);
 #   TMAX_SEARCH_NS: setup, hold and pulse width decks;
 #   TMAX_PIN_NS: pin capacitance and input-pin power decks.
-# STEP_SCALE multiplies all three (the test that halving the largest step
-# moves no constraint by more than 2 ps uses 0.5).
-TMAX_NS = 0.010
+# The option --step-scale of char/eslice_char.py multiplies all three (the
+# test that halving the largest step moves no constraint by more than 2 ps
+# uses 0.5).
+TMAX_NS = 0.020
 TMAX_SEARCH_NS = 0.020
-TMAX_PIN_NS = 0.010
+TMAX_PIN_NS = 0.020
 
 # Write wait: time (ns) with E high after D has settled, so that the latch
 # holds D before the next event; checked on Q in every phase.

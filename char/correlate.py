@@ -305,7 +305,8 @@ def report(stats, command, seconds):
          "magnitude.  Target: eslice specification, section 9 (delays and",
          "transitions within 2 % mean, constraints within 10 ps, pin capacitance",
          "and leakage within 5 %); the specification sets none for internal",
-         "power.  A miss is listed on UNMET.md.",
+         "power.  Every miss is listed on UNMET.md with its reason; how each",
+         "figure is measured is in characterization.md.",
          "",
          "| cell | table kind | points | mean | mean magnitude | greatest magnitude | target | met |",
          "|---|---|---|---|---|---|---|---|"]

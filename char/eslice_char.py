@@ -79,13 +79,18 @@ def run_round(ctx, groups, with_first):
     return True
 
 
+def load_run(ctx, b, out):
+    t, cols = experiments.edges.read_wrdata(os.path.join(ctx.dir, out))
+    if abs(t[-1] - b.tstop) > 1e-3 * b.tstop:
+        raise experiments.CharError("%s: run ended at %.4g s, not %.4g s"
+                                    % (out, t[-1], b.tstop))
+    return t, cols
+
+
 def evaluate(ctx, pairs):
     loaded = []
     for b, out in pairs:
-        t, cols = experiments.edges.read_wrdata(os.path.join(ctx.dir, out))
-        if abs(t[-1] - b.tstop) > 1e-3 * b.tstop:
-            raise experiments.CharError("%s: run ended at %.4g s, not %.4g s"
-                                        % (out, t[-1], b.tstop))
+        t, cols = load_run(ctx, b, out)
         loaded.append((b, t, cols))
     for prio in (0, 1):
         for b, t, cols in loaded:
@@ -103,14 +108,25 @@ def characterize(cell, cname, workdir, axes, judge_scale=1.0, step_scale=1.0, on
     if only != "constraints":
         # Stage 1: delay tables with output-arc power, pin capacitance
         # with input-pin power, leakage (all independent).
-        stage = [ctx.job(ctx.delay_bench(si, li))
+        # The delay decks run twice: the first run finds every output edge,
+        # the second, with the step tied to those edges, is measured.
+        first = [ctx.job(ctx.delay_bench(si, li))
                  for si in range(len(ctx.slews)) for li in range(len(ctx.loads))]
-        stage += [ctx.job(ctx.pin_bench(si)) for si in range(len(ctx.slews))]
+        stage = [ctx.job(ctx.pin_bench(si)) for si in range(len(ctx.slews))]
         leakjob, states, leakout = ctx.leak_job()
-        ngrun.run_all([j for j, _, _ in stage] + [leakjob])
+        ngrun.run_all([j for j, _, _ in first + stage] + [leakjob])
+        second = []
+        for _, b, out in first:
+            t, cols = load_run(ctx, b, out)
+            b.windows = ctx.step_windows(b, t, cols)
+            if not b.windows:
+                raise experiments.CharError("%s: %s: no output edge in its first run"
+                                            % (cname, b.title))
+            second.append(ctx.job(b))
+        ngrun.run_all([j for j, _, _ in second])
         # leakage first: the energies take out the static power of each state
         ctx.leak_evaluate(states, leakout)
-        evaluate(ctx, [(b, out) for _, b, out in stage])
+        evaluate(ctx, [(b, out) for _, b, out in second + stage])
     # Stage 2: searches, bracket ends then a fixed count of bisection rounds.
     run_round(ctx, groups, True)
     while run_round(ctx, groups, False):
@@ -186,8 +202,9 @@ def header_text(cell, cname, axes, source, judge_scale=1.0, step_scale=1.0):
         "Each is the end of a bisection bracket on its safe side: ends "
         "simulated first, then a fixed count of halvings until it is under "
         "%g ps.  Largest time step: %g ps in these searches, %g ps in the "
-        "delay and power runs (less on fast edges), %g ps in the pin runs; "
-        "the PWL vertices of each input edge are breakpoints."
+        "delay and power runs (a tenth of the output's 20 %%-80 %% time "
+        "near each output edge), %g ps in the pin runs; the PWL vertices of "
+        "each input edge are breakpoints."
         % (chardefs.RESOLUTION_NS * 1e3, chardefs.TMAX_SEARCH_NS * 1e3 * step_scale,
            chardefs.TMAX_NS * 1e3 * step_scale, chardefs.TMAX_PIN_NS * 1e3 * step_scale),
         "Internal power (pJ per transition): the energy the supply delivers "

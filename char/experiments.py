@@ -252,6 +252,37 @@ class Corner:
         arc("eq", "e", 1, 0)        # E rises, Q falls
         return b
 
+    def step_windows(self, b, t, cols):
+        """From a first run of delay deck b: a window around every edge of
+        every output (its 50 % crossing, 1.5 times its 20 %-80 % time plus
+        20 ps each side), with a vertex spacing of a tenth of that time
+        (0.5 ps to TMAX_NS), for the second run, whose steps are then tied
+        to the output edges that it measures."""
+        vdd = self.vdd
+        wins = []
+        for k in range(len(b.insts)):
+            for role in self.cell.roles():
+                w = self.wave(cols, role, k)
+                for j in range(1, len(t)):
+                    a, c = w[j - 1], w[j]
+                    if (a < 0.5 * vdd) == (c < 0.5 * vdd):
+                        continue
+                    rising = c > a
+                    tc = t[j - 1] + (0.5 * vdd - a) * (t[j] - t[j - 1]) / (c - a)
+                    lo = (0.2 if rising else 0.8) * vdd
+                    hi = (0.8 if rising else 0.2) * vdd
+                    i0 = j - 1
+                    while i0 > 0 and ((w[i0] > lo) if rising else (w[i0] < lo)):
+                        i0 -= 1
+                    i1 = j
+                    while i1 < len(t) - 1 and ((w[i1] < hi) if rising else (w[i1] > hi)):
+                        i1 += 1
+                    tr = max(t[i1] - t[i0], 1e-12)
+                    h = min(max(tr / 10, 0.5e-12), chardefs.TMAX_NS * NS) * self.step_scale
+                    half = 1.5 * tr + 20e-12
+                    wins.append((tc - half, tc + half, h))
+        return wins
+
     def measure_arc(self, t, cols, kind, k, ikind, si, li, qlevel, t0, t50, tend):
         """Delay and transition of the loaded outputs of instance k, and the
         internal energy of the event, split equally among the outputs that
@@ -628,9 +659,10 @@ class ConstraintSearch:
 class MpwSearch:
     """Minimum pulse width of E high for one data value v1 at one E slew.
     The narrowest pulse that reaches full swing at the pin (its rising
-    edge has ended before its falling edge starts) is tried first; if it
-    stores v1 it is the result, else a bisection above it.  A width
-    passes when every bit settles in v1."""
+    edge has ended before its falling edge starts) is tried first (round
+    0); if it stores v1 it is the result, else the bracket's high end is
+    tried (round 1, it must pass) and bisection follows.  A width passes
+    when every bit settles in v1."""
 
     kind = "mpw"
 
@@ -649,22 +681,28 @@ class MpwSearch:
         self.steps = _steps(self.hi - self.lo, self.res)
 
     def probes(self):
+        # round 0: the full-swing width alone; round 1, if it failed: the
+        # high end of the bracket; then bisection
         if self.round == 0:
-            return [[self.lo], [self.hi]]
-        if self.done or self.round > self.steps:
+            return [[self.lo]]
+        if self.done or self.round > self.steps + 1:
             return []
+        if self.round == 1:
+            return [[self.hi]]
         return [[(self.lo + self.hi) / 2]]
 
     def update(self, xs_list, out_list):
         if self.round == 0:
-            (plo,), (phi,) = out_list
+            (plo,), = out_list
+            if plo:
+                self.hi = self.lo
+                self.done = True
+        elif self.round == 1:
+            (phi,), = out_list
             if not phi:
                 raise CharError("%s min pulse width %s: a pulse %g ns wider than full swing"
                                 " does not store the data" % (self.ctx.cname, self.key,
                                                                self.ctx.write_wait / NS))
-            if plo:
-                self.hi = self.lo
-                self.done = True
         else:
             (x,), (p,) = xs_list[0], out_list[0]
             if p:
@@ -674,7 +712,7 @@ class MpwSearch:
         self.round += 1
 
     def result(self):
-        if not self.done and self.round <= self.steps:
+        if not self.done and self.round <= self.steps + 1:
             raise CharError("%s min pulse width %s: %d of %d bisection rounds done"
                             % (self.ctx.cname, self.key, self.round - 1, self.steps))
         if self.hi < self.wfs:

@@ -82,9 +82,9 @@ TSTEP = TMAX):
 
 | deck | largest step |
 |---|---|
-| delay, transition, output-arc power | 10 ps |
+| delay, transition, output-arc power | 20 ps, and near each output edge a tenth of its 20 %-80 % time (below) |
 | setup, hold, min pulse width | 20 ps |
-| pin capacitance, input-pin power | 10 ps |
+| pin capacitance, input-pin power | 20 ps |
 
 Each PWL vertex of an input edge is a breakpoint: ngspice lands on it and
 restarts with a step a tenth of the distance to the next vertex, so the
@@ -94,6 +94,17 @@ slow edges and in the cell's own response, where ngspice's truncation
 error control sets it.  Every constraint must move by no more than 2 ps
 when all these steps are halved (eslice specification, section 9); the
 test `tests/40_char.test` runs the searches at half the step and compares.
+Each delay deck runs twice.  The first run (largest step 20 ps) finds
+every edge of every output: its 50 % crossing tc and its 20 %-80 % time
+tr.  The second run adds a source tied to nothing else whose PWL
+vertices are breakpoints spaced tr / 10 (at least 0.5 ps, at most 20 ps)
+over [tc - 1.5 tr - 20 ps, tc + 1.5 tr + 20 ps] around each such edge, so
+that the step is tied to the output edge being measured; only the second
+run is measured.  (On the kit's sg13g2_dlhrq_1 at 0.001 pF the 20 %-80 %
+times with a plain 20 ps or 10 ps largest step were 10 to 50 % too long,
+since an output edge of 16 to 21 ps then has only a few points; the
+second run is within 0.2 ps of a run with a 1 ps largest step; typ,
+development runs under `build/chardev`.)
 
 ## 5. Delay and transition (every output arc)
 
@@ -172,18 +183,27 @@ its own D source and its own x):
   lower end of the hold bracket.  Both are on the safe side of their
   boundary by at most 0.5 ps.
 
-Why these criteria, measured against the kit's own values (typ, the kit's
-schematic netlists, section 11 below): the kit's setup and hold on
-sg13g2_dlhrq_1 straddle the boundary at which the latch's settled state
-flips, by 5 to 90 ps on the setup side and 7 to 25 ps on the hold side,
-with no one push-out percentage that reproduces them (a 10 % push-out of
-the D -> Q delay matches the kit's setup at D and E slew 0.0186 ns but
-lies 130 ps from it at D slew 0.0186 ns and E slew 2.5074 ns, where the
-push-out curve is flat and so ill-conditioned).  The characterizer
+Why these criteria, measured against the kit's own values (typ, the
+kit's schematic netlist of sg13g2_dlhrq_1 with RESET_B high, scans of the
+D offset in 2 ps or finer steps with a 1 ps largest step; development runs
+under `build/chardev`, not kept): the kit's setup and hold straddle the
+offset at which the latch's settled state flips, its setup 5 to 90 ps
+before it and its hold 7 to 28 ps after it, and no one push-out criterion
+reproduces them.  A 10 % push-out of the D -> Q delay matches the kit's
+setup at D and E slew 0.0186 ns (97.6 ps against the kit's 97.8 ps) but
+lies more than 100 ps from it at D slew 0.0186 ns and E slew 2.5074 ns,
+where the delay grows slowly as D nears the closing edge, so that a
+delay error of 1 ps moves such a setup by about 20 ps: ill-conditioned.
+The flip itself is sharp: at D and E slew 0.0186 ns it stayed within
+0.22 ps for largest steps of 1, 2, 20 and 50 ps, and at 2.5074 ns the
+runs with 5 and 50 ps were 1.5 ps apart.  The characterizer
 therefore uses only the settled state (and, for hold, no output glitch
-through 50 %), which does not move with the judging time or the step.
-Each constraint must move by no more than 2 ps when J is doubled
-(`tests/40_char.test`).
+through 50 %), which does not move with the judging time or the step:
+every constraint must move by no more than 2 ps when J is doubled or the
+steps are halved (`tests/40_char.test`).  Its setup and hold meet where
+the state flips (setup + hold is under 2 ps on dice_latch except where Q
+glitches through 50 %), so they are optimistic against the kit's by the
+kit's margins; the correlation report gives the figures.
 
 The probes of all searches of one round are phases of one or two long
 transients: each phase starts with E high (the latch transparent) and
@@ -210,9 +230,9 @@ both data values; the greater of the two is written.
   of VDD; the width passes when at tJ the cell has settled (as in
   section 6) in V.
 - Search: wFS is tried first; if it passes, it is the value.  Otherwise
-  bisection between wFS (fails) and wFS + the write wait (must pass, else
-  the run fails), N = ceil(log2(write wait / 0.5 ps)) rounds, the passing
-  end written.
+  wFS + the write wait is tried (it must pass, else the run fails), then
+  bisection between the two, N = ceil(log2(write wait / 0.5 ps)) rounds,
+  the passing end written.
 
 ## 8. Internal power (every output arc, every input pin)
 

@@ -119,9 +119,6 @@ def characterize(cell, cname, workdir, axes, judge_scale=1.0, step_scale=1.0, on
         for _, b, out in first:
             t, cols = load_run(ctx, b, out)
             b.windows = ctx.step_windows(b, t, cols)
-            if not b.windows:
-                raise experiments.CharError("%s: %s: no output edge in its first run"
-                                            % (cname, b.title))
             second.append(ctx.job(b))
         ngrun.run_all([j for j, _, _ in second])
         # leakage first: the energies take out the static power of each state

@@ -278,7 +278,10 @@ class Corner:
                     while i1 < len(t) - 1 and ((w[i1] < hi) if rising else (w[i1] > hi)):
                         i1 += 1
                     tr = max(t[i1] - t[i0], 1e-12)
-                    h = min(max(tr / 10, 0.5e-12), chardefs.TMAX_NS * NS) * self.step_scale
+                    if tr / 10 >= chardefs.TMAX_NS * NS:
+                        # a slow edge: the largest step is already finer
+                        continue
+                    h = max(tr / 10, 0.5e-12) * self.step_scale
                     half = 1.5 * tr + 20e-12
                     wins.append((tc - half, tc + half, h))
         return wins

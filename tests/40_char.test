@@ -261,38 +261,38 @@ test char-4.1 {the edge table gives times in ps and in slews, both readable} -bo
         [expr {$x1 > 2.0 && $x1 < 3.0}]
 } -result {1 1 1}
 
-# The entries of a Liberty file (the check's own reader).
-proc ::t40::entries {f} {
-    return [eslice::lib::flatten [eslice::lib::read $f]]
-}
-proc ::t40::count {f pattern} {
-    set n 0
-    foreach k [dict keys [::t40::entries $f]] {
-        if {[string match $pattern $k]} {incr n}
+# What a committed Liberty file says, read from its text: the library
+# limits, the templates' indices, and how many groups of each new kind.
+proc ::t40::says {f} {
+    set text [eslice::slurp $f]
+    set out {}
+    foreach a {default_max_capacitance default_max_transition} {
+        if {![regexp "\\m$a : (\\S+);" $text -> v]} {error "no $a in $f"}
+        lappend out $v
     }
-    return $n
-}
-proc ::t40::value {f pattern} {
-    foreach {k v} [::t40::entries $f] {
-        if {[string match $pattern $k]} {return [lindex $v 1]}
+    foreach {tpl idx} {CONSTRAINT_4x4 index_1 TIMING_DELAY_4x4 index_1 TIMING_DELAY_4x4 index_2} {
+        if {![regexp "template \\($tpl\\) \\{\[^\\}\]*?$idx \\(\"(\[^\"\]*)\"\\)" $text -> v]} {
+            error "no $idx of $tpl in $f"
+        }
+        lappend out $v
     }
-    error "no $pattern in $f"
+    lappend out [regexp -all {max_capacitance : 0.3;} $text] \
+        [regexp -all {rise_power \(POWER_4x4\)} $text] \
+        [regexp -all {rise_power \(passive_POWER_4x1\)} $text] \
+        [regexp -all {rise_capacitance_range \(} $text]
+    return $out
 }
 
-foreach {id cell corner} {4.2 dice_latch typ_1p20V_25C 4.3 dice_latch slow_1p08V_125C
-                          4.4 reg1x2 typ_1p20V_25C 4.5 reg1x2 slow_1p08V_125C} {
-    test char-$id "committed $cell $corner: the axes, limits and entries of section 9" -body {
-        set f [file join $::t40::root views lib ${cell}_$corner.lib]
-        list [::t40::value $f */default_max_capacitance] \
-             [::t40::value $f */default_max_transition] \
-             [::t40::value $f {*/lu_table_template(CONSTRAINT_4x4)/index_1}] \
-             [::t40::value $f {*/lu_table_template(TIMING_DELAY_4x4)/index_1}] \
-             [::t40::value $f {*/lu_table_template(TIMING_DELAY_4x4)/index_2}] \
-             [expr {[::t40::count $f {*/pin(Q*)/max_capacitance}] > 0}] \
-             [expr {[::t40::count $f {*/internal_power(*)/rise_power(POWER_4x4)/values*}] > 0}] \
-             [expr {[::t40::count $f {*/internal_power(*)/rise_power(passive_POWER_4x1)/values*}] > 0}] \
-             [expr {[::t40::count $f {*/rise_capacitance_range}] > 0}]
-    } -result {0.3 2.5074 {0.0186, 0.51636, 1.263, 2.5074} {0.0186, 0.3294, 1.263, 2.5074} {0.001, 0.039, 0.108, 0.3} 1 1 1 1}
+# Per cell: outputs, input pins; the counts expected of each kind.
+foreach {id cell corner counts} {
+    4.2 dice_latch typ_1p20V_25C {2 2 4 2}
+    4.3 dice_latch slow_1p08V_125C {2 2 4 2}
+    4.4 reg1x2 typ_1p20V_25C {3 4 6 3}
+    4.5 reg1x2 slow_1p08V_125C {3 4 6 3}} {
+    test char-$id "committed $cell $corner: the axes, limits and new entries of section 9" -body {
+        ::t40::says [file join $::t40::root views lib ${cell}_$corner.lib]
+    } -result [list 0.3 2.5074 {0.0186, 0.51636, 1.263, 2.5074} {0.0186, 0.3294, 1.263, 2.5074} \
+                   {0.001, 0.039, 0.108, 0.3} {*}$counts]
 }
 
 # ---------------------------------------------------------------------------

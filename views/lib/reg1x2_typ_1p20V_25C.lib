@@ -2,17 +2,19 @@
  reg1x2, typ corner: mos_tt, 1.20 V, 25 C (eslice specification, section
  9). Written by the eslice characterizer (char/eslice_char.py, ngspice in
  batch) from build/reg1x2/ext/reg1x2.spice (Magic extraction with parasitic
- capacitance, every MOS with pre_layout=0).
+ capacitance, every MOS with pre_layout=0).  docs/characterization.md
+ defines every entry and how it is measured.
 
  Thresholds as the kit's: delay at 50 % of input and output, slew
  20 %-80 %, slew_derate_from_library 1.
 
- Axes: a subset of the kit's own indices (template TIMING_DELAY_7x7ds1 of
- the kit's typ Liberty): input slews 0.0186, 0.3294, 1.263 ns (kit
- positions 1, 4, 6 of 7); loads 0.001, 0.039, 0.108 pF (kit positions 1, 3,
- 5 of 7).  Setup and hold tables: index_1 the D slew, index_2 the E slew,
- the same values; min_pulse_width: the E slew; 0.001 pF on every output for
- these.
+ Axes, subsets of the kit's own indices holding the least and the greatest
+ of each: input slews 0.0186, 0.3294, 1.263, 2.5074 ns (kit
+ TIMING_DELAY_7x7ds1 positions 1, 4, 6, 7 of 7); loads 0.001, 0.039, 0.108,
+ 0.3 pF (positions 1, 3, 5, 7 of 7); setup, hold and min_pulse_width on the
+ kit's CONSTRAINT_4x4 index 0.0186, 0.51636, 1.263, 2.5074 ns (index_1 the
+ D slew, index_2 the E slew); 0.001 pF on every output for these, the pin
+ capacitance and the input-pin power.
 
  Input edges: the output edge of an inverter (0.74/1.12 um, fast input,
  50 fF load), scaled so that its 20 %-80 % time equals the index
@@ -22,29 +24,35 @@
  value.  Multi-bit cells: every bit is driven alike and measured on its own
  pins.
 
- Setup and hold (D against the falling E, D's 50 % point to E's): the
- sample time is 0.3 ns after E has fallen below 10 % and D has passed 90 %
- of its swing.  Setup passes when Q is within 10 % of the new rail at the
- sample time and Q's 50 % point follows D's by at most 1.1 x the D->Q delay
- with E held open (same slews and load).  Hold passes when Q never crosses
- 50 % toward the new value and is within 10 % of the old rail at the sample
- time.  min_pulse_width of E high (50 % to 50 %): Q within 10 % of the new
- rail 0.3 ns after the pulse has fallen below 10 %, for both data values
- (the greater width is written).
+ Setup and hold (D's 50 % point against the falling E's) are judged on the
+ state the cell settles in, 1 ns after E has fallen below 10 % and D has
+ passed 90 % of its swing: every output within 10 % of a rail (else neither
+ passes).  Setup: the earliest-closing E at which the cell settles in the
+ new value.  Hold: the latest D edge after which the cell settles in the
+ old value with Q never crossing 50 % toward the new one.  min_pulse_width
+ of E high (50 % to 50 %): the narrowest pulse that reaches full swing at
+ the pin and after which the cell settles in the new value, judged the same
+ way, for both data values (the greater is written).
 
- Each setup, hold and width is the passing end of a bracket whose ends were
- simulated (low end fails, high end passes), then halved a fixed number of
- times set by the bracket width, until it was under 2 ps or 1 % of the
- larger input slew, whichever is larger.
+ Each is the end of a bisection bracket on its safe side: ends simulated
+ first, then a fixed count of halvings until it is under 0.5 ps.  Largest
+ time step: 20 ps in these searches, 20 ps in the delay and power runs (a
+ tenth of the output's 20 %-80 % time near each output edge), 20 ps in the
+ pin runs; the PWL vertices of each input edge are breakpoints.
 
- Pin capacitance: the charge drawn on 0.0186 ns edges, divided by the
- supply; rise and fall are the greatest over the states tried, capacitance
- their mean.  Leakage: DC supply power per state; cell_leakage_power is
- their mean.  Not characterized: internal power, wire loads.
+ Internal power (pJ per transition): the energy the supply delivers from
+ the start of the input edge until the cell has settled, less what it
+ delivers into the loads (C V^2 of an output that rises) and less the
+ static power over that window; split equally among the outputs that
+ switch.  Input pins: the same for edges that switch no output, per state
+ (when).
 
- Size: 3 x 3 tables (a subset of the kit's 7 x 7 and 4 x 4) and the search
- resolution above are chosen so that one cell at both corners runs within 4
- minutes on 2 cores (ngspice, one thread per run, two runs at once).
+ Pin capacitance: the charge the pin's source delivers from the start of
+ its edge to its 50 % point, over half the swing, at every input slew and
+ state; rise and fall capacitance the greatest, the range least to
+ greatest, capacitance the mean of rise and fall.  Leakage per state: the
+ DC power delivered by every source (the supply and each input at its
+ level); cell_leakage_power the mean.  Not characterized: wire loads.
 */
 library (reg1x2_typ_1p20V_25C) {
   comment : "eslice reg1x2, typ corner (eslice specification, section 9)";
@@ -60,9 +68,9 @@ library (reg1x2_typ_1p20V_25C) {
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_leakage_power_density : 0;
-  default_max_capacitance : 0.108;
+  default_max_capacitance : 0.3;
   default_max_fanout : 8;
-  default_max_transition : 1.263;
+  default_max_transition : 2.5074;
   default_output_pin_cap : 0;
   in_place_swap_mode : match_footprint;
   input_threshold_pct_fall : 50;
@@ -83,21 +91,31 @@ library (reg1x2_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : reg1x2_typ_1p20V_25C;
-  lu_table_template (TIMING_DELAY_3x3) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.3294, 1.263");
-    index_2 ("0.001, 0.039, 0.108");
-  }
-  lu_table_template (CONSTRAINT_3x3) {
+  lu_table_template (CONSTRAINT_4x4) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.3294, 1.263");
-    index_2 ("0.0186, 0.3294, 1.263");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
-  lu_table_template (mpw_CONSTRAINT_3) {
+  power_lut_template (POWER_4x4) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.039, 0.108, 0.3");
+  }
+  lu_table_template (TIMING_DELAY_4x4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.039, 0.108, 0.3");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.3294, 1.263");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  power_lut_template (passive_POWER_4x1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.3294, 1.263, 2.5074");
   }
   type (bus_D_1_0) {
     base_type : array;
@@ -117,7 +135,7 @@ library (reg1x2_typ_1p20V_25C) {
   }
   cell (reg1x2) {
     area : 172.973;
-    cell_leakage_power : 722.534;
+    cell_leakage_power : 762.996;
     leakage_power () {
       value : 618.863;
       when : "!D[0]&!D[1]&!E&!Q[0]&!Q[1]";
@@ -135,67 +153,67 @@ library (reg1x2_typ_1p20V_25C) {
       when : "!D[0]&!D[1]&!E&Q[0]&Q[1]";
     }
     leakage_power () {
-      value : 755.99;
+      value : 781.424;
       when : "D[0]&!D[1]&!E&!Q[0]&!Q[1]";
     }
     leakage_power () {
-      value : 598.675;
+      value : 624.108;
       when : "D[0]&!D[1]&!E&Q[0]&!Q[1]";
     }
     leakage_power () {
-      value : 846.351;
+      value : 871.785;
       when : "D[0]&!D[1]&!E&!Q[0]&Q[1]";
     }
     leakage_power () {
-      value : 689.036;
+      value : 714.47;
       when : "D[0]&!D[1]&!E&Q[0]&Q[1]";
     }
     leakage_power () {
-      value : 755.99;
+      value : 781.424;
       when : "!D[0]&D[1]&!E&!Q[0]&!Q[1]";
     }
     leakage_power () {
-      value : 846.352;
+      value : 871.786;
       when : "!D[0]&D[1]&!E&Q[0]&!Q[1]";
     }
     leakage_power () {
-      value : 598.674;
+      value : 624.108;
       when : "!D[0]&D[1]&!E&!Q[0]&Q[1]";
     }
     leakage_power () {
-      value : 689.036;
+      value : 714.47;
       when : "!D[0]&D[1]&!E&Q[0]&Q[1]";
     }
     leakage_power () {
-      value : 893.117;
+      value : 943.985;
       when : "D[0]&D[1]&!E&!Q[0]&!Q[1]";
     }
     leakage_power () {
-      value : 735.801;
+      value : 786.669;
       when : "D[0]&D[1]&!E&Q[0]&!Q[1]";
     }
     leakage_power () {
-      value : 735.801;
+      value : 786.669;
       when : "D[0]&D[1]&!E&!Q[0]&Q[1]";
     }
     leakage_power () {
-      value : 578.485;
+      value : 629.353;
       when : "D[0]&D[1]&!E&Q[0]&Q[1]";
     }
     leakage_power () {
-      value : 742.807;
+      value : 817.95;
       when : "!D[0]&!D[1]&E&!Q[0]&!Q[1]";
     }
     leakage_power () {
-      value : 722.619;
+      value : 823.196;
       when : "D[0]&!D[1]&E&Q[0]&!Q[1]";
     }
     leakage_power () {
-      value : 722.618;
+      value : 823.195;
       when : "!D[0]&D[1]&E&!Q[0]&Q[1]";
     }
     leakage_power () {
-      value : 702.429;
+      value : 828.441;
       when : "D[0]&D[1]&E&Q[0]&Q[1]";
     }
     bus (Q) {
@@ -205,45 +223,49 @@ library (reg1x2_typ_1p20V_25C) {
       pin (Q[0]) {
         direction : "output";
         min_capacitance : 0.001;
-        max_capacitance : 0.108;
+        max_capacitance : 0.3;
         timing () {
           related_pin : "D[0]";
           timing_sense : positive_unate;
           timing_type : combinational;
-          cell_rise (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          cell_rise (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.207429, 0.346531, 0.580872", \
-              "0.368954, 0.50806, 0.743078", \
-              "0.674212, 0.814076, 1.04962" \
+              "0.207209, 0.346281, 0.580516, 1.2347", \
+              "0.368959, 0.508284, 0.743251, 1.39745", \
+              "0.673895, 0.814062, 1.04951, 1.70428", \
+              "0.980885, 1.12191, 1.3574, 2.01245" \
             );
           }
-          rise_transition (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          rise_transition (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0343227, 0.205645, 0.546356", \
-              "0.0328082, 0.205655, 0.54639", \
-              "0.0327219, 0.205824, 0.546451" \
+              "0.0340416, 0.206028, 0.546406, 1.4959", \
+              "0.0325302, 0.205871, 0.546478, 1.49595", \
+              "0.0323635, 0.206177, 0.546564, 1.49601", \
+              "0.0328177, 0.20643, 0.546679, 1.49599" \
             );
           }
-          cell_fall (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          cell_fall (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.240933, 0.394539, 0.648254", \
-              "0.384213, 0.538183, 0.794214", \
-              "0.6267, 0.78216, 1.03913" \
+              "0.240957, 0.394767, 0.648408, 1.34674", \
+              "0.384213, 0.538455, 0.794421, 1.50371", \
+              "0.62645, 0.782252, 1.03919, 1.75254", \
+              "0.823612, 0.980921, 1.23789, 1.95181" \
             );
           }
-          fall_transition (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          fall_transition (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0344932, 0.212338, 0.560835", \
-              "0.0337213, 0.212508, 0.56095", \
-              "0.0338265, 0.21299, 0.561554" \
+              "0.0343109, 0.212523, 0.560962, 1.53385", \
+              "0.0333951, 0.212869, 0.561068, 1.53392", \
+              "0.0336066, 0.213157, 0.561588, 1.53448", \
+              "0.0347116, 0.213687, 0.561637, 1.53489" \
             );
           }
         }
@@ -252,40 +274,90 @@ library (reg1x2_typ_1p20V_25C) {
           sdf_edges : start_edge;
           timing_sense : non_unate;
           timing_type : rising_edge;
-          cell_rise (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          cell_rise (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.180961, 0.320472, 0.555598", \
-              "0.337364, 0.476857, 0.712602", \
-              "0.547515, 0.688315, 0.924389" \
+              "0.181021, 0.32056, 0.555539, 1.20715", \
+              "0.337146, 0.476879, 0.712431, 1.36653", \
+              "0.547309, 0.688456, 0.924344, 1.58005", \
+              "0.703895, 0.846206, 1.08201, 1.73782" \
             );
           }
-          rise_transition (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          rise_transition (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0330289, 0.205568, 0.546354", \
-              "0.0331801, 0.205782, 0.546554", \
-              "0.0350131, 0.206176, 0.547127" \
+              "0.0327181, 0.20591, 0.546442, 1.49594", \
+              "0.0328595, 0.206226, 0.546531, 1.49599", \
+              "0.0347421, 0.206652, 0.547048, 1.49659", \
+              "0.0361852, 0.206593, 0.547032, 1.4969" \
             );
           }
-          cell_fall (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          cell_fall (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.193019, 0.347427, 0.60359", \
-              "0.349988, 0.504752, 0.761294", \
-              "0.562596, 0.720603, 0.976719" \
+              "0.192952, 0.347585, 0.603686, 1.3101", \
+              "0.349773, 0.504776, 0.761287, 1.47258", \
+              "0.562284, 0.720533, 0.976569, 1.68899", \
+              "0.720432, 0.881053, 1.13726, 1.84985" \
             );
           }
-          fall_transition (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          fall_transition (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0337656, 0.212245, 0.560833", \
-              "0.0360468, 0.211936, 0.560521", \
-              "0.0422589, 0.212065, 0.559607" \
+              "0.0334402, 0.212565, 0.560875, 1.53385", \
+              "0.0357367, 0.212235, 0.560669, 1.53383", \
+              "0.0420757, 0.212298, 0.559736, 1.53263", \
+              "0.0453842, 0.212907, 0.55994, 1.53209" \
+            );
+          }
+        }
+        internal_power () {
+          related_pin : "D[0]";
+          rise_power (POWER_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
+            values ( \
+              "0.0406017, 0.0399867, 0.0398515, 0.0397467", \
+              "0.0512883, 0.0511445, 0.0510138, 0.0508876", \
+              "0.0834035, 0.0833367, 0.0832833, 0.0831975", \
+              "0.123571, 0.123505, 0.123485, 0.123416" \
+            );
+          }
+          fall_power (POWER_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
+            values ( \
+              "0.0605748, 0.060017, 0.0599913, 0.0600682", \
+              "0.0677433, 0.0675978, 0.0674841, 0.0677545", \
+              "0.0884197, 0.0883777, 0.0883166, 0.0882566", \
+              "0.110607, 0.110567, 0.110539, 0.110472" \
+            );
+          }
+        }
+        internal_power () {
+          related_pin : "E";
+          rise_power (POWER_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
+            values ( \
+              "0.0364647, 0.0363487, 0.03634, 0.0363629", \
+              "0.0492783, 0.0491932, 0.0492003, 0.0492132", \
+              "0.0726715, 0.0725824, 0.07258, 0.0725805", \
+              "0.0955618, 0.0954753, 0.0954675, 0.0954698" \
+            );
+          }
+          fall_power (POWER_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
+            values ( \
+              "0.0351037, 0.0351254, 0.0351373, 0.0351646", \
+              "0.0491182, 0.0490816, 0.0490882, 0.049098", \
+              "0.0733755, 0.0732791, 0.0732786, 0.0733039", \
+              "0.0968189, 0.0967028, 0.0966999, 0.0967023" \
             );
           }
         }
@@ -293,45 +365,49 @@ library (reg1x2_typ_1p20V_25C) {
       pin (Q[1]) {
         direction : "output";
         min_capacitance : 0.001;
-        max_capacitance : 0.108;
+        max_capacitance : 0.3;
         timing () {
           related_pin : "D[1]";
           timing_sense : positive_unate;
           timing_type : combinational;
-          cell_rise (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          cell_rise (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.214916, 0.355111, 0.589441", \
-              "0.378657, 0.518701, 0.753712", \
-              "0.692054, 0.8328, 1.06834" \
+              "0.214755, 0.354811, 0.589021, 1.24322", \
+              "0.378678, 0.518776, 0.75373, 1.40789", \
+              "0.691791, 0.832754, 1.06818, 1.72295", \
+              "1.007, 1.14864, 1.38417, 2.03922" \
             );
           }
-          rise_transition (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          rise_transition (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0357804, 0.205802, 0.546411", \
-              "0.0342063, 0.205812, 0.546444", \
-              "0.0339581, 0.205992, 0.546499" \
+              "0.0353984, 0.20599, 0.54656, 1.49597", \
+              "0.0339408, 0.206207, 0.546592, 1.496", \
+              "0.0337338, 0.206105, 0.546586, 1.49607", \
+              "0.0342119, 0.206647, 0.546643, 1.49603" \
             );
           }
-          cell_fall (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          cell_fall (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.248852, 0.403361, 0.657055", \
-              "0.393349, 0.548128, 0.80416", \
-              "0.640414, 0.796745, 1.05372" \
+              "0.248878, 0.40353, 0.657179, 1.35541", \
+              "0.393346, 0.548496, 0.804456, 1.5137", \
+              "0.640235, 0.796865, 1.05377, 1.76712", \
+              "0.841407, 0.999652, 1.25663, 1.97055" \
             );
           }
-          fall_transition (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          fall_transition (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0354637, 0.212572, 0.560899", \
-              "0.0343829, 0.212734, 0.561002", \
-              "0.034667, 0.213262, 0.561606" \
+              "0.0351064, 0.212965, 0.561006, 1.53393", \
+              "0.0341821, 0.212844, 0.561109, 1.53395", \
+              "0.034397, 0.213542, 0.561663, 1.53453", \
+              "0.0355778, 0.213986, 0.56172, 1.53493" \
             );
           }
         }
@@ -340,40 +416,90 @@ library (reg1x2_typ_1p20V_25C) {
           sdf_edges : start_edge;
           timing_sense : non_unate;
           timing_type : rising_edge;
-          cell_rise (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          cell_rise (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.186092, 0.326591, 0.561717", \
-              "0.34361, 0.484004, 0.719738", \
-              "0.558016, 0.699653, 0.935702" \
+              "0.186164, 0.326639, 0.561668, 1.21322", \
+              "0.343457, 0.48416, 0.719658, 1.37376", \
+              "0.557866, 0.699904, 0.935742, 1.59143", \
+              "0.716564, 0.859638, 1.09542, 1.75126" \
             );
           }
-          rise_transition (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          rise_transition (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0343624, 0.205748, 0.546414", \
-              "0.0346743, 0.205907, 0.5466", \
-              "0.036501, 0.206318, 0.547167" \
+              "0.0341147, 0.20613, 0.546488, 1.49598", \
+              "0.03425, 0.206195, 0.546574, 1.49605", \
+              "0.0362024, 0.206579, 0.547184, 1.49661", \
+              "0.0377141, 0.206927, 0.547129, 1.49694" \
             );
           }
-          cell_fall (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          cell_fall (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.198579, 0.353877, 0.61005", \
-              "0.356008, 0.511783, 0.768341", \
-              "0.57119, 0.730663, 0.986793" \
+              "0.198546, 0.354013, 0.610109, 1.31652", \
+              "0.355814, 0.511863, 0.768371, 1.47965", \
+              "0.570962, 0.730553, 0.98666, 1.69908", \
+              "0.731026, 0.893344, 1.14948, 1.86208" \
             );
           }
-          fall_transition (TIMING_DELAY_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.001, 0.039, 0.108");
+          fall_transition (TIMING_DELAY_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0347526, 0.212483, 0.560889", \
-              "0.0370567, 0.212203, 0.560589", \
-              "0.0436934, 0.212396, 0.559696" \
+              "0.0343906, 0.212647, 0.561019, 1.53393", \
+              "0.0368147, 0.212554, 0.560667, 1.53387", \
+              "0.0434843, 0.212861, 0.559824, 1.53269", \
+              "0.0468756, 0.213457, 0.55998, 1.53221" \
+            );
+          }
+        }
+        internal_power () {
+          related_pin : "D[1]";
+          rise_power (POWER_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
+            values ( \
+              "0.0406017, 0.0399867, 0.0398515, 0.0397467", \
+              "0.0512883, 0.0511445, 0.0510138, 0.0508876", \
+              "0.0834035, 0.0833367, 0.0832833, 0.0831975", \
+              "0.123571, 0.123505, 0.123485, 0.123416" \
+            );
+          }
+          fall_power (POWER_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
+            values ( \
+              "0.0605748, 0.060017, 0.0599913, 0.0600682", \
+              "0.0677433, 0.0675978, 0.0674841, 0.0677545", \
+              "0.0884197, 0.0883777, 0.0883166, 0.0882566", \
+              "0.110607, 0.110567, 0.110539, 0.110472" \
+            );
+          }
+        }
+        internal_power () {
+          related_pin : "E";
+          rise_power (POWER_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
+            values ( \
+              "0.0364647, 0.0363487, 0.03634, 0.0363629", \
+              "0.0492783, 0.0491932, 0.0492003, 0.0492132", \
+              "0.0726715, 0.0725824, 0.07258, 0.0725805", \
+              "0.0955618, 0.0954753, 0.0954675, 0.0954698" \
+            );
+          }
+          fall_power (POWER_4x4) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            index_2 ("0.001, 0.039, 0.108, 0.3");
+            values ( \
+              "0.0351037, 0.0351254, 0.0351373, 0.0351646", \
+              "0.0491182, 0.0490816, 0.0490882, 0.049098", \
+              "0.0733755, 0.0732791, 0.0732786, 0.0733039", \
+              "0.0968189, 0.0967028, 0.0966999, 0.0967023" \
             );
           }
         }
@@ -384,30 +510,34 @@ library (reg1x2_typ_1p20V_25C) {
       direction : "input";
       pin (D[0]) {
         direction : "input";
-        max_transition : 1.263;
-        capacitance : 0.0120941;
-        rise_capacitance : 0.0121155;
-        fall_capacitance : 0.0120727;
+        max_transition : 2.5074;
+        capacitance : 0.0106049;
+        rise_capacitance : 0.0105388;
+        rise_capacitance_range (0.00861625, 0.0105388);
+        fall_capacitance : 0.0106709;
+        fall_capacitance_range (0.00864621, 0.0106709);
         timing () {
           related_pin : "E";
           sdf_edges : both_edges;
           timing_type : hold_falling;
-          rise_constraint (CONSTRAINT_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.0186, 0.3294, 1.263");
+          rise_constraint (CONSTRAINT_4x4) {
+            index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+            index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "-0.141712, -0.228987, -0.343332", \
-              "-0.295765, -0.370153, -0.459876", \
-              "-0.580167, -0.631339, -0.774845" \
+              "-0.142723, -0.263578, -0.34689, -0.455943", \
+              "-0.366574, -0.46344, -0.531748, -0.627043", \
+              "-0.585876, -0.684406, -0.77666, -0.880264", \
+              "-0.883229, -0.989594, -1.16502, -1.29799" \
             );
           }
-          fall_constraint (CONSTRAINT_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.0186, 0.3294, 1.263");
+          fall_constraint (CONSTRAINT_4x4) {
+            index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+            index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "-0.171691, -0.255229, -0.351272", \
-              "-0.312543, -0.407203, -0.532533", \
-              "-0.538189, -0.662668, -0.978321" \
+              "-0.169808, -0.28505, -0.358032, -0.458734", \
+              "-0.370884, -0.528951, -0.636629, -0.758128", \
+              "-0.545, -0.74943, -0.979729, -1.17655", \
+              "-0.736941, -0.96219, -1.33305, -1.75195" \
             );
           }
         }
@@ -415,52 +545,80 @@ library (reg1x2_typ_1p20V_25C) {
           related_pin : "E";
           sdf_edges : both_edges;
           timing_type : setup_falling;
-          rise_constraint (CONSTRAINT_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.0186, 0.3294, 1.263");
+          rise_constraint (CONSTRAINT_4x4) {
+            index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+            index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "0.1605, 0.33468, 0.935636", \
-              "0.314483, 0.450526, 0.966289", \
-              "0.598522, 0.675053, 1.16331" \
+              "0.143217, 0.263876, 0.347169, 0.45644", \
+              "0.366877, 0.463917, 0.532117, 0.627336", \
+              "0.586162, 0.684779, 0.776912, 0.880624", \
+              "0.883484, 0.991088, 1.16538, 1.29846" \
             );
           }
-          fall_constraint (CONSTRAINT_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.0186, 0.3294, 1.263");
+          fall_constraint (CONSTRAINT_4x4) {
+            index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+            index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "0.204267, 0.346021, 0.909788", \
-              "0.340916, 0.46915, 1.00513", \
-              "0.570566, 0.702051, 1.25018" \
+              "0.170301, 0.285347, 0.358311, 0.45923", \
+              "0.371181, 0.529422, 0.636995, 0.758419", \
+              "0.545279, 0.749796, 0.979977, 1.17691", \
+              "0.737189, 0.962481, 1.33341, 1.75242" \
             );
+          }
+        }
+        internal_power () {
+          when : "!E&!Q[0]";
+          rise_power (passive_POWER_4x1) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            values ("0.00691677, 0.00676876, 0.0110274, 0.017829");
+          }
+          fall_power (passive_POWER_4x1) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            values ("0.0179346, 0.0180657, 0.0224418, 0.0293349");
+          }
+        }
+        internal_power () {
+          when : "!E&Q[0]";
+          rise_power (passive_POWER_4x1) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            values ("0.00165519, 0.00148558, 0.00573654, 0.0125369");
+          }
+          fall_power (passive_POWER_4x1) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            values ("0.0232491, 0.0233655, 0.0277334, 0.0346253");
           }
         }
       }
       pin (D[1]) {
         direction : "input";
-        max_transition : 1.263;
-        capacitance : 0.0120871;
-        rise_capacitance : 0.0121087;
-        fall_capacitance : 0.0120655;
+        max_transition : 2.5074;
+        capacitance : 0.0105896;
+        rise_capacitance : 0.0105246;
+        rise_capacitance_range (0.00862952, 0.0105246);
+        fall_capacitance : 0.0106547;
+        fall_capacitance_range (0.00865687, 0.0106547);
         timing () {
           related_pin : "E";
           sdf_edges : both_edges;
           timing_type : hold_falling;
-          rise_constraint (CONSTRAINT_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.0186, 0.3294, 1.263");
+          rise_constraint (CONSTRAINT_4x4) {
+            index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+            index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "-0.150554, -0.237557, -0.351446", \
-              "-0.305124, -0.38233, -0.480132", \
-              "-0.598522, -0.653196, -0.799124" \
+              "-0.151616, -0.274878, -0.360289, -0.469849", \
+              "-0.379896, -0.480122, -0.550925, -0.648441", \
+              "-0.605614, -0.703801, -0.800826, -0.907298", \
+              "-0.911051, -1.012, -1.19086, -1.32824" \
             );
           }
-          fall_constraint (CONSTRAINT_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.0186, 0.3294, 1.263");
+          fall_constraint (CONSTRAINT_4x4) {
+            index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+            index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "-0.178206, -0.266578, -0.375555", \
-              "-0.321055, -0.418675, -0.552225", \
-              "-0.554377, -0.672514, -1.00098" \
+              "-0.178179, -0.299601, -0.378116, -0.482562", \
+              "-0.381277, -0.544017, -0.65968, -0.78467", \
+              "-0.55839, -0.763333, -1.00231, -1.20296", \
+              "-0.753322, -0.978232, -1.35161, -1.77617" \
             );
           }
         }
@@ -468,23 +626,47 @@ library (reg1x2_typ_1p20V_25C) {
           related_pin : "E";
           sdf_edges : both_edges;
           timing_type : setup_falling;
-          rise_constraint (CONSTRAINT_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.0186, 0.3294, 1.263");
+          rise_constraint (CONSTRAINT_4x4) {
+            index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+            index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "0.167131, 0.340393, 0.919408", \
-              "0.323842, 0.462703, 0.986545", \
-              "0.616877, 0.696911, 1.18759" \
+              "0.15211, 0.275176, 0.360568, 0.470345", \
+              "0.380198, 0.480598, 0.551293, 0.648734", \
+              "0.6059, 0.704174, 0.801078, 0.907659", \
+              "0.911307, 1.0123, 1.19122, 1.32872" \
             );
           }
-          fall_constraint (CONSTRAINT_3x3) {
-            index_1 ("0.0186, 0.3294, 1.263");
-            index_2 ("0.0186, 0.3294, 1.263");
+          fall_constraint (CONSTRAINT_4x4) {
+            index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+            index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "0.212953, 0.351696, 0.917882", \
-              "0.349428, 0.478327, 1.02483", \
-              "0.586755, 0.711897, 1.26528" \
+              "0.178672, 0.299898, 0.378395, 0.483058", \
+              "0.381574, 0.544488, 0.660046, 0.784961", \
+              "0.558669, 0.763699, 1.00256, 1.20332", \
+              "0.753571, 0.978523, 1.35197, 1.77663" \
             );
+          }
+        }
+        internal_power () {
+          when : "!E&!Q[1]";
+          rise_power (passive_POWER_4x1) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            values ("0.00779997, 0.00758743, 0.0117843, 0.0185336");
+          }
+          fall_power (passive_POWER_4x1) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            values ("0.0185028, 0.0185708, 0.0228861, 0.0297266");
+          }
+        }
+        internal_power () {
+          when : "!E&Q[1]";
+          rise_power (passive_POWER_4x1) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            values ("0.00253725, 0.00230484, 0.00649361, 0.0132417");
+          }
+          fall_power (passive_POWER_4x1) {
+            index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+            values ("0.0238164, 0.0238711, 0.0281779, 0.0350171");
           }
         }
       }
@@ -492,16 +674,40 @@ library (reg1x2_typ_1p20V_25C) {
     pin (E) {
       clock : true;
       direction : "input";
-      max_transition : 1.263;
-      capacitance : 0.0252477;
-      rise_capacitance : 0.0261722;
-      fall_capacitance : 0.0243232;
+      max_transition : 2.5074;
+      capacitance : 0.0225171;
+      rise_capacitance : 0.0222136;
+      rise_capacitance_range (0.0186733, 0.0222136);
+      fall_capacitance : 0.0228206;
+      fall_capacitance_range (0.0191228, 0.0228206);
       timing () {
         related_pin : "E";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_3) {
-          index_1 ("0.0186, 0.3294, 1.263");
-          values ("0.135706, 0.33107, 0.585369");
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.126814, 1.74201, 4.2609, 8.45906");
+        }
+      }
+      internal_power () {
+        when : "!D[0]&!Q[0]&!D[1]&!Q[1]";
+        rise_power (passive_POWER_4x1) {
+          index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+          values ("-0.000485899, 7.95277e-05, 0.00880257, 0.0223552");
+        }
+        fall_power (passive_POWER_4x1) {
+          index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+          values ("0.0281165, 0.0292208, 0.0381075, 0.0517942");
+        }
+      }
+      internal_power () {
+        when : "D[0]&Q[0]&D[1]&Q[1]";
+        rise_power (passive_POWER_4x1) {
+          index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+          values ("0.00164089, 0.00222004, 0.0109406, 0.0244931");
+        }
+        fall_power (passive_POWER_4x1) {
+          index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+          values ("0.0259778, 0.0270727, 0.035956, 0.0496431");
         }
       }
     }

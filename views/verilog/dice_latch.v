@@ -1,10 +1,10 @@
 // dice_latch: behavioural model with specify delays (eslice specification,
 // section 6), written by char/verilog_model.py from the Liberty file
 // dice_latch_typ_1p20V_25C.lib: the typ corner (mos_tt, 1.20 V, 25 C), single values,
-// at input slew 0.3294 ns and load 0.039 pF (the middle point of its tables);
-// setup, hold and width at D and E slew 0.3294 ns.
+// at input slew 0.0186 ns and load 0.039 pF (points of its tables);
+// setup, hold and width at D and E slew 0.0186 ns.
 // Function: Q follows D while E is high and holds while E is low.
-// eslice-specify: corner typ library dice_latch_typ_1p20V_25C slew 0.3294 load 0.039
+// eslice-specify: corner typ library dice_latch_typ_1p20V_25C slew 0.0186 load 0.039
 `timescale 1ns/1ps
 `celldefine
 module dice_latch (D, E, Q);
@@ -20,11 +20,11 @@ module dice_latch (D, E, Q);
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.504473, 0.5327);
-    (posedge E => (Q : D)) = (0.473071, 0.499794);
-    $setuphold(negedge E, posedge D, 0.44809, -0.367717, notifier);
-    $setuphold(negedge E, negedge D, 0.466856, -0.404909, notifier);
-    $width(posedge E, 0.3168, 0, notifier);
+    (D => Q) = (0.343274, 0.390171);
+    (posedge E => (Q : D)) = (0.31763, 0.343535);
+    $setuphold(negedge E, posedge D, 0.140747, -0.140253, notifier);
+    $setuphold(negedge E, negedge D, 0.167346, -0.166854, notifier);
+    $width(posedge E, 0.118611, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -1,10 +1,10 @@
 // reg1x2: behavioural model with specify delays (eslice specification,
 // section 6), written by char/verilog_model.py from the Liberty file
 // reg1x2_typ_1p20V_25C.lib: the typ corner (mos_tt, 1.20 V, 25 C), single values,
-// at input slew 0.3294 ns and load 0.039 pF (the middle point of its tables);
-// setup, hold and width at D and E slew 0.3294 ns.
+// at input slew 0.0186 ns and load 0.039 pF (points of its tables);
+// setup, hold and width at D and E slew 0.0186 ns.
 // Function: Q follows D while E is high and holds while E is low.
-// eslice-specify: corner typ library reg1x2_typ_1p20V_25C slew 0.3294 load 0.039
+// eslice-specify: corner typ library reg1x2_typ_1p20V_25C slew 0.0186 load 0.039
 `timescale 1ns/1ps
 module reg1x2 (D, E, Q);
   input [1:0] D;
@@ -27,11 +27,11 @@ module reg1x2_bit0 (D, E, Q);
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.50806, 0.538183);
-    (posedge E => (Q : D)) = (0.476857, 0.504752);
-    $setuphold(negedge E, posedge D, 0.450526, -0.370153, notifier);
-    $setuphold(negedge E, negedge D, 0.46915, -0.407203, notifier);
-    $width(posedge E, 0.33107, 0, notifier);
+    (D => Q) = (0.346281, 0.394767);
+    (posedge E => (Q : D)) = (0.32056, 0.347585);
+    $setuphold(negedge E, posedge D, 0.143217, -0.142723, notifier);
+    $setuphold(negedge E, negedge D, 0.170301, -0.169808, notifier);
+    $width(posedge E, 0.126814, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -49,11 +49,11 @@ module reg1x2_bit1 (D, E, Q);
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.518701, 0.548128);
-    (posedge E => (Q : D)) = (0.484004, 0.511783);
-    $setuphold(negedge E, posedge D, 0.462703, -0.38233, notifier);
-    $setuphold(negedge E, negedge D, 0.478327, -0.418675, notifier);
-    $width(posedge E, 0.33107, 0, notifier);
+    (D => Q) = (0.354811, 0.40353);
+    (posedge E => (Q : D)) = (0.326639, 0.354013);
+    $setuphold(negedge E, posedge D, 0.15211, -0.151616, notifier);
+    $setuphold(negedge E, negedge D, 0.178672, -0.178179, notifier);
+    $width(posedge E, 0.126814, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

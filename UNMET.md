@@ -89,15 +89,16 @@ section 9 in brackets.
 
 | figure | cell | error | reason |
 |---|---|---|---|
-| delay [2 % mean] | sg13g2_dlhrq_1 | -2.49 % mean, 5.67 % greatest (sg13g2_dlhr_1: -1.61 % mean, met) | the characterizer's delays are below the kit's, more so at slow input slews (-1 % at 0.0186 ns to -5.7 % at 2.5074 ns): its input edges are an inverter's output (docs/characterization.md, section 2), whose shape near the switching threshold differs from the kit's edges; not tuned |
-| setup [10 ps] | both | 17.5 to 19.6 ps mean magnitude, 82.7 and 90.6 ps greatest (characterizer below the kit) | the characterizer judges the state the cell settles in (section 9); the kit's setup lies 5 to 90 ps before the boundary at which that state flips, by most where E's slew is slow (D slew 0.0186 ns, E slew 2.5074 ns), and no single push-out criterion reproduces it (docs/characterization.md, section 6) |
-| hold [10 ps] | both | 8.7 ps mean magnitude, 19.4 and 19.5 ps greatest | as for setup: the kit's hold lies up to 20 ps on the far side of the flip, the characterizer's at Q's first glitch through 50 % |
+| delay [2 % mean] | sg13g2_dlhrq_1 | -2.49 % mean, 5.76 % greatest (sg13g2_dlhr_1: -1.67 % mean, met) | the characterizer's delays are below the kit's, more so at slow input slews (-1 % at 0.0186 ns to -5.8 % at 2.5074 ns): its input edges are an inverter's output (docs/characterization.md, section 2), whose shape near the switching threshold differs from the kit's edges; not tuned |
+| transition [2 % mean] | sg13g2_dlhrq_1 | -2.31 % mean, 7.14 % greatest (sg13g2_dlhr_1: -1.59 % mean, met) | largest at the least load: Q rising at 0.0186 ns and 0.001 pF takes 20.6 ps against the kit's 22.2 ps; the characterizer's value is within 0.2 ps of a run with a 1 ps largest step, while its own runs with a plain 10 ps step gave 22.6 ps, so the kit's values may carry a coarser step; not established |
+| setup [10 ps] | both | 17.5 and 19.6 ps mean magnitude, 82.7 and 90.6 ps greatest (characterizer below the kit) | the characterizer judges the state the cell settles in (section 9); the kit's setup lies 5 to 90 ps before the boundary at which that state flips, by most where E's slew is slow (D slew 0.0186 ns, E slew 2.5074 ns), and no single push-out criterion reproduces it (docs/characterization.md, section 6) |
+| hold [10 ps] | both | 8.7 ps mean magnitude, 19.4 and 19.5 ps greatest | as for setup: the kit's hold lies up to 28 ps on the far side of the flip, the characterizer's at Q's first glitch through 50 % |
 | min_pulse_width [10 ps] | both | +0.89, +2.18, +4.32 ns at E slew 0.51636, 1.263, 2.5074 ns (within 3 ps at 0.0186 ns) | full swing at the pin: with the characterizer's inverter-shaped edges a pulse reaches VDD only at 3.37 x the slew (50 % to 50 %); the kit's values are 1.65 x the slew, a near-linear ramp's |
-| pin capacitance [5 %] | both | +16 to +18 % mean on capacitance, rise and fall; the range ends within 9 to 10.5 % mean, 27 to 29 % greatest | the characterizer writes rise and fall capacitance as the greatest over states and slews (the heaviest load a driver sees), where the kit's lie inside their ranges; the half-swing charge of the schematic's gates comes within about 10 % of the kit's range ends, the whole-swing charge 20 to 90 % above them |
+| pin capacitance [5 %] | both | +16.4 and +17.7 % mean on capacitance, rise and fall; the range ends 9.4 and 10.9 % mean magnitude, 25.2 and 23.6 % greatest | the characterizer writes rise and fall capacitance as the greatest over states and slews (the heaviest load a driver sees), where the kit's lie inside their ranges (its fall capacitance is its range's least); the ranges' ends differ by the kit's own method, not stated in its files |
 | leakage [5 %] | both | 5.2 and 5.6 % mean magnitude, 5.9 and 9.4 % greatest (characterizer below the kit) | model or netlist difference not found; the characterizer counts the power of every source, inputs held high included |
 
 The specification sets no target for internal power; the report gives its
-figures (output-switching events 12.8 and 15.7 % mean magnitude below the
+figures (output-switching events 13.0 and 15.5 % mean magnitude below the
 kit's, input pins within 3 fJ mean).
 
 ## Faults (section 11)

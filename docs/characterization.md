@@ -97,10 +97,10 @@ test `tests/40_char.test` runs the searches at half the step and compares.
 Each delay deck runs twice.  The first run (largest step 20 ps) finds
 every edge of every output: its 50 % crossing tc and its 20 %-80 % time
 tr.  The second run adds a source tied to nothing else whose PWL
-vertices are breakpoints spaced tr / 10 (at least 0.5 ps, at most 20 ps)
-over [tc - 1.5 tr - 20 ps, tc + 1.5 tr + 20 ps] around each such edge, so
-that the step is tied to the output edge being measured; only the second
-run is measured.  (On the kit's sg13g2_dlhrq_1 at 0.001 pF the 20 %-80 %
+vertices are breakpoints spaced tr / 10 (at least 0.5 ps) over
+[tc - 1.5 tr - 20 ps, tc + 1.5 tr + 20 ps] around each such edge whose
+tr / 10 is under 20 ps, so that the step is tied to the output edge being
+measured; only the second run is measured.  (On the kit's sg13g2_dlhrq_1 at 0.001 pF the 20 %-80 %
 times with a plain 20 ps or 10 ps largest step were 10 to 50 % too long,
 since an output edge of 16 to 21 ps then has only a few points; the
 second run is within 0.2 ps of a run with a 1 ps largest step; typ,

@@ -93,12 +93,14 @@ rule it comes from.
 extraction (`ext/`, with parasitic capacitance for simulation and without
 for LVS), the CDL (the exported schematic), the LEF cell abstract (`lef
 write -pinonly`, CLASS CORE), Liberty at typ and slow (the project's
-characterizer, `char/`, on the extraction: delay and transition tables of
-E->Q and D->Q, setup and hold of D against the falling E, the minimum
-pulse width of E, pin capacitance and leakage; 3 x 3 tables on a subset of
-the kit's indices, as the Liberty header states; internal power is not
-characterized), and a Verilog model whose `specify` delays are the typ
-tables' middle point.  The committed copies are under `views/`.
+characterizer, `char/`, on the extraction: delay, transition and internal
+power of E->Q and D->Q, setup and hold of D against the falling E, the
+minimum pulse width of E, pin capacitance, input-pin internal power and
+leakage; 4 x 4 tables on subsets of the kit's indices; every entry and how
+it is measured is in [characterization.md](characterization.md)), and a
+Verilog model whose `specify` delays are the typ tables' values at input
+slew 0.0186 ns and load 0.039 pF.  The committed copies are under
+`views/`.
 
 ## Beside the kit's cells
 

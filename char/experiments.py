@@ -499,6 +499,8 @@ class Corner:
 
 
 def _steps(width, res):
+    if not width > 0:
+        raise CharError("a search bracket is empty or reversed (width %g s)" % width)
     return max(1, int(math.ceil(math.log2(width / res))))
 
 

@@ -201,9 +201,11 @@ therefore uses only the settled state (and, for hold, no output glitch
 through 50 %), which does not move with the judging time or the step:
 every constraint must move by no more than 2 ps when J is doubled or the
 steps are halved (`tests/40_char.test`).  Its setup and hold meet where
-the state flips (setup + hold is under 2 ps on dice_latch except where Q
-glitches through 50 %), so they are optimistic against the kit's by the
-kit's margins; the correlation report gives the figures.
+the state flips (setup + hold is 0.25 to 1 ps in every table of the
+committed dice_latch Liberty at both corners, the width of the last
+brackets; on the kit's sg13g2_dlhrq_1 it is wider where Q glitches
+through 50 %), so they are optimistic against the kit's by the kit's
+margins; the correlation report gives the figures.
 
 The probes of all searches of one round are phases of one or two long
 transients: each phase starts with E high (the latch transparent) and

@@ -117,11 +117,14 @@ rule it comes from.
 extraction (`ext/`, with parasitic capacitance for simulation and without
 for LVS), the CDL (the exported schematic), the LEF cell abstract (`lef
 write -pinonly`, CLASS CORE), Liberty at typ and slow (the project's
-characterizer, `char/`, on the extraction; the header of each Liberty file
-states its tables, their index points and how each entry is measured),
-and a Verilog model whose `specify` delays come from the typ Liberty (its
-`// eslice-specify:` line names the file and the table point).  The
-committed copies are under `views/`.
+characterizer, `char/`, on the extraction: delay, transition and internal
+power of E->Q and D->Q, setup and hold of D against the falling E, the
+minimum pulse width of E, pin capacitance, input-pin internal power and
+leakage; every entry, its tables and how it is measured are in
+[characterization.md](characterization.md) and in the header of each
+Liberty file), and a Verilog model whose `specify` delays come from the
+typ Liberty (its `// eslice-specify:` line names the file and the table
+point).  The committed copies are under `views/`.
 
 ## Beside the kit's cells
 

@@ -52,4 +52,41 @@ test harness-0.8 {ngspice: a failed run and a log line that reports an error are
         [catch {eslice::ngspice harness $d meas.sp meas} m2] [string match {harness: ngspice reported: *} $m2]
 } -result {1 1 1 1}
 
+# ---------------------------------------------------------------------------
+# harness-1: tests/all.tcl counts a test file that does not load or stops
+# at its top level.  It runs in a copy that holds only planted test files
+# (tests/cases/harness/).
+# ---------------------------------------------------------------------------
+
+namespace eval ::t00 {}
+
+# Run tests/all.tcl in a copy whose tests/ holds only the planted FILES;
+# returns {exit-status closing-line failed-files}.
+proc ::t00::allrun {tag files} {
+    set dir [::etest::copy $tag]
+    foreach f [glob -directory [file join $dir tests] *.test] {file delete $f}
+    foreach f $files {
+        file copy [file join $::etest::root tests cases harness $f] [file join $dir tests $f]
+    }
+    set log [file join $dir all.out]
+    set code [eslice::run $log -ok {0 1} -env {ESLICE_TESTS *.test} [eslice::tool magic] \
+                  -dnull -noconsole -rcfile [::etest::magicrc] [file join $dir tests all.tcl]]
+    set out [eslice::slurp $log]
+    set closing [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $out] end]
+    set named [lmap {- f} [regexp -all -inline -line {^tests/all.tcl: FAILED FILE (\S+):} $out] {set f}]
+    list $code $closing $named
+}
+
+test harness-1.1 {a file that passes one test and then errors at its top level fails the run, named} -body {
+    ::t00::allrun all_toplevel {toplevel_error.test clean.test}
+} -result {1 {2 passed, 1 failed} toplevel_error.test}
+
+test harness-1.2 {a file whose source does not parse fails the run, named} -body {
+    ::t00::allrun all_parse {parse_error.test clean.test}
+} -result {1 {1 passed, 1 failed} parse_error.test}
+
+test harness-1.3 {control: a clean file alone passes} -body {
+    ::t00::allrun all_clean {clean.test}
+} -result {0 {1 passed, 0 failed} {}}
+
 cleanupTests

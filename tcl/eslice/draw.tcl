@@ -138,7 +138,10 @@ proc eslice::draw::fixbbox {x1 y1 x2 y2} {
 
 # Save the edit cell NAME as STAGE/NAME.mag and write STAGE/NAME.gds.  A
 # cell made in this session is saved to the working folder, so both are
-# written from the stage; a missing file afterwards is an error.
+# written from the stage; a missing file afterwards is an error.  Magic
+# writes the time of the save into both (the .mag timestamp lines, the
+# GDS library and structure dates); they are set to one fixed time, so
+# that two builds of one design give byte-identical files.
 proc eslice::draw::save_cell {name stage} {
     set here [pwd]
     cd $stage
@@ -148,4 +151,61 @@ proc eslice::draw::save_cell {name stage} {
     foreach f [list $name.mag $name.gds] {
         if {![file exists [file join $stage $f]]} {error "eslice: Magic wrote no $f for $name"}
     }
+    fix_mag_time [file join $stage $name.mag]
+    fix_gds_dates [file join $stage $name.gds]
+}
+
+namespace eval eslice::draw {
+    # The one time written into every layout file: 2000-01-01 00:00:00
+    # UTC, as seconds (.mag) and as GDS date fields (year since 1900,
+    # month, day, hour, minute, second).
+    variable fixed_time 946684800
+    variable gds_date {100 1 1 0 0 0}
+}
+
+# Every "timestamp N" line of a .mag file (the cell's own, and the one
+# each "use" records for its child) set to the fixed time: parent and
+# child stay consistent, as every saved cell carries the same time.
+proc eslice::draw::fix_mag_time {file} {
+    variable fixed_time
+    set text [eslice::slurp $file]
+    set n [regsub -all -line {^timestamp [0-9]+$} $text "timestamp $fixed_time" text]
+    if {$n == 0} {error "eslice: $file has no timestamp line"}
+    eslice::spit $file $text
+}
+
+# The modification and access dates of the GDS BGNLIB (record type 1) and
+# every BGNSTR (type 5) record set to the fixed time.  Each of those
+# records is 28 bytes: its 4-byte header and 12 two-byte fields (year
+# since 1900, month, day, hour, minute, second, twice), as Magic writes
+# them.
+proc eslice::draw::fix_gds_dates {file} {
+    variable gds_date
+    set date [binary format S12 [concat $gds_date $gds_date]]
+    set fh [open $file rb]
+    set data [read $fh]
+    close $fh
+    set n [string length $data]
+    set i 0
+    set out {}
+    set from 0
+    set seen 0
+    while {$i + 4 <= $n} {
+        binary scan $data @${i}Sucu len type
+        if {$len < 4} {error "eslice: $file: GDS record of length $len at byte $i"}
+        if {$type in {1 5}} {
+            if {$len != 28} {error "eslice: $file: GDS date record of length $len at byte $i"}
+            append out [string range $data $from [expr {$i + 3}]] $date
+            set from [expr {$i + 28}]
+            incr seen
+        }
+        incr i $len
+        # ENDLIB (type 4) ends the library; padding may follow.
+        if {$type == 4} break
+    }
+    if {$seen == 0} {error "eslice: $file: no GDS library or structure header"}
+    append out [string range $data $from end]
+    set fh [open $file wb]
+    puts -nonewline $fh $out
+    close $fh
 }

@@ -36,7 +36,7 @@ proc eslice::views::ext {cell desc stage} {
     # pre_layout=0 on every kit MOS instance of the simulation netlist.
     set n 0
     set lines {}
-    foreach l [split [eslice::slurp [file join $out ${cell}_raw.spice]] \n] {
+    foreach l [eslice::views::ext_caps_in_order [split [eslice::slurp [file join $out ${cell}_raw.spice]] \n]] {
         if {[regexp {^X\S+\s.*\ssg13_(lv|hv)_(n|p)mos\s} $l]} {
             append l " pre_layout=0"
             incr n
@@ -51,6 +51,42 @@ proc eslice::views::ext {cell desc stage} {
     file delete [file join $out ${cell}_raw.spice]
     file delete -force $work
     return [list ext/${cell}.spice ext/${cell}_lvs.spice]
+}
+
+# Magic writes the parasitic capacitors in an order, and with their two
+# nodes in an order, that change from run to run (measured here: two
+# extractions of one layout in one session, the same 135 capacitors in
+# another order).  Each capacitor line is written with its two nodes in
+# ASCII order (a "$ **FLOATING" note kept after the value), the lines
+# sorted by nodes and value and numbered C0, C1 ... in that order, in the
+# place of the first one: two builds of one design give one netlist.
+proc eslice::views::ext_caps_in_order {lines} {
+    set caps {}
+    set out {}
+    set at -1
+    set prev ""
+    foreach l $lines {
+        if {[string match +* $l] && [string match C* $prev]} {
+            error "ext: a capacitor line continues on the next line: $prev"
+        }
+        set prev $l
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)(\s+\$.*)?$} $l -> a b v note]} {
+            if {[string compare $a $b] > 0} {lassign [list $b $a] a b}
+            lappend caps [list $a $b $v[string trimright $note]]
+            if {$at < 0} {set at [llength $out]}
+            continue
+        }
+        if {[string match C* $l]} {error "ext: unread capacitor line: $l"}
+        lappend out $l
+    }
+    if {$at < 0} {return $out}
+    set i 0
+    set sorted {}
+    foreach c [lsort -ascii -index 0 [lsort -ascii -index 1 [lsort -ascii -index 2 $caps]]] {
+        lappend sorted "C$i [join $c { }]"
+        incr i
+    }
+    return [linsert $out $at {*}$sorted]
 }
 
 eslice::register_view {leaf tile} ext eslice::views::ext

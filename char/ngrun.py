@@ -30,6 +30,35 @@ class Aborted(SimError):
 abort = threading.Event()
 
 
+def _bound():
+    """The time bound (s) of one ngspice run, from the project's one table
+    of measured times (tcl/eslice/bounds.tab, read as eslice::read_bounds
+    reads it): FACTOR x the measured time of the row 'ngspice', at least
+    FLOOR.  A run past it is an error naming ngspice."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..",
+                        "tcl", "eslice", "bounds.tab")
+    rows, factor, floor = {}, None, None
+    with open(path) as fh:
+        for line in fh:
+            w = line.split()
+            if not w or w[0].startswith("#"):
+                continue
+            if w[0] == "factor":
+                factor = float(w[1])
+            elif w[0] == "floor":
+                floor = float(w[1])
+            else:
+                rows[w[0]] = float(w[1])
+    if factor is None or floor is None or "ngspice" not in rows:
+        raise SimError("no ngspice bound in %s" % path)
+    return max(floor, float(int(-(-factor * rows["ngspice"] // 1))))
+
+
+# The bound of each ngspice run, seconds; a test may lower it in its own
+# process.
+TIMEOUT = _bound()
+
+
 def prepare(dirpath):
     """A run folder with the kit's .spiceinit plus one thread per run."""
     os.makedirs(dirpath, exist_ok=True)
@@ -79,8 +108,13 @@ def run_deck(dirpath, name, text, outputs=()):
     if exe is None:
         raise SimError("ngspice is not on PATH")
     with open(log, "w") as fh:
-        proc = subprocess.run([exe, "-b", name + ".sp"], cwd=dirpath, env=env,
-                              stdout=fh, stderr=subprocess.STDOUT)
+        try:
+            proc = subprocess.run([exe, "-b", name + ".sp"], cwd=dirpath, env=env,
+                                  stdout=fh, stderr=subprocess.STDOUT,
+                                  timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise SimError("ngspice timed out after %g s on %s (log %s)"
+                           % (TIMEOUT, deck, log)) from None
     with _lock:
         _count[0] += 1
     with open(log) as fh:

@@ -34,11 +34,11 @@ if {[catch {
     # from the Liberty files (not a check: the figures are gated by 7.5,
     # 7.6 and the tests of the characterizer).
     step "datasheet" {
-        set ds [exec python3 [file join $eslice::root scripts datasheet.py] \
-                    [file join $eslice::root build] \
-                    [eslice::kitfile libs.ref sg13g2_stdcell lib]]
-        eslice::spit [file join $eslice::root build dice_latch datasheet.md] $ds\n
-        puts $ds
+        set md [file join $eslice::root build dice_latch datasheet.md]
+        eslice::run [file join $eslice::root build dice_latch datasheet.log] -stdout $md \
+            [eslice::tool python3] [file join $eslice::root scripts datasheet.py] \
+            [file join $eslice::root build] [eslice::kitfile libs.ref sg13g2_stdcell lib]
+        puts [string trimright [eslice::slurp $md]]
     }
     puts "== summary"
     foreach c {dice_latch reg1x2 block} {

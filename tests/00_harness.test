@@ -52,6 +52,13 @@ test harness-0.8 {ngspice: a failed run and a log line that reports an error are
         [catch {eslice::ngspice harness $d meas.sp meas} m2] [string match {harness: ngspice reported: *} $m2]
 } -result {1 1 1 1}
 
+test harness-0.9 {-env reaches the child after an earlier run too} -body {
+    set log [file join [eslice::builddir tests] env2.log]
+    eslice::run $log sh -c {echo first}
+    eslice::run $log -env {ESLICE_T4 given PDK ihp-sg13g2} sh -c {echo "$ESLICE_T4 $PDK"}
+    string trim [eslice::slurp $log]
+} -result {given ihp-sg13g2}
+
 # ---------------------------------------------------------------------------
 # harness-1: tests/all.tcl counts a test file that does not load or stops
 # at its top level.  It runs in a copy that holds only planted test files
@@ -88,5 +95,234 @@ test harness-1.2 {a file whose source does not parse fails the run, named} -body
 test harness-1.3 {control: a clean file alone passes} -body {
     ::t00::allrun all_clean {clean.test}
 } -result {0 {1 passed, 0 failed} {}}
+
+# ---------------------------------------------------------------------------
+# harness-2: every external run has a bound (tcl/eslice/bounds.tab); a run
+# past it is ended and is an error naming the tool.  The bounds are
+# lowered here, in this process, and restored.
+# ---------------------------------------------------------------------------
+
+# A fake tool NAME, a shell script BODY, alone in a folder of its own (to
+# be put first on PATH); returns the folder.
+proc ::t00::fake {name body} {
+    set d [eslice::builddir tests fakebin $name]
+    set f [file join $d $name]
+    eslice::spit $f "#!/bin/sh\n$body\n"
+    file attributes $f -permissions 0755
+    return $d
+}
+
+proc ::t00::lower {kind secs} {
+    set ::t00::saved_bounds $eslice::bounds
+    set ::t00::saved_kill $eslice::kill_after
+    set ::t00::saved_path $::env(PATH)
+    dict set eslice::bounds $kind $secs
+}
+
+# Tcl's auto_execok keeps the path it found for each program name in
+# ::auto_execs: it is cleared whenever PATH changes, so that a fake tool
+# is never found again once PATH is restored.
+proc ::t00::restore {} {
+    set eslice::bounds $::t00::saved_bounds
+    set eslice::kill_after $::t00::saved_kill
+    set ::env(PATH) $::t00::saved_path
+    unset -nocomplain ::auto_execs
+}
+
+proc ::t00::nolog {msg} {regsub {\(log [^)]*\)} $msg {(log)}}
+
+test harness-2.1 {a tool that does not return is ended at its bound; the error names it} -setup {
+    ::t00::lower netgen 2
+    set ::env(PATH) [::t00::fake netgen {exec sleep 120}]:$::env(PATH)
+    unset -nocomplain ::auto_execs
+} -body {
+    set t0 [eslice::clock_ms]
+    set code [catch {eslice::run [file join [eslice::builddir tests] netgen.log] \
+                         [eslice::tool netgen] -batch lvs a b} msg]
+    list $code [::t00::nolog $msg] [expr {([eslice::clock_ms] - $t0) < 30000}]
+} -cleanup ::t00::restore -result {1 {eslice: netgen timed out after 2 s (log)} 1}
+
+test harness-2.2 {a tool that ignores TERM is killed; the error names it} -setup {
+    ::t00::lower netgen 1
+    set eslice::kill_after 1
+    set ::env(PATH) [::t00::fake netgen {trap '' TERM; exec sleep 120}]:$::env(PATH)
+    unset -nocomplain ::auto_execs
+} -body {
+    set t0 [eslice::clock_ms]
+    set code [catch {eslice::run [file join [eslice::builddir tests] netgen.log] \
+                         [eslice::tool netgen]} msg]
+    list $code [::t00::nolog $msg] [expr {([eslice::clock_ms] - $t0) < 30000}]
+} -cleanup ::t00::restore -result {1 {eslice: netgen timed out after 1 s (log)} 1}
+
+test harness-2.3 {results never depend on the bound: a run within it, and exit 124 before it} -setup {
+    ::t00::lower sh 20
+} -body {
+    set log [file join [eslice::builddir tests] sh.log]
+    list [eslice::run $log sh -c {sleep 1; echo done}] [string trim [eslice::slurp $log]] \
+        [catch {eslice::run $log sh -c {exit 124}} m] [::t00::nolog $m]
+} -cleanup ::t00::restore -result {0 done 1 {eslice: sh exited 124 (log)}}
+
+test harness-2.4 {a Python script is bounded as its script: run_drc.py past its bound fails naming it} -setup {
+    ::t00::lower run_drc.py 2
+    set ::t00::py $::env(PYTHON_EXE)
+    set ::env(PYTHON_EXE) [file join [::t00::fake python3 {exec sleep 120}] python3]
+} -body {
+    set d [eslice::builddir tests drc-bound]
+    eslice::spit [file join $d x.gds] ""
+    set code [catch {eslice::drc::run [file join $d x.gds] x [file join $d run]} msg]
+    list $code [::t00::nolog $msg]
+} -cleanup {
+    set ::env(PYTHON_EXE) $::t00::py
+    ::t00::restore
+} -result {1 {drc: eslice: run_drc.py timed out after 2 s (log)}}
+
+test harness-2.5 {a Magic run of the tests is bounded too} -setup {
+    ::t00::lower magic 2
+    set eslice::kill_after 1
+} -body {
+    set dir [::etest::copy magic_bound]
+    list [catch {::etest::magic $dir {after 120000}} msg] [::t00::nolog $msg]
+} -cleanup ::t00::restore -result {1 {eslice: magic timed out after 2 s (log)}}
+
+test harness-2.6 {the characterizer's ngspice runs are bounded: the error names ngspice} -setup {
+    set ::env(PATH) [::t00::fake ngspice {exec sleep 120}]:[set ::t00::saved_path $::env(PATH)]
+    unset -nocomplain ::auto_execs
+} -body {
+    set d [eslice::builddir tests ngrun-bound]
+    set py [file join $d bound.py]
+    eslice::spit $py [string map [list @CHAR@ [file join $::etest::root char] @D@ $d] {
+import sys, time
+sys.path.insert(0, "@CHAR@")
+import ngrun
+ngrun.TIMEOUT = 2
+t0 = time.time()
+try:
+    ngrun.run_deck("@D@", "deck", "* deck\n.end\n")
+    print("RESULT no error")
+except ngrun.SimError as e:
+    print("RESULT %s" % e)
+print("FAST %d" % (time.time() - t0 < 30))
+}]
+    set log [file join $d bound.log]
+    eslice::run $log [eslice::tool python3] $py
+    set out [eslice::slurp $log]
+    regexp -line {^RESULT (.*)$} $out -> r
+    regexp -line {^FAST (\d)$} $out -> fast
+    list [::t00::nolog [string map [list $d D] $r]] $fast
+} -cleanup {
+    set ::env(PATH) $::t00::saved_path
+    unset -nocomplain ::auto_execs
+} -result {{ngspice timed out after 2 s on D/deck.sp (log)} 1}
+
+test harness-2.7 {a check whose tool does not return FAILs naming the tool (7.2, netgen)} -body {
+    set dir [::etest::copy netgen_bound]
+    set fake [::t00::fake netgen {exec sleep 120}]
+    set r [::etest::magic $dir [string map [list @FAKE@ $fake] {
+        eslice::leaf dice_latch
+        eslice::views dice_latch -only {ext cdl}
+        dict set eslice::bounds netgen 2
+        set ::env(PATH) "@FAKE@:$::env(PATH)"
+        catch {eslice::check dice_latch -only 7.2}
+    }] bound]
+    set out [dict get $r out]
+    regexp -line {^7\.2\s+lvs\s+dice_latch\s+(FAIL|PASS)\s+(.*)$} $out -> v fig
+    list [dict get $r code] $v [::t00::nolog $fig]
+} -result {0 FAIL {cannot run: eslice: netgen timed out after 2 s (log)}}
+
+test harness-2.8 {the table: every row within factor and floor; a garbled row is an error} -body {
+    set d [eslice::builddir tests bounds]
+    set f [file join $d good.tab]
+    eslice::spit $f "# test\nfactor 10\nfloor 100\nnetgen 3.2\nmake 250\nother 1\n"
+    set g [file join $d bad.tab]
+    eslice::spit $g "factor 10\nfloor 100\nnetgen fast\nother 1\n"
+    set h [file join $d noother.tab]
+    eslice::spit $h "factor 10\nfloor 100\nnetgen 3\n"
+    list [eslice::read_bounds $f] [catch {eslice::read_bounds $g} m1] [string map [list $d D] $m1] \
+        [catch {eslice::read_bounds $h} m2] [string map [list $d D] $m2]
+} -result {{netgen 100 make 2500 other 100} 1 {eslice: bad line in D/bad.tab: netgen fast} 1 {eslice: D/noother.tab has no row for 'other'}}
+
+test harness-2.9 {the run kinds: a program by its name, Python by its script} -body {
+    list [eslice::runkind {/usr/bin/netgen -batch}] \
+        [eslice::runkind {/opt/eda/bin/python3 /k/run_lvs.py --x}] \
+        [eslice::runkind {python3 -u /p/eslice_char.py}] \
+        [eslice::runkind {python3 -c pass}] \
+        [eslice::runkind {/usr/bin/env PDK=ihp-sg13g2 /usr/bin/ngspice -b x.sp}]
+} -result {netgen run_lvs.py eslice_char.py python ngspice}
+
+test harness-2.10 {after the fake tools, the real ones are found again} -body {
+    list [string match *fakebin* [eslice::tool netgen]] [string match *fakebin* [eslice::tool ngspice]] \
+        [string match *fakebin* [eslice::python]]
+} -result {0 0 0}
+
+# ---------------------------------------------------------------------------
+# harness-3: a check passes only by returning its verdict.  Checks of a
+# kind of cell that only this test uses are registered here and removed.
+# ---------------------------------------------------------------------------
+
+proc ::t00::check_pass {cell desc} {eslice::result 7.1 good $cell 1 fine}
+proc ::t00::check_nothing {cell desc} {return}
+proc ::t00::check_empty {cell desc} {return {}}
+proc ::t00::check_malformed {cell desc} {return {id 7.4 verdict OK}}
+proc ::t00::check_word {cell desc} {return PASS}
+proc ::t00::check_other {cell desc} {eslice::result 7.1 other $cell 1 fine}
+proc ::t00::check_mixed {cell desc} {
+    list [eslice::result 7.7 mixed $cell 1 fine] {id 7.7 name mixed}
+}
+
+test harness-3.1 {no verdict, an empty list or a malformed verdict is a FAIL naming the check} -setup {
+    eslice::remember planted_cell {kind planted}
+    foreach {id name p} {7.1 good check_pass 7.2 nothing check_nothing 7.3 empty check_empty
+                         7.4 malformed check_malformed 7.5 word check_word 7.6 other check_other
+                         7.7 mixed check_mixed} {
+        eslice::register_check planted $id $name ::t00::$p
+    }
+} -body {
+    set code [catch {eslice::check planted_cell} msg]
+    set rpt [eslice::slurp [file join $::etest::root build planted_cell check.rpt]]
+    list $code $msg [lmap l [split [string trim $rpt] \n] {regsub -all {\s+} $l { }}]
+} -cleanup {
+    unset -nocomplain eslice::checklist(planted) eslice::cells(planted_cell)
+    file delete -force [file join $::etest::root build planted_cell]
+} -result {1 {eslice check planted_cell: 6 check(s) failed: 7.2, 7.3, 7.4, 7.5, 7.6, 7.7} {{7.1 good planted_cell PASS fine} {7.2 nothing planted_cell FAIL cannot run: check 7.2 nothing returned no verdict line} {7.3 empty planted_cell FAIL cannot run: check 7.3 empty returned no verdict line} {7.4 malformed planted_cell FAIL cannot run: check 7.4 malformed returned a malformed verdict: id 7.4 verdict OK} {7.5 word planted_cell FAIL cannot run: check 7.5 word returned a malformed verdict: PASS} {7.6 other planted_cell FAIL cannot run: check 7.6 other returned a verdict of check 7.1} {7.7 mixed planted_cell PASS fine} {7.7 mixed planted_cell FAIL cannot run: check 7.7 mixed returned a malformed verdict: id 7.7 name mixed}}}
+
+# ---------------------------------------------------------------------------
+# harness-4: a view read by a check is refused unless it was made from the
+# present sources (eslice::fresh).  A cell of this test only.
+# ---------------------------------------------------------------------------
+
+test harness-4.1 {fresh: no stamp, a changed source, a source gone, a file gone, then fresh} -setup {
+    set d [file join $::etest::root build stamp_cell]
+    file delete -force $d
+    file mkdir $d
+    eslice::spit [file join $d cell.dict] "kind leaf\n"
+    eslice::spit [file join $d stamp_cell.mag] "magic\n"
+    eslice::spit [file join $d stamp_cell.gds] "gds\n"
+    file mkdir [file join $d ext]
+    eslice::spit [file join $d ext stamp_cell.spice] "* x\n"
+    unset -nocomplain eslice::cells(stamp_cell)
+} -body {
+    set r {}
+    lappend r [catch {eslice::fresh stamp_cell ext} m] $m
+    eslice::stamp stamp_cell ext {ext/stamp_cell.spice}
+    lappend r [string map [list $d D] [eslice::fresh stamp_cell ext ext/stamp_cell.spice]]
+    eslice::spit [file join $d stamp_cell.mag] "magic\nchanged\n"
+    lappend r [catch {eslice::fresh stamp_cell ext} m] $m
+    eslice::stamp stamp_cell ext {ext/stamp_cell.spice}
+    file delete [file join $d stamp_cell.gds]
+    lappend r [catch {eslice::fresh stamp_cell ext} m] $m
+    eslice::spit [file join $d stamp_cell.gds] "gds\n"
+    eslice::stamp stamp_cell ext {ext/stamp_cell.spice}
+    file delete [file join $d ext stamp_cell.spice]
+    lappend r [catch {eslice::fresh stamp_cell ext} m] $m
+    eslice::spit [file join $d ext.stamp] "garbled \{"
+    lappend r [catch {eslice::fresh stamp_cell ext} m] $m
+} -cleanup {
+    unset -nocomplain eslice::cells(stamp_cell)
+    file delete -force [file join $::etest::root build stamp_cell]
+} -result {1 {no ext view of stamp_cell (no stamp build/stamp_cell/ext.stamp): run eslice::views stamp_cell} D/ext/stamp_cell.spice 1 {the ext view of stamp_cell is stale: build/stamp_cell/stamp_cell.mag changed since the view was made; run eslice::views stamp_cell} 1 {the ext view of stamp_cell is stale: its source build/stamp_cell/stamp_cell.gds is gone; run eslice::views stamp_cell} 1 {the ext view of stamp_cell lacks its file build/stamp_cell/ext/stamp_cell.spice; run eslice::views stamp_cell} 1 {the ext view of stamp_cell has a garbled stamp build/stamp_cell/ext.stamp}}
+
+test harness-4.2 {views and check refuse a name that is not an identifier, writing nothing} -body {
+    list [::etest::refused {eslice::views ../evil}] [::etest::refused {eslice::check {a b}}]
+} -result {{1 {eslice views: name '../evil' is not an identifier (a letter or _, then letters, digits or _)} {}} {1 {eslice check: name 'a b' is not an identifier (a letter or _, then letters, digits or _)} {}}}
 
 cleanupTests

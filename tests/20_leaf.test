@@ -10,7 +10,7 @@ proc outputs {cell} {
     set out {}
     foreach f [lsort [glob -nocomplain -directory [file join $::etest::root build $cell] -types f *]] {
         lappend out [file tail $f] [file size $f] [file mtime $f] \
-            [lindex [exec md5sum $f] 0]
+            [eslice::md5 [list $f]]
     }
     return $out
 }
@@ -24,14 +24,22 @@ test leaf-1.1 {the default leaf builds: flat GDS, .mag and its description} -bod
 } -result {1 1 leaf {wn 0.30 wp 0.45}}
 
 test leaf-1.2 {the delivered GDS holds one cell, dice_latch: no generator cells} -body {
-    set py [file join [temporaryDirectory] cells.py]
-    eslice::spit $py {
+    ::etest::python_out cells {
 import sys, klayout.db as db
 ly = db.Layout(); ly.read(sys.argv[1])
 print(" ".join(sorted(c.name for c in ly.each_cell())))
-}
-    exec [eslice::python] $py [file join $::etest::root build dice_latch dice_latch.gds]
+} [file join $::etest::root build dice_latch dice_latch.gds]
 } -result dice_latch
+
+test leaf-1.3 {two builds give byte-identical layout files (.mag, GDS) and description} -body {
+    set d [file join $::etest::root build dice_latch]
+    set files [list $d/dice_latch.mag $d/dice_latch.gds $d/cell.dict]
+    set a [eslice::md5 $files]
+    eslice::leaf dice_latch -wn 0.30 -wp 0.45
+    set b [eslice::md5 $files]
+    list [expr {$a eq $b}] [llength $a] \
+        [regexp -all -line {^timestamp 946684800$} [eslice::slurp $d/dice_latch.mag]]
+} -result {1 3 1}
 
 set before {}
 test leaf-2.1 {a width below the kit minimum names the option, the value and the limit} -setup {
@@ -45,9 +53,9 @@ test leaf-2.2 {a width above what the slice holds names the option, the value an
 } -returnCodes error -result {eslice leaf dice_latch: option -wp value 0.70 is above the largest width the slice holds, 0.615 um}
 
 test leaf-2.3 {a width just past the largest is refused, the largest itself is accepted by the check} -body {
-    list [catch {eslice::slice::dice_latch::check {wn 0.480 wp 0.45}} m] \
+    list [catch {eslice::slice::dice_latch::check {wn 0.480 wp 0.45}} m] $m \
          [catch {eslice::slice::dice_latch::check {wn 0.475 wp 0.615}} m2] $m2
-} -result {1 0 {}}
+} -result {1 {eslice leaf dice_latch: option -wn value 0.480 is above the largest width the slice holds, 0.475 um} 0 {}}
 
 test leaf-2.4 {a width just below the slice's least is refused, the least accepted} -body {
     list [catch {eslice::slice::dice_latch::check {wn 0.295 wp 0.45}} m] $m \
@@ -78,7 +86,19 @@ test leaf-2.9 {a width off the 0.005 um grid is refused} -body {
     eslice::leaf dice_latch -wn 0.302
 } -returnCodes error -result {eslice leaf dice_latch: option -wn value 0.302 is not on the 0.005 um grid}
 
-test leaf-2.10 {every refused call above left the earlier outputs untouched} -body {
+# Values that Tcl reads as numbers but that are no width: NaN, infinities,
+# a value that overflows to infinity, hex, padding.  Each is refused before
+# anything is written, anywhere (::etest::refused lists every file made or
+# changed under the repository and beside it).
+set n 9
+foreach {opt v} {wn NaN wn Inf wn -Inf wn 1e999 wp nan wn 0x1 wp { 0.45} wn 00.30} {
+    incr n
+    test leaf-2.$n "-$opt '$v' is refused, naming the option and the value; nothing is written" -body {
+        ::etest::refused [list eslice::leaf dice_latch -$opt $v]
+    } -result [list 1 "eslice leaf dice_latch: option -$opt value '$v' is not a finite decimal number (digits without a leading zero, with an optional sign, point and exponent)" {}]
+}
+
+test leaf-2.18 {every refused call above left the earlier outputs untouched} -body {
     expr {[outputs dice_latch] eq $::before}
 } -result 1
 
@@ -130,5 +150,64 @@ test leaf-4.1 {the least and largest widths give a slice clean in the kit DRC} -
     regexp {COUNTS ([^\n]*)} [dict get $r out] -> counts
     list [dict get $r code] $counts
 } -result {0 {0 0}}
+
+# ---------------------------------------------------------------------------
+# leaf-5: a rebuilt leaf clears the views of its earlier build, and a check
+# refuses a view made from another layout.  In a copy: the good leaf with
+# its extraction and CDL, then the leaf rebuilt with an inner node cut
+# (F8, tests/cases/faults/) and no views.  7.2 and 7.3 must FAIL with the
+# no-view reason, and again with the stale reason once the extraction of
+# the good layout is put back beside the damaged one; never PASS.
+# ---------------------------------------------------------------------------
+
+proc ::leaft_stale {} {
+    if {[info exists ::leaft_stale_out]} {return $::leaft_stale_out}
+    set dir [::etest::copy stale_views]
+    set r1 [::etest::magic $dir {
+        eslice::leaf dice_latch
+        eslice::views dice_latch -only {ext cdl}
+        catch {eslice::check dice_latch -only 7.2}
+        set b [file join $eslice::root build dice_latch]
+        set old [file join $eslice::root build old]
+        file mkdir $old
+        foreach f {ext ext.stamp dice_latch.cdl cdl.stamp} {file copy [file join $b $f] $old}
+    } good]
+    ::etest::patch $dir F8_x1_output_wire_cut.patch
+    set r2 [::etest::magic $dir {
+        eslice::leaf dice_latch
+        set b [file join $eslice::root build dice_latch]
+        puts "FILES [lsort [glob -tails -directory $b *]]"
+        catch {eslice::check dice_latch -only {7.2 7.3}}
+        foreach f [glob -directory [file join $eslice::root build old] *] {file copy $f $b}
+        catch {eslice::check dice_latch -only {7.2 7.3}}
+    } damaged]
+    set ::leaft_stale_out [list $r1 $r2]
+}
+
+# The verdicts and figures of check ID in OUT, in order.
+proc ::leaft_lines {out id} {
+    set res {}
+    foreach {- v fig} [regexp -all -inline -line "^[string map {. \\.} $id]\\s+\\S+\\s+dice_latch\\s+(PASS|FAIL)\\s+(.*)$" $out] {
+        lappend res $v [regsub {\(log [^)]*\)} $fig {(log)}]
+    }
+    return $res
+}
+
+test leaf-5.1 {control: the good leaf passes 7.2 in the copy} -body {
+    lassign [::leaft_stale] r1
+    list [dict get $r1 code] [lindex [::leaft_lines [dict get $r1 out] 7.2] 0]
+} -result {0 PASS}
+
+test leaf-5.2 {a rebuilt leaf leaves only its layout and description: the earlier views are gone} -body {
+    lassign [::leaft_stale] - r2
+    regexp -line {^FILES (.*)$} [dict get $r2 out] -> files
+    list [dict get $r2 code] $files
+} -result {0 {cell.dict dice_latch.gds dice_latch.mag}}
+
+test leaf-5.3 {7.2 and 7.3 after a rebuild without views: FAIL, no view; then FAIL, stale} -body {
+    lassign [::leaft_stale] - r2
+    set out [dict get $r2 out]
+    list [::leaft_lines $out 7.2] [::leaft_lines $out 7.3]
+} -result {{FAIL {cannot run: no ext view of dice_latch (no stamp build/dice_latch/ext.stamp): run eslice::views dice_latch} FAIL {cannot run: the ext view of dice_latch is stale: build/dice_latch/dice_latch.mag changed since the view was made; run eslice::views dice_latch}} {FAIL {cannot run: no ext view of dice_latch (no stamp build/dice_latch/ext.stamp): run eslice::views dice_latch} FAIL {cannot run: the ext view of dice_latch is stale: build/dice_latch/dice_latch.mag changed since the view was made; run eslice::views dice_latch}}}
 
 cleanupTests

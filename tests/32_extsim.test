@@ -18,16 +18,9 @@ namespace eval ::t32 {
 # design (built once per test run by ::etest::build_design, tests/lib.tcl),
 # with PATCH (under tests/cases/faults) applied when given.
 proc ::t32::copy {tag {patch {}}} {
-    ::etest::build_design
     set dir [::etest::copy $tag]
-    foreach c {dice_latch reg1x2} {
-        set src [file join $::etest::root build $c]
-        set dst [file join $dir build $c]
-        file mkdir [file join $dst ext]
-        foreach f [list cell.dict ext/$c.spice $c.v] {
-            file copy [file join $src $f] [file join $dst $f]
-        }
-    }
+    # The view files with their stamps (eslice::fresh takes them as fresh).
+    ::etest::copy_views $dir {dice_latch reg1x2}
     if {$patch ne ""} {::etest::patch $dir $patch}
     return $dir
 }
@@ -176,12 +169,14 @@ test extsim-4.7 {a netlist carrying pre_layout=1 (not extracted) is refused} -bo
 test extsim-5.1 {F8: X1 cut from the output inverter, leaf rebuilt and extracted: FAIL} -body {
     set dir [::etest::copy extsim_F8]
     ::etest::patch $dir F8_x1_output_wire_cut.patch
-    file mkdir [file join $dir build dice_latch]
     ::etest::build_design
-    file copy [file join $::etest::root build dice_latch dice_latch.v] [file join $dir build dice_latch]
     set r [::etest::magic $dir {
         eslice::leaf dice_latch
         eslice::views dice_latch -only ext
+        # The model of the unpatched cell, with its stamp and source.
+        foreach f {dice_latch.v verilog.stamp dice_latch_typ_1p20V_25C.lib} {
+            file copy [file join {@MAIN@} build dice_latch $f] [file join $eslice::root build dice_latch $f]
+        }
         eslice::check dice_latch -only 7.3
     } f8]
     set out [dict get $r out]

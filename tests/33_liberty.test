@@ -315,9 +315,11 @@ test liberty-3.8 {7.8: a missing model file fails} -body {
 
 proc ::t33::copy_with_views {tag} {
     set dir [::etest::copy $tag]
+    # The built views with their stamps (eslice::fresh), then the files
+    # under test in place of the built Liberty and Verilog.
+    ::etest::copy_views $dir dice_latch
     set b [file join $dir build dice_latch]
     file mkdir $b [file join $dir views lib] [file join $dir views verilog]
-    eslice::spit [file join $b cell.dict] "kind leaf slice dice_latch options {wn 0.30 wp 0.45}\n"
     foreach f [list $::t33::typ $::t33::slow] {
         file copy -force $f $b
         file copy -force $f [file join $dir views lib]
@@ -438,8 +440,8 @@ $control
 .endc
 .end
 "
-    # PDK is given through env(1): eslice::run's -env does not reach the
-    # child once an earlier eslice::run has rebuilt the env array
+    # PDK is given through env(1) on the command line; eslice::run's -env
+    # would give it as well (tests/00_harness.test, harness-0.6 and 0.9)
     eslice::run [file join $d $name.log] -dir $d [eslice::tool env] PDK=ihp-sg13g2 \
         [eslice::tool ngspice] -b $name.sp
     set r [dict create]

@@ -27,16 +27,9 @@ proc ::t34::libname {cell corner} {
 # design (built once per test run by ::etest::build_design, tests/lib.tcl),
 # with PATCH (under tests/cases/faults) applied when given.
 proc ::t34::copy {tag {patch {}}} {
-    ::etest::build_design
     set dir [::etest::copy $tag]
-    foreach c {dice_latch reg1x2} {
-        set src [file join $::etest::root build $c]
-        set dst [file join $dir build $c]
-        file mkdir [file join $dst ext]
-        foreach f [list cell.dict ext/$c.spice $c.v] {
-            file copy [file join $src $f] [file join $dst $f]
-        }
-    }
+    # The view files with their stamps (eslice::fresh takes them as fresh).
+    ::etest::copy_views $dir {dice_latch reg1x2}
     if {$patch ne ""} {::etest::patch $dir $patch}
     return $dir
 }

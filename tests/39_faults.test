@@ -16,7 +16,7 @@ test fault-7.1 {F7: two inputs swapped fails LVS (7.2) and the extracted simulat
         eslice::views dice_latch -only {ext cdl}
         # 7.3 compares with the Verilog model of the unpatched cell.
         file mkdir [file join $eslice::root build dice_latch]
-        foreach f {dice_latch.v dice_latch_typ_1p20V_25C.lib dice_latch_slow_1p08V_125C.lib} {
+        foreach f {dice_latch.v verilog.stamp dice_latch_typ_1p20V_25C.lib dice_latch_slow_1p08V_125C.lib} {
             file copy -force [file join {@MAIN@} build dice_latch $f] [file join $eslice::root build dice_latch $f]
         }
         catch {eslice::check dice_latch -only {7.2 7.3}}
@@ -34,7 +34,7 @@ test fault-8.1 {F8: an inner node cut fails LVS (7.2) and the extracted simulati
         eslice::leaf dice_latch -wn 0.30 -wp 0.45
         eslice::views dice_latch -only {ext cdl}
         file mkdir [file join $eslice::root build dice_latch]
-        foreach f {dice_latch.v dice_latch_typ_1p20V_25C.lib dice_latch_slow_1p08V_125C.lib} {
+        foreach f {dice_latch.v verilog.stamp dice_latch_typ_1p20V_25C.lib dice_latch_slow_1p08V_125C.lib} {
             file copy -force [file join {@MAIN@} build dice_latch $f] [file join $eslice::root build dice_latch $f]
         }
         catch {eslice::check dice_latch -only {7.2 7.3}}

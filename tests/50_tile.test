@@ -1,13 +1,50 @@
-# eslice::tile: one word x two bits of dice_latch (eslice specification,
-# sections 2, 3 and 5).
+# eslice::tile: one word of dice_latch (eslice specification, sections 2,
+# 3 and 5): the two-bit macro reg1x2 of the default design, the limit of 8
+# bits (reg1x8), refused names and options, and two builds of the design
+# that give byte-identical views.
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
 
+# The view files of CELL: its layout, its description, each view's stamp
+# and the files each stamp lists; as a dict of path (under build/CELL) ->
+# md5.
+proc tile_views {cell} {
+    set d [file join $::etest::root build $cell]
+    set files [::etest::view_files $cell]
+    set out {}
+    foreach f $files m [eslice::md5 [lmap f $files {file join $d $f}]] {dict set out $f $m}
+    return $out
+}
+
+# The default design as its first build in this run made it (the views of
+# both cells), kept for tile-5.1.
+test tile-0.1 {the default design is built, with the five views of each cell} -body {
+    ::etest::build_design
+    set ::tile_first [dict create dice_latch [tile_views dice_latch] reg1x2 [tile_views reg1x2]]
+    list [dict size [dict get $::tile_first dice_latch]] [dict size [dict get $::tile_first reg1x2]]
+} -result {15 15}
+
+# KLayout Python that prints the top cell's labels as NAME:layer/datatype.
+proc tile_pins_py {} {
+    return {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+t = ly.top_cell()
+out = []
+for li in ly.layer_indexes():
+    info = ly.get_info(li)
+    for s in t.shapes(li).each():
+        if s.is_text():
+            out.append("%s:%d/%d" % (s.text.string, info.layer, info.datatype))
+print(" ".join(sorted(out)))
+}
+}
+
 proc tile_outputs {} {
     set out {}
     foreach f [lsort [glob -nocomplain -directory [file join $::etest::root build reg1x2] -types f *]] {
-        lappend out [file tail $f] [lindex [exec md5sum $f] 0]
+        lappend out [file tail $f] [eslice::md5 [list $f]]
     }
     return $out
 }
@@ -30,20 +67,7 @@ test tile-1.2 {the tile CDL: the leaf's CDL and one instance per bit} -body {
 } -result {1 1 2}
 
 test tile-1.3 {VDD and VSS pins are on Metal3 only; the signal pins on Metal2} -body {
-    set py [file join [temporaryDirectory] tpins.py]
-    eslice::spit $py {
-import sys, klayout.db as db
-ly = db.Layout(); ly.read(sys.argv[1])
-t = ly.top_cell()
-out = []
-for li in ly.layer_indexes():
-    info = ly.get_info(li)
-    for s in t.shapes(li).each():
-        if s.is_text():
-            out.append("%s:%d/%d" % (s.text.string, info.layer, info.datatype))
-print(" ".join(sorted(out)))
-}
-    exec [eslice::python] $py [file join $::etest::root build reg1x2 reg1x2.gds]
+    ::etest::python_out tpins [tile_pins_py] [file join $::etest::root build reg1x2 reg1x2.gds]
 } -result {D[0]:10/25 D[1]:10/25 E:10/25 Q[0]:10/25 Q[1]:10/25 VDD:30/25 VSS:30/25}
 
 test tile-1.4 {the macro boundary holds the slices and their NWell overhang} -body {
@@ -76,7 +100,7 @@ test tile-2.5 {more words than a latch tile holds name the limit} -body {
     eslice::tile reg1x2 -words 2
 } -returnCodes error -match glob -result {eslice tile reg1x2: option -words value 2: a dice_latch tile holds 1 word*}
 
-test tile-2.6 {bits past the limit are refused, the limit itself is accepted by the check} -body {
+test tile-2.6 {bits past the limit (9) are refused; the limit itself builds (tile-2.21)} -body {
     eslice::tile reg1x2 -bits 9
 } -returnCodes error -result {eslice tile reg1x2: option -bits value 9 is above the limit of 8 bits of this tile}
 
@@ -84,9 +108,48 @@ test tile-2.7 {an unknown option is refused} -body {
     eslice::tile reg1x2 -rows 1
 } -returnCodes error -match glob -result {eslice tile reg1x2: unknown option '-rows'*}
 
-test tile-2.8 {every refused call above left the earlier outputs untouched} -body {
+# Names that are not identifiers, and numbers that Tcl reads but that are
+# no count: each refused before anything is written, anywhere
+# (::etest::refused lists every file made or changed under the repository
+# and beside it).
+set n 7
+foreach name {../evil evil/x /tmp/evil {my reg} {} 9reg} {
+    incr n
+    test tile-2.$n "the tile name '$name' is refused; nothing is written" -body {
+        ::etest::refused [list eslice::tile $name -words 1 -bits 2 -leaf dice_latch]
+    } -result [list 1 "eslice tile: name '$name' is not an identifier (a letter or _, then letters, digits or _)" {}]
+}
+foreach {opt v} {words NaN bits Inf bits -Inf words 1e999 bits 0x8 bits 010} {
+    incr n
+    test tile-2.$n "-$opt '$v' is refused, naming the option and the value; nothing is written" -body {
+        ::etest::refused [list eslice::tile reg1x2 -$opt $v]
+    } -result [list 1 "eslice tile reg1x2: option -$opt value '$v' is not a finite decimal number (digits without a leading zero, with an optional sign, point and exponent)" {}]
+}
+
+test tile-2.20 {every refused call above left the earlier outputs untouched} -body {
     expr {[tile_outputs] eq $::tbefore}
 } -result 1
+
+# The limit of bits, 8, builds: its ports, its size, its pins in the GDS,
+# and 7.2 (netgen LVS with the port order).  reg1x8 is a cell of this test.
+test tile-2.21 {8 bits, the limit, build: ports in the CDL order, 8 bit pitches wide} -body {
+    eslice::tile reg1x8 -words 1 -bits 8 -leaf dice_latch
+    set d [eslice::describe reg1x8]
+    lassign [dict get $d bbox] x1 y1 x2 y2
+    list [join [dict get $d ports]] [expr {abs(($x2 - $x1) - 8 * [eslice::pitch bit_pitch]) < 1e-6}] \
+        [expr {abs($y2 - [lindex [dict get [eslice::describe reg1x2] bbox] 3]) < 1e-6}]
+} -result {{E D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] Q[7] Q[6] Q[5] Q[4] Q[3] Q[2] Q[1] Q[0] VDD VSS} 1 1}
+
+test tile-2.22 {8 bits: 16 signal pins on Metal2, VDD and VSS on Metal3, in the GDS} -body {
+    set pins [::etest::python_out tpins8 [tile_pins_py] [file join $::etest::root build reg1x8 reg1x8.gds]]
+    list [regexp -all {[DQ]\[[0-7]\]:10/25} $pins] [regexp -all {E:10/25} $pins] \
+        [regexp -all {VDD:30/25} $pins] [regexp -all {VSS:30/25} $pins] [llength $pins]
+} -result {16 1 1 1 19}
+
+test tile-2.23 {8 bits: 7.2 matches, ports in order} -body {
+    eslice::views reg1x8 -only ext
+    eslice::check reg1x8 -only 7.2
+} -match glob -result {7.2 *lvs *reg1x8 *PASS  match*ports E D\[7\] D\[6\] D\[5\] D\[4\] D\[3\] D\[2\] D\[1\] D\[0\] Q\[7\] * VDD VSS}
 
 
 
@@ -108,4 +171,26 @@ test tile-3.2 {7.2 on the tile fails when two ports are swapped in the tile's .s
                [file join [temporaryDirectory] lvs-swap]]
     list [dict get $r match] [expr {[dict get $r port_error] ne ""}]
 } -result {1 1}
+
+# A second build of the whole design in this process (leaf, tile, every
+# view of each) gives byte-identical view files: layout (.mag, GDS),
+# description, extraction, CDL, LEF, Liberty, Verilog and the stamps.  It
+# also leaves the default design built for the test files after this one.
+test tile-5.1 {two builds of the design give byte-identical views} -body {
+    eslice::leaf dice_latch -wn 0.30 -wp 0.45
+    eslice::views dice_latch
+    eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
+    eslice::views reg1x2
+    set diff {}
+    foreach cell {dice_latch reg1x2} {
+        set a [dict get $::tile_first $cell]
+        set b [tile_views $cell]
+        foreach f [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+            if {![dict exists $a $f] || ![dict exists $b $f] || [dict get $a $f] ne [dict get $b $f]} {
+                lappend diff $cell/$f
+            }
+        }
+    }
+    list [expr {[dict size [dict get $::tile_first dice_latch]] + [dict size [dict get $::tile_first reg1x2]]}] $diff
+} -result {30 {}}
 cleanupTests

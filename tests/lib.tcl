@@ -58,12 +58,10 @@ if {[catch {
 exit 0
 }]]
     set log [file join $dir ${tag}.out]
-    set code [catch {exec magic -dnull -noconsole -rcfile [::etest::magicrc] $script >& $log} msg opts]
-    set status 0
-    if {$code} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} {set status [lindex $ec 2]} else {set status -1}
-    }
+    # Under the bound of a Magic run (tcl/eslice/bounds.tab): a run past
+    # it is an error naming magic.
+    set status [eslice::run $log -ok any [eslice::tool magic] -dnull -noconsole \
+                    -rcfile [::etest::magicrc] $script]
     return [dict create code $status out [eslice::slurp $log]]
 }
 
@@ -75,14 +73,48 @@ proc ::etest::verdict {out id} {
     return ""
 }
 
-# The default design, built once per test run in this process: the leaf
-# dice_latch with every view, then the tile reg1x2 with every view.  Test
-# files that check the real design call this first; it is a no-op after
-# the first call.  A failure is an error in every test that needs it.
+# The views of each cell of the default design.
+namespace eval ::etest {
+    variable design_views {
+        dice_latch {ext cdl lef liberty verilog}
+        reg1x2     {cdl ext lef liberty verilog}
+    }
+}
+
+# The first view of CELL among VIEWS that is missing or stale, or "".
+proc ::etest::stale_view {cell views} {
+    foreach v $views {
+        if {[catch {eslice::fresh $cell $v}]} {return $v}
+    }
+    return ""
+}
+
+# The default design, built in full once per test run in this process: the
+# leaf dice_latch with every view, then the tile reg1x2 with every view.
+# Test files that check the real design call this first.  Later calls
+# rebuild only what a test left missing or stale (a test that rebuilt a
+# cell cleared its views).  A failure is an error in every test that
+# needs it.
 proc ::etest::build_design {} {
     variable built
+    variable design_views
     if {[info exists built]} {
         if {$built ne "ok"} {error "the default design did not build: $built"}
+        if {[catch {
+            if {[::etest::stale_view dice_latch [dict get $design_views dice_latch]] ne ""} {
+                eslice::views dice_latch
+            }
+            set v [::etest::stale_view reg1x2 [dict get $design_views reg1x2]]
+            if {$v eq "cdl"} {
+                eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
+                eslice::views reg1x2
+            } elseif {$v ne ""} {
+                eslice::views reg1x2
+            }
+        } err]} {
+            set built $err
+            error "the default design did not build: $err"
+        }
         return
     }
     if {[catch {
@@ -110,4 +142,71 @@ proc ::etest::build_block {} {
         error "the block did not build: $err"
     }
     set block_built ok
+}
+
+# Every file and folder under the repository (not .git) and beside it,
+# with its size and modification time: a refused call must leave this
+# unchanged.
+proc ::etest::tree {} {
+    variable root
+    set out [exec {*}[eslice::bounded [list find $root -path [file join $root .git] -prune \
+                 -o -printf {%p %s %T@\n}]]]
+    append out \n [exec {*}[eslice::bounded [list find [file dirname $root] -mindepth 1 -maxdepth 1 \
+                 -printf {%p\n}]]]
+    return [lsort [split [string trim $out] \n]]
+}
+
+# Run SCRIPT in the caller; returns {code message changed}: the return
+# code and result of SCRIPT, and every entry of ::etest::tree that it
+# added, changed or removed (empty when it wrote nothing).
+proc ::etest::refused {script} {
+    set before [::etest::tree]
+    set code [catch {uplevel 1 $script} msg]
+    set after [::etest::tree]
+    set changed {}
+    foreach l $before {set b($l) 1}
+    foreach l $after {set a($l) 1}
+    foreach l $after {if {![info exists b($l)]} {lappend changed "+ $l"}}
+    foreach l $before {if {![info exists a($l)]} {lappend changed "- $l"}}
+    return [list $code $msg $changed]
+}
+
+# Run the Python script text SCRIPT (the kit Python, with klayout) with
+# ARGS under its bound; returns its standard output, trimmed.
+proc ::etest::python_out {tag script args} {
+    set d [eslice::builddir tests python]
+    set py [file join $d $tag.py]
+    eslice::spit $py $script
+    set out [file join $d $tag.out]
+    eslice::run [file join $d $tag.log] -stdout $out [eslice::python] $py {*}$args
+    return [string trim [eslice::slurp $out]]
+}
+
+# The view files of CELL as built in this repository: its layout (.mag,
+# GDS), its description, each view's stamp and the files the stamp lists
+# (paths relative to build/CELL).
+proc ::etest::view_files {cell} {
+    variable root
+    set d [file join $root build $cell]
+    set files [list $cell.mag $cell.gds cell.dict]
+    foreach st [lsort [glob -nocomplain -directory $d -tails *.stamp]] {
+        lappend files $st {*}[dict get [string trim [eslice::slurp [file join $d $st]]] files]
+    }
+    return $files
+}
+
+# Copy the view files of each of CELLS of the default design (built first
+# when needed) into the copy DIR, stamps included: a check in the copy
+# takes them as fresh as long as their sources are unchanged there.
+proc ::etest::copy_views {dir cells} {
+    variable root
+    ::etest::build_design
+    foreach cell $cells {
+        foreach f [::etest::view_files $cell] {
+            set dst [file join $dir build $cell $f]
+            file mkdir [file dirname $dst]
+            file copy -force [file join $root build $cell $f] $dst
+        }
+    }
+    return $dir
 }

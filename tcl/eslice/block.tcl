@@ -66,6 +66,10 @@ proc eslice::block::flowhome {} {
 
 # The views of the macro that the block needs, in build/MACRO/.
 proc eslice::block::macro_views {macro mdir} {
+    # The views of a macro built in this repository must be fresh.
+    if {[file normalize $mdir] eq [file normalize [file join $eslice::root build $macro]]} {
+        foreach v {lef cdl liberty} {eslice::fresh $macro $v}
+    }
     set views [dict create \
         lef  [file join $mdir $macro.lef] \
         gds  [file join $mdir $macro.gds] \

@@ -70,22 +70,141 @@ proc eslice::tool {name} {
     return [lindex $exe 0]
 }
 
-# Run an external program; its stdout and stderr go to LOG.  A non-zero
-# exit, a signal or a missing program raises an error naming the log.
+# ---------------------------------------------------------------------------
+# Time bounds of external runs
+# ---------------------------------------------------------------------------
+
+# Every external run has a bound: a run that lasts far past its measured
+# time is ended and is an error naming the tool (eslice specification,
+# section 7: a time-out is a FAIL, never a pass).  The one table of
+# measured times is bounds.tab beside this file (the characterizer's
+# ngspice runs read it too).  A result never depends on a bound: each is
+# FACTOR times the longest run measured on this machine, and never below
+# FLOOR seconds.  eslice::bounds holds kind -> seconds; a test may lower
+# one in its own process.
+proc eslice::read_bounds {file} {
+    set factor ""
+    set floor ""
+    set out [dict create]
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        set w [regexp -all -inline {\S+} $l]
+        switch -- [lindex $w 0] {
+            factor {set factor [lindex $w 1]; continue}
+            floor  {set floor [lindex $w 1]; continue}
+        }
+        lassign $w kind measured
+        if {![string is double -strict $measured] || $measured <= 0 || $factor eq "" || $floor eq ""} {
+            error "eslice: bad line in $file: $l"
+        }
+        dict set out $kind [expr {max($floor, int(ceil($factor * $measured)))}]
+    }
+    if {![dict exists $out other]} {error "eslice: $file has no row for 'other'"}
+    return $out
+}
+
+namespace eval eslice {
+    variable bounds [eslice::read_bounds [file join $pkgdir bounds.tab]]
+    # Seconds between TERM and KILL for a run past its bound.
+    variable kill_after 30
+}
+
+# The kind of a run, as bounds.tab names it: the program's name, or for a
+# Python program the script's name (run_drc.py, eslice_char.py); `env
+# NAME=VALUE ... program` is the program's run.
+proc eslice::runkind {cmd} {
+    set i 0
+    if {[file tail [lindex $cmd 0]] eq "env"} {
+        incr i
+        while {[string match *=* [lindex $cmd $i]]} {incr i}
+    }
+    set prog [file tail [lindex $cmd $i]]
+    if {[string match python* $prog]} {
+        foreach a [lrange $cmd [expr {$i + 1}] end] {
+            if {[string match *.py $a]} {return [file tail $a]}
+            if {$a eq "-c"} break
+        }
+        return python
+    }
+    return $prog
+}
+
+proc eslice::bound {kind} {
+    variable bounds
+    if {[dict exists $bounds $kind]} {return [dict get $bounds $kind]}
+    return [dict get $bounds other]
+}
+
+# CMD run under its bound: coreutils timeout ends the run's whole process
+# group with TERM at the bound and KILL kill_after seconds later.
+proc eslice::bounded {cmd} {
+    variable kill_after
+    set t [auto_execok timeout]
+    if {$t eq ""} {error "eslice: required tool 'timeout' (coreutils) is not on PATH"}
+    return [list {*}$t --kill-after=$kill_after [eslice::bound [eslice::runkind $cmd]] {*}$cmd]
+}
+
+# True when a run of KIND that ended with STATUS after SECS seconds was
+# ended by its bound (timeout exits 124 after TERM, 137 after KILL).
+proc eslice::timed_out {kind status secs} {
+    return [expr {$status in {124 137} && $secs >= [eslice::bound $kind] - 0.5}]
+}
+
+# The exit status of an exec that ended with CODE and OPTS (catch), or ""
+# when the process did not exit (a signal, or it could not start).  With
+# --kill-after, timeout ends its own process group with KILL, itself
+# included: that run is a signal here.
+proc eslice::exit_status {code opts} {
+    if {!$code} {return 0}
+    set ec [dict get $opts -errorcode]
+    switch -- [lindex $ec 0] {
+        CHILDSTATUS {return [lindex $ec 2]}
+        NONE        {return 0}
+    }
+    return ""
+}
+
+# One line per external run in build/tool_times.log (kind, seconds, exit
+# status): the measurements behind bounds.tab.
+proc eslice::note_time {kind secs status} {
+    variable root
+    catch {
+        file mkdir [file join $root build]
+        set fh [open [file join $root build tool_times.log] a]
+        puts $fh [format "%-22s %9.2f %s" $kind $secs $status]
+        close $fh
+    }
+}
+
+# Run an external program under its bound; its stdout and stderr go to
+# LOG.  A non-zero exit, a signal, a missing program or a run past its
+# bound raises an error naming the program and the log.
 # Options: -dir DIR (working folder), -env {NAME VALUE ...},
-# -ok {codes} (exit codes taken as success, default {0}).
+# -ok {codes} (exit codes taken as success, default {0}; "any" returns
+# every exit status), -stdout FILE (stdout to FILE, only stderr to LOG).
 proc eslice::run {log args} {
     set dir [pwd]
     set extra {}
     set okcodes {0}
+    set stdout ""
     while {[string match -* [lindex $args 0]]} {
         switch -- [lindex $args 0] {
             -dir {set dir [lindex $args 1]}
             -env {set extra [lindex $args 1]}
             -ok  {set okcodes [lindex $args 1]}
+            -stdout {set stdout [lindex $args 1]}
             default {error "eslice::run: unknown option [lindex $args 0]"}
         }
         set args [lrange $args 2 end]
+    }
+    set kind [eslice::runkind $args]
+    set name [file tail [lindex $args 0]]
+    if {[auto_execok [lindex $args 0]] eq ""} {
+        error "eslice: $name could not run: no such program (log $log)"
     }
     file mkdir [file dirname $log]
     # Only the names given are set and then restored: unsetting the whole
@@ -96,24 +215,35 @@ proc eslice::run {log args} {
         set ::env($k) $v
     }
     set here [pwd]
-    cd $dir
-    set code [catch {exec {*}$args >& $log} msg opts]
+    set t0 [eslice::clock_ms]
+    set code [catch {
+        cd $dir
+        if {$stdout eq ""} {
+            exec {*}[eslice::bounded $args] >& $log
+        } else {
+            exec {*}[eslice::bounded $args] > $stdout 2> $log
+        }
+    } msg opts]
+    set secs [expr {([eslice::clock_ms] - $t0) / 1000.0}]
     cd $here
     dict for {k sv} $saved {
         lassign $sv had old
         if {$had} {set ::env($k) $old} else {unset -nocomplain ::env($k)}
     }
-    set status 0
-    if {$code} {
-        set ec [dict get $opts -errorcode]
-        switch -- [lindex $ec 0] {
-            CHILDSTATUS {set status [lindex $ec 2]}
-            NONE        {set status 0}
-            default     {error "eslice: [lindex $args 0] could not run: $msg (log $log)"}
+    set status [eslice::exit_status $code $opts]
+    if {$status eq ""} {
+        eslice::note_time $kind $secs killed
+        if {$secs >= [eslice::bound $kind] - 0.5} {
+            error "eslice: $kind timed out after [eslice::bound $kind] s (log $log)"
         }
+        error "eslice: $name could not run: $msg (log $log)"
     }
-    if {$status ni $okcodes} {
-        error "eslice: [file tail [lindex $args 0]] exited $status (log $log)"
+    eslice::note_time $kind $secs $status
+    if {[eslice::timed_out $kind $status $secs]} {
+        error "eslice: $kind timed out after [eslice::bound $kind] s (log $log)"
+    }
+    if {$okcodes ne "any" && $status ni $okcodes} {
+        error "eslice: $name exited $status (log $log)"
     }
     return $status
 }
@@ -225,6 +355,18 @@ proc eslice::load_built {cell} {
 # Options
 # ---------------------------------------------------------------------------
 
+# A number given to an option: a finite decimal number, written with
+# digits (no leading zero: Tcl reads 010 as octal 8), an optional sign,
+# point and exponent.  Tcl's own number reading also takes NaN, Inf, hex,
+# binary and octal forms, padding and values that overflow to infinity;
+# none of those is a width or a count.
+proc eslice::is_decimal {v} {
+    if {![regexp {^[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $v]} {
+        return 0
+    }
+    return [expr {![string match -nocase *inf* [expr {double($v)}]]}]
+}
+
 # Parse "-name value" pairs against a dict of defaults.  Unknown options,
 # a missing value and non-numbers (for numeric defaults) are errors that
 # name the option, the value and the limit.
@@ -239,9 +381,13 @@ proc eslice::options {what defaults argl} {
             set known [join [lmap n [dict keys $defaults] {string cat - $n}] ", "]
             error "eslice $what: unknown option '$k' (value '$v'); known options: $known"
         }
-        if {[string is double -strict [dict get $defaults $name]] \
-                && ![string is double -strict $v]} {
-            error "eslice $what: option -$name value '$v' is not a number"
+        if {[string is double -strict [dict get $defaults $name]]} {
+            if {![string is double -strict $v]} {
+                error "eslice $what: option -$name value '$v' is not a number"
+            }
+            if {![eslice::is_decimal $v]} {
+                error "eslice $what: option -$name value '$v' is not a finite decimal number (digits without a leading zero, with an optional sign, point and exponent)"
+            }
         }
         dict set opts $name $v
     }

@@ -24,13 +24,14 @@ namespace eval eslice::tile_impl {
 }
 
 proc eslice::tile {name args} {
+    eslice::check_name tile $name
     set opts [eslice::options "tile $name" {words 1 bits 2 leaf dice_latch} $args]
     set words [dict get $opts words]
     set bits [dict get $opts bits]
     set leafname [dict get $opts leaf]
     foreach k {words bits} {
         set v [dict get $opts $k]
-        if {![string is integer -strict $v] || $v < 1} {
+        if {![regexp {^[0-9]+$} $v] || $v < 1} {
             error "eslice tile $name: option -$k value '$v' must be a whole number of at least 1"
         }
     }
@@ -56,17 +57,24 @@ proc eslice::tile {name args} {
     }
     set leafdesc [eslice::describe $leafname]
     set stage [eslice::staging $name]
-    set desc [eslice::tile_impl::draw $name $leafname $leafdesc $bits $stage]
-    dict set desc kind tile
-    dict set desc leaf $leafname
-    dict set desc words $words
-    dict set desc bits $bits
-    dict set desc options $opts
-    dict set desc leafoptions [dict get $leafdesc options]
-    eslice::tile_impl::cdl $name $leafname $bits $stage
-    eslice::spit [file join $stage cell.dict] $desc\n
-    eslice::publish $stage [eslice::builddir $name]
+    if {[catch {
+        set desc [eslice::tile_impl::draw $name $leafname $leafdesc $bits $stage]
+        dict set desc kind tile
+        dict set desc leaf $leafname
+        dict set desc words $words
+        dict set desc bits $bits
+        dict set desc options $opts
+        dict set desc leafoptions [dict get $leafdesc options]
+        eslice::tile_impl::cdl $name $leafname $bits $stage
+        eslice::spit [file join $stage cell.dict] $desc\n
+    } msg eopts]} {
+        file delete -force $stage
+        return -options $eopts $msg
+    }
+    eslice::replace_build $name $stage
     eslice::remember $name $desc
+    # The tile's CDL is made by its build, from the leaf's CDL view.
+    eslice::stamp $name cdl [list $name.cdl]
     return $name
 }
 
@@ -178,10 +186,7 @@ proc eslice::tile_impl::port_order {bits} {
 # The tile's CDL: its structure (one dice_latch per bit, the word line E
 # shared) over the leaf's CDL view, which is the exported schematic.
 proc eslice::tile_impl::cdl {name leafname bits stage} {
-    set leafcdl [file join $eslice::root build $leafname $leafname.cdl]
-    if {![file exists $leafcdl]} {
-        error "tile: no CDL view of $leafname ($leafcdl); run eslice::views $leafname first"
-    }
+    set leafcdl [eslice::fresh $leafname cdl $leafname.cdl]
     set t "* $name: [expr {$bits}] bits of $leafname in one word, written by eslice::tile\n"
     append t "* from the tile structure; $leafname below is its CDL view.\n"
     append t [string trim [eslice::slurp $leafcdl]]\n\n

@@ -77,7 +77,13 @@ proc eslice::drc::run_many {jobs} {
             # the reports decide.
             set code [catch {close $fh} msg opts]
             set seconds [expr {([eslice::clock_ms] - $t0) / 1000.0}]
-            if {$code && [lindex [dict get $opts -errorcode] 0] ni {CHILDSTATUS NONE}} {
+            set status [eslice::exit_status $code $opts]
+            eslice::note_time run_drc.py $seconds [expr {$status eq "" ? "killed" : $status}]
+            if {[eslice::timed_out run_drc.py [expr {$status eq "" ? 137 : $status}] $seconds]} {
+                lappend results [list 1 "drc: eslice: run_drc.py timed out after [eslice::bound run_drc.py] s (log [file join $rundir run_drc.out])"]
+                continue
+            }
+            if {$status eq ""} {
                 lappend results [list 1 "drc: run_drc.py could not run: $msg"]
                 continue
             }
@@ -105,7 +111,7 @@ proc eslice::drc::start {gds top rundir} {
     set cmd [list [eslice::python] [eslice::drc::runner] \
                  --path=$gds --topcell=$top --run_dir=$rundir \
                  --no_density --mp=1 --density_thr=1]
-    return [open |[concat $cmd [list >& $log]] w]
+    return [open |[concat [eslice::bounded $cmd] [list >& $log]] w]
 }
 
 # Judge a finished run in RUNDIR: its logs and its merged report.

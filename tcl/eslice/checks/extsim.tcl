@@ -480,8 +480,7 @@ proc eslice::checks::extsim::run {cell netlist vfiles vecfile dir} {
 # committed vectors.  An extracted netlist whose MOS devices are not all
 # marked pre_layout=0 is refused (eslice specification, section 7).
 proc eslice::checks::extsim {cell desc} {
-    set netlist [file join [eslice::builddir $cell] ext $cell.spice]
-    if {![file readable $netlist]} {error "no extracted netlist $netlist"}
+    set netlist [eslice::fresh $cell ext ext/$cell.spice]
     set nmos 0
     foreach l [split [regsub -all {\n\+} [eslice::slurp $netlist] { }] \n] {
         if {[regexp {^[Xx]\S*\s.*\ssg13_(lv|hv)_[np]mos\s} $l]} {
@@ -492,8 +491,7 @@ proc eslice::checks::extsim {cell desc} {
         }
     }
     if {$nmos == 0} {error "no MOS device in $netlist"}
-    set vfile [file join [eslice::builddir $cell] $cell.v]
-    if {![file readable $vfile]} {error "missing $vfile"}
+    set vfile [eslice::fresh $cell verilog $cell.v]
     set vfiles [list $vfile]
     # A tile's model that instantiates its leaf's module without defining
     # it is compiled with the leaf's model.
@@ -501,7 +499,7 @@ proc eslice::checks::extsim {cell desc} {
         set leaf [dict get $desc leaf]
         set vtext [eslice::slurp $vfile]
         if {[regexp "\\m$leaf\\M" $vtext] && ![regexp "\\mmodule\\s+$leaf\\M" $vtext]} {
-            lappend vfiles [file join [eslice::builddir $leaf] $leaf.v]
+            lappend vfiles [eslice::fresh $leaf verilog $leaf.v]
         }
     }
     set vecfile [file join $eslice::root bench vectors $cell.vec]

@@ -97,7 +97,7 @@ proc eslice::lef::judge {cell committed regenerated gds dir} {
 proc eslice::checks::lef {cell desc} {
     set dir [eslice::builddir $cell check lef]
     set committed [file join $eslice::root views lef $cell.lef]
-    set regenerated [file join [eslice::builddir $cell] $cell.lef]
+    set regenerated [eslice::fresh $cell lef $cell.lef]
     set gds [file join [eslice::builddir $cell] $cell.gds]
     return [eslice::lef::judge $cell $committed $regenerated $gds $dir]
 }

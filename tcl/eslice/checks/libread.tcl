@@ -72,6 +72,7 @@ proc eslice::checks::libread_files {cell files workdir} {
 }
 
 proc eslice::checks::libread {cell desc} {
+    eslice::fresh $cell liberty
     set work [eslice::builddir $cell check libread]
     foreach f [glob -nocomplain -directory $work *] {file delete -force $f}
     lassign [eslice::checks::libread_files $cell [eslice::checks::libfiles $cell] $work] ok fig

@@ -303,6 +303,7 @@ proc eslice::checks::libregen_files {pairs} {
 }
 
 proc eslice::checks::libregen {cell desc} {
+    eslice::fresh $cell liberty
     set pairs {}
     foreach {corner tag} {typ typ_1p20V_25C slow slow_1p08V_125C} {
         lappend pairs [list $corner \

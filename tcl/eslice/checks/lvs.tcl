@@ -255,8 +255,8 @@ proc eslice::lvs::run {layout cdl cell rundir} {
 
 proc eslice::checks::lvs {cell desc} {
     set dir [eslice::builddir $cell]
-    set layout [file join $dir ext ${cell}_lvs.spice]
-    set cdl [file join $dir $cell.cdl]
+    set layout [eslice::fresh $cell ext ext/${cell}_lvs.spice]
+    set cdl [eslice::fresh $cell cdl $cell.cdl]
     set r [eslice::lvs::run $layout $cdl $cell [file join $dir check lvs]]
     # A leaf's port order is its schematic's; a tile's is the one its
     # builder gave its ports (eslice::tile, written to cell.dict).

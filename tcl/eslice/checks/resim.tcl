@@ -562,7 +562,7 @@ proc eslice::checks::resim::run {cell netlist deckfile libdir dir} {
 # its parasitic capacitance and pre_layout=0), the cell's bench and the
 # committed Liberty files under views/lib/.
 proc eslice::checks::resim {cell desc} {
-    set netlist [file join [eslice::builddir $cell] ext $cell.spice]
+    set netlist [eslice::fresh $cell ext ext/$cell.spice]
     set deck [file join $eslice::root bench resim $cell.sp]
     set libdir [file join $eslice::root views lib]
     return [eslice::checks::resim::run $cell $netlist $deck $libdir \

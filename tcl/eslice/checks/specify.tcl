@@ -209,6 +209,8 @@ proc eslice::checks::specify_pair {cell vfile libdir} {
 }
 
 proc eslice::checks::specify {cell desc} {
+    eslice::fresh $cell verilog
+    eslice::fresh $cell liberty
     set root $eslice::root
     set figs {}
     set ok 1

@@ -24,7 +24,7 @@ proc eslice::views::liberty {cell desc stage} {
     # staging folder), or else the published one.
     set netlist [file join $stage ext $cell.spice]
     if {![file exists $netlist]} {
-        set netlist [file join [eslice::builddir $cell] ext $cell.spice]
+        set netlist [eslice::fresh $cell ext ext/$cell.spice]
     }
     if {![file exists $netlist]} {
         error "liberty: no extracted netlist for $cell (run the ext view first)"

@@ -21,7 +21,7 @@ proc eslice::views::verilog {cell desc stage} {
     # The Liberty file of this same run (staging), or else the published one.
     set lib [file join $stage ${cell}_typ_1p20V_25C.lib]
     if {![file exists $lib]} {
-        set lib [file join [eslice::builddir $cell] ${cell}_typ_1p20V_25C.lib]
+        set lib [eslice::fresh $cell liberty ${cell}_typ_1p20V_25C.lib]
     }
     if {![file exists $lib]} {
         error "verilog: no typ Liberty file for $cell (run the liberty view first)"

@@ -321,8 +321,9 @@ test harness-4.1 {fresh: no stamp, a changed source, a source gone, a file gone,
     file delete -force [file join $::etest::root build stamp_cell]
 } -result {1 {no ext view of stamp_cell (no stamp build/stamp_cell/ext.stamp): run eslice::views stamp_cell} D/ext/stamp_cell.spice 1 {the ext view of stamp_cell is stale: build/stamp_cell/stamp_cell.mag changed since the view was made; run eslice::views stamp_cell} 1 {the ext view of stamp_cell is stale: its source build/stamp_cell/stamp_cell.gds is gone; run eslice::views stamp_cell} 1 {the ext view of stamp_cell lacks its file build/stamp_cell/ext/stamp_cell.spice; run eslice::views stamp_cell} 1 {the ext view of stamp_cell has a garbled stamp build/stamp_cell/ext.stamp}}
 
-test harness-4.2 {views and check refuse a name that is not an identifier, writing nothing} -body {
-    list [::etest::refused {eslice::views ../evil}] [::etest::refused {eslice::check {a b}}]
-} -result {{1 {eslice views: name '../evil' is not an identifier (a letter or _, then letters, digits or _)} {}} {1 {eslice check: name 'a b' is not an identifier (a letter or _, then letters, digits or _)} {}}}
+test harness-4.2 {views and check refuse a name that leaves build/ or is no identifier, writing nothing} -body {
+    list [::etest::refused {eslice::views ../evil}] [::etest::refused {eslice::check {a b}}] \
+        [::etest::refused {eslice::check /tmp/evil}] [::etest::refused {eslice::views tests/../../evil}]
+} -result {{1 {eslice views: name '../evil' is not an identifier (a letter or _, then letters, digits or _, or identifiers joined by /)} {}} {1 {eslice check: name 'a b' is not an identifier (a letter or _, then letters, digits or _, or identifiers joined by /)} {}} {1 {eslice check: name '/tmp/evil' is not an identifier (a letter or _, then letters, digits or _, or identifiers joined by /)} {}} {1 {eslice views: name 'tests/../../evil' is not an identifier (a letter or _, then letters, digits or _, or identifiers joined by /)} {}}}
 
 cleanupTests

@@ -140,14 +140,14 @@ test extsim-4.4 {a missing extracted netlist fails} -body {
     file delete [file join $dir build dice_latch ext dice_latch.spice]
     lassign [::t32::check $dir] v fig code
     list $v $code $fig
-} -match glob -result {FAIL 1 {cannot run: no extracted netlist *}}
+} -result {FAIL 1 {cannot run: the ext view of dice_latch lacks its file build/dice_latch/ext/dice_latch.spice; run eslice::views dice_latch}}
 
 test extsim-4.5 {a missing Verilog model fails} -body {
     set dir [::t32::copy extsim_nomodel]
     file delete [file join $dir build dice_latch dice_latch.v]
     lassign [::t32::check $dir] v fig code
     list $v $code $fig
-} -match glob -result {FAIL 1 {cannot run: missing *dice_latch.v}}
+} -result {FAIL 1 {cannot run: the verilog view of dice_latch lacks its file build/dice_latch/dice_latch.v; run eslice::views dice_latch}}
 
 test extsim-4.6 {a missing vector file fails} -body {
     set dir [::t32::copy extsim_novec]

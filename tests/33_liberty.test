@@ -326,6 +326,8 @@ proc ::t33::copy_with_views {tag} {
     }
     file copy -force $::t33::model $b
     file copy -force $::t33::model [file join $dir views verilog]
+    # The model under test is read from the Liberty under test.
+    ::etest::restamp $dir dice_latch verilog
     return $dir
 }
 

@@ -317,7 +317,7 @@ test resim-5.8 {a missing extracted netlist fails} -body {
     file delete [file join $dir build dice_latch ext dice_latch.spice]
     lassign [::t34::check $dir] v fig code
     list $v $code $fig
-} -match glob -result {FAIL 1 {cannot run: missing *ext/dice_latch.spice}}
+} -result {FAIL 1 {cannot run: the ext view of dice_latch lacks its file build/dice_latch/ext/dice_latch.spice; run eslice::views dice_latch}}
 
 # --- the tile reg1x2 ------------------------------------------------------
 

@@ -210,3 +210,19 @@ proc ::etest::copy_views {dir cells} {
     }
     return $dir
 }
+
+# Record in the copy DIR that its VIEW of CELL was made from the sources
+# as they now lie in DIR: for a test that puts in place of two views files
+# of its own that were made one from the other (a Liberty file and the
+# Verilog model read from it).  The stamp's md5 become those of DIR's
+# sources.
+proc ::etest::restamp {dir cell view} {
+    set sf [file join $dir build $cell $view.stamp]
+    set st [string trim [eslice::slurp $sf]]
+    set from {}
+    foreach {p m} [dict get $st from] {
+        lappend from $p [eslice::md5 [list [file join $dir $p]]]
+    }
+    dict set st from $from
+    eslice::spit $sf $st\n
+}

@@ -9,7 +9,7 @@
 # and checks in a later Magic session know what was built.
 proc eslice::describe {cell} {
     variable cells
-    eslice::check_name describe $cell
+    eslice::check_name describe $cell 1
     if {[info exists cells($cell)]} {return $cells($cell)}
     set f [file join $eslice::root build $cell cell.dict]
     if {![file exists $f]} {
@@ -89,10 +89,16 @@ proc eslice::replace_build {cell stage} {
 # Names and numbers given to the public commands
 # ---------------------------------------------------------------------------
 
-# A cell name names a Magic cell and the folder build/NAME: an identifier.
-proc eslice::check_name {what name} {
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-        error "eslice $what: name '$name' is not an identifier (a letter or _, then letters, digits or _)"
+# A cell name names a Magic cell and the folder build/NAME: the name of a
+# cell to build is an identifier.  A cell that is only read (described,
+# given views, checked) may lie in a folder under build/: identifiers
+# joined by /; never "..", an absolute path or a space.
+proc eslice::check_name {what name {nested 0}} {
+    set id {[A-Za-z_][A-Za-z0-9_]*}
+    if {$nested && [regexp [string cat ^ $id (/ $id )* {$}] $name]} return
+    if {![regexp [string cat ^ $id {$}] $name]} {
+        set also [expr {$nested ? ", or identifiers joined by /" : ""}]
+        error "eslice $what: name '$name' is not an identifier (a letter or _, then letters, digits or _$also)"
     }
 }
 
@@ -221,7 +227,7 @@ proc eslice::fresh {cell view {file {}}} {
 # files of its view untouched.
 proc eslice::views {name args} {
     variable viewlist
-    eslice::check_name views $name
+    eslice::check_name views $name 1
     set only [dict get [eslice::options "views $name" {only {}} $args] only]
     set desc [eslice::describe $name]
     set kind [dict get $desc kind]
@@ -302,7 +308,7 @@ proc eslice::register_view {kinds view procname} {
 # error when any fails or cannot run.
 proc eslice::check {name args} {
     variable checklist
-    eslice::check_name check $name
+    eslice::check_name check $name 1
     set only [dict get [eslice::options "check $name" {only {}} $args] only]
     set desc [eslice::describe $name]
     set kind [dict get $desc kind]

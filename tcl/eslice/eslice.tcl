@@ -335,10 +335,13 @@ proc eslice::clock_ms {} {
 
 # Load the built layout of CELL (build/CELL/CELL.mag) into Magic as the
 # edit cell, replacing any cell of that name already in memory (a cell just
-# drawn in this session was saved from a staging folder).
+# drawn in this session was saved from a staging folder).  A cell in
+# memory that uses CELL (a tile of this session) is dropped first, as
+# Magic keeps a used cell: what is loaded is the file.
 proc eslice::load_built {cell} {
     set path [file join $eslice::root build $cell $cell]
     if {![file exists $path.mag]} {error "eslice: no layout $path.mag; build $cell first"}
+    eslice::forget_users $cell
     load eslice_scratch -silent
     if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
         cellname delete $cell

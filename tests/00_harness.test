@@ -323,7 +323,8 @@ test harness-4.1 {fresh: no stamp, a changed source, a source gone, a file gone,
 
 test harness-4.2 {views and check refuse a name that leaves build/ or is no identifier, writing nothing} -body {
     list [::etest::refused {eslice::views ../evil}] [::etest::refused {eslice::check {a b}}] \
-        [::etest::refused {eslice::check /tmp/evil}] [::etest::refused {eslice::views tests/../../evil}]
-} -result {{1 {eslice views: name '../evil' is not an identifier (a letter or _, then letters, digits or _, or identifiers joined by /)} {}} {1 {eslice check: name 'a b' is not an identifier (a letter or _, then letters, digits or _, or identifiers joined by /)} {}} {1 {eslice check: name '/tmp/evil' is not an identifier (a letter or _, then letters, digits or _, or identifiers joined by /)} {}} {1 {eslice views: name 'tests/../../evil' is not an identifier (a letter or _, then letters, digits or _, or identifiers joined by /)} {}}}
+        [::etest::refused {eslice::check /tmp/evil}] [::etest::refused {eslice::views tests/../../evil}] \
+        [catch {eslice::check_name check tests/block/setup-typ-past 1}]
+} -result {{1 {eslice views: name '../evil' is not an identifier (a letter or _, then letters, digits or _; or such names, - allowed, joined by /)} {}} {1 {eslice check: name 'a b' is not an identifier (a letter or _, then letters, digits or _; or such names, - allowed, joined by /)} {}} {1 {eslice check: name '/tmp/evil' is not an identifier (a letter or _, then letters, digits or _; or such names, - allowed, joined by /)} {}} {1 {eslice views: name 'tests/../../evil' is not an identifier (a letter or _, then letters, digits or _; or such names, - allowed, joined by /)} {}} 0}
 
 cleanupTests

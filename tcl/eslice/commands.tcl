@@ -91,13 +91,15 @@ proc eslice::replace_build {cell stage} {
 
 # A cell name names a Magic cell and the folder build/NAME: the name of a
 # cell to build is an identifier.  A cell that is only read (described,
-# given views, checked) may lie in a folder under build/: identifiers
-# joined by /; never "..", an absolute path or a space.
+# given views, checked) may lie in a folder under build/: names of
+# letters, digits, _ and - (a letter or _ first) joined by /; never "..",
+# an absolute path or a space.
 proc eslice::check_name {what name {nested 0}} {
     set id {[A-Za-z_][A-Za-z0-9_]*}
-    if {$nested && [regexp [string cat ^ $id (/ $id )* {$}] $name]} return
+    set part {[A-Za-z_][A-Za-z0-9_-]*}
+    if {$nested && [regexp [string cat ^ $part (/ $part )* {$}] $name]} return
     if {![regexp [string cat ^ $id {$}] $name]} {
-        set also [expr {$nested ? ", or identifiers joined by /" : ""}]
+        set also [expr {$nested ? "; or such names, - allowed, joined by /" : ""}]
         error "eslice $what: name '$name' is not an identifier (a letter or _, then letters, digits or _$also)"
     }
 }

@@ -515,15 +515,19 @@ test liberty-3.34 {7.8: reg1x2 without bit 1's specify block fails, naming Q[1]}
 
 proc ::t33::copy_with_views {tag} {
     set dir [::etest::copy $tag]
+    # The built views with their stamps (eslice::fresh), then the files
+    # under test in place of the built Liberty and Verilog.
+    ::etest::copy_views $dir dice_latch
     set b [file join $dir build dice_latch]
     file mkdir $b [file join $dir views lib] [file join $dir views verilog]
-    eslice::spit [file join $b cell.dict] "kind leaf slice dice_latch options {wn 0.30 wp 0.45}\n"
     foreach f [list $::t33::typ $::t33::slow] {
         file copy -force $f $b
         file copy -force $f [file join $dir views lib]
     }
     file copy -force $::t33::model $b
     file copy -force $::t33::model [file join $dir views verilog]
+    # The model under test is read from the Liberty under test.
+    ::etest::restamp $dir dice_latch verilog
     return $dir
 }
 

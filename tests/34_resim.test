@@ -30,16 +30,9 @@ proc ::t34::libname {cell corner} {
 # design (built once per test run by ::etest::build_design, tests/lib.tcl),
 # with PATCH (under tests/cases/faults) applied when given.
 proc ::t34::copy {tag {patch {}}} {
-    ::etest::build_design
     set dir [::etest::copy $tag]
-    foreach c {dice_latch reg1x2} {
-        set src [file join $::etest::root build $c]
-        set dst [file join $dir build $c]
-        file mkdir [file join $dst ext]
-        foreach f [list cell.dict ext/$c.spice $c.v] {
-            file copy [file join $src $f] [file join $dst $f]
-        }
-    }
+    # The view files with their stamps (eslice::fresh takes them as fresh).
+    ::etest::copy_views $dir {dice_latch reg1x2}
     if {$patch ne ""} {::etest::patch $dir $patch}
     return $dir
 }
@@ -332,7 +325,7 @@ test resim-5.8 {a missing extracted netlist fails} -body {
     file delete [file join $dir build dice_latch ext dice_latch.spice]
     lassign [::t34::check $dir] v fig code
     list $v $code $fig
-} -match glob -result {FAIL 1 {cannot run: missing *ext/dice_latch.spice}}
+} -result {FAIL 1 {cannot run: the ext view of dice_latch lacks its file build/dice_latch/ext/dice_latch.spice; run eslice::views dice_latch}}
 
 test resim-5.9 {a slow Liberty without the cell fails} -body {
     set src [file join $::etest::root views lib [::t34::libname dice_latch slow]]

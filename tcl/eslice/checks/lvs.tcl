@@ -530,9 +530,9 @@ proc eslice::lvs::klayout_reason {v} {
 
 proc eslice::checks::lvs {cell desc} {
     set dir [eslice::builddir $cell]
-    set layout [file join $dir ext ${cell}_lvs.spice]
-    set spice [file join $dir $cell.spice]
-    set cdl [file join $dir $cell.cdl]
+    set layout [eslice::fresh $cell ext ext/${cell}_lvs.spice]
+    set spice [eslice::fresh $cell cdl $cell.spice]
+    set cdl [eslice::fresh $cell cdl $cell.cdl]
     set gds [file join $dir $cell.gds]
     set work [file join $dir check lvs]
     file delete -force $work

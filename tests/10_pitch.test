@@ -89,7 +89,7 @@ pins = db.Region(t.begin_shapes_rec(ly.layer(8, 2)))
 hs = sorted(round(p.bbox().height() * ly.dbu, 3) for p in pins.each())
 print("%.3f %.3f %s" % (b.width(), b.height(), " ".join("%.3f" % h for h in hs)))
 }
-    set out [exec [eslice::python] $py [file join $::etest::root build dice_latch dice_latch.gds]]
+    set out [exec {*}[eslice::bounded [list [eslice::python] $py [file join $::etest::root build dice_latch dice_latch.gds]]]]
     lassign $out w h h1 h2 h3
     list $w $h $h1 $h2 $h3
 } -result [list [format %.3f [eslice::pitch bit_pitch]] [format %.3f [eslice::pitch slice_height]] \

@@ -162,7 +162,7 @@ test ds-3.5 {a Liberty of the wrong corner (typ under the slow name) is refused}
     file copy [file join $::etest::root views lib dice_latch_typ_1p20V_25C.lib] $d
     file copy [file join $::etest::root views lib dice_latch_typ_1p20V_25C.lib] \
         [file join $d dice_latch_slow_1p08V_125C.lib]
-    list [catch {exec python3 [file join $::etest::root scripts datasheet.py] --libdir $d $::t70::kitdir} m] $m
+    list [catch {exec {*}[eslice::bounded [list python3 [file join $::etest::root scripts datasheet.py] --libdir $d $::t70::kitdir]]} m] $m
 } -result {1 {datasheet: dice_latch_slow_1p08V_125C.lib: nom_voltage is 1.2, not the corner's 1.08}}
 
 # Run a Python snippet with scripts/ on the path; returns its output.
@@ -171,7 +171,7 @@ proc ::t70::py {body} {
     file mkdir $d
     set f [file join $d snippet.py]
     eslice::spit $f "import sys\nsys.path.insert(0, r'[file join $::etest::root scripts]')\nimport datasheet\n$body\n"
-    return [exec python3 $f]
+    return [exec {*}[eslice::bounded [list python3 $f]]]
 }
 
 test ds-4.1 {span: least to greatest whatever the order; below zero and across zero} -body {

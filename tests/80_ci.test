@@ -5,7 +5,7 @@ namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
 
 proc ::t80 {arg} {
-    set code [catch {exec bash [file join $::etest::root scripts ci_time.sh] {*}$arg} out]
+    set code [catch {exec {*}[eslice::bounded [list bash [file join $::etest::root scripts ci_time.sh] {*}$arg]]} out]
     list $code [lindex [regexp -inline {(PASS|FAIL)} $out] 1]
 }
 

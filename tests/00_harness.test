@@ -52,6 +52,27 @@ test harness-0.8 {ngspice: a failed run and a log line that reports an error are
         [catch {eslice::ngspice harness $d meas.sp meas} m2] [string match {harness: ngspice reported: *} $m2]
 } -result {1 1 1 1}
 
+test harness-0.10 {a measure that appears twice in a log is an error, never the first of them} -body {
+    set t "a = 1.5e-09\nb = 2\na = 3e-09\n"
+    list [eslice::measures t $t b] [catch {eslice::measures t $t a} m] $m
+} -result {{b 2} 1 {t: measure a appears 2 times}}
+
+test harness-0.11 {ngspice: a run that warns (a resistor of zero ohms) is an error naming the warning} -body {
+    set d [eslice::builddir tests ngspice-warn]
+    eslice::spit [file join $d warn.sp] "* warn\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 0\nC1 b 0 1p\n.tran 10p 2n\n.control\nrun\nmeas tran vb find v(b) at=1.5n\n.endc\n.end\n"
+    list [catch {eslice::ngspice harness $d warn.sp warn} m] [string match {harness: ngspice reported: Warning:*} $m]
+} -result {1 1}
+
+test harness-0.12 {the whole-log reader of checks 7.3 and 7.6 reads a real run with TRIG/TARG and FIND measures; a garbled measure line fails} -body {
+    set d [eslice::builddir tests ngspice-log]
+    eslice::spit [file join $d rc.sp] "* rc\nV1 a 0 PWL(0 0 0.1n 0 0.2n 1)\nR1 a b 1k\nC1 b 0 1p\n.tran 10p 5n\n.meas tran td TRIG v(a) VAL=0.5 RISE=1 TARG v(b) VAL=0.5 RISE=1\n.meas tran vb FIND v(b) AT=4n\n.end\n"
+    set text [eslice::ngspice harness $d rc.sp rc]
+    set v [eslice::ngspice_log harness $text {td vb}]
+    set bad [regsub -line {^(td\s+=\s+\S+)} $text {\1 ns}]
+    list [expr {[dict get $v td] > 5e-10 && [dict get $v td] < 1e-9}] [expr {[dict get $v vb] > 0.95}] \
+        [catch {eslice::ngspice_log harness $bad {td vb}} m] [string match {harness: unparsed line * of the ngspice log: td *} $m]
+} -result {1 1 1 1}
+
 test harness-0.9 {-env reaches the child after an earlier run too} -body {
     set log [file join [eslice::builddir tests] env2.log]
     eslice::run $log sh -c {echo first}

@@ -240,23 +240,23 @@ proc ::t32::spice_log {{extra {}} {meas {}}} {
 }
 
 test extsim-7.7 {the planted ngspice log reads (the cases below differ from it in one part)} -body {
-    eslice::checks::extsim::read_log planted [::t32::spice_log] {s0_q s1_q}
+    eslice::ngspice_log planted [::t32::spice_log] {s0_q s1_q}
 } -result {s0_q 1.200000e+00 s1_q 7.108154e-08}
 
 test extsim-7.8 {a warning in the ngspice log fails, naming the line} -body {
-    eslice::checks::extsim::read_log planted \
+    eslice::ngspice_log planted \
         [::t32::spice_log "Warning: Value of resistor r9 is too small, set to 1.000000e-12\n"] {s0_q s1_q}
 } -returnCodes error -result {planted: unparsed line 7 of the ngspice log: Warning: Value of resistor r9 is too small, set to 1.000000e-12}
 
 test extsim-7.9 {an ngspice log without one measure (a missing sample) fails} -body {
-    eslice::checks::extsim::read_log planted [::t32::spice_log {} "s0_q                =  1.200000e+00\n"] {s0_q s1_q}
+    eslice::ngspice_log planted [::t32::spice_log {} "s0_q                =  1.200000e+00\n"] {s0_q s1_q}
 } -returnCodes error -result {planted: no measure s1_q in the ngspice log (a missing sample)}
 
 test extsim-7.10 {a measure twice, a measure not in the deck, and a measure that is not a number fail} -body {
     set out {}
     foreach meas [list "s0_q = 1.2\ns1_q = 0.0\ns1_q = 1.2\n" "s0_q = 1.2\ns1_q = 0.0\ns7_q = 1.2\n" \
                       "s0_q = 1.2\ns1_q = failed\n"] {
-        catch {eslice::checks::extsim::read_log planted [::t32::spice_log {} $meas] {s0_q s1_q}} e
+        catch {eslice::ngspice_log planted [::t32::spice_log {} $meas] {s0_q s1_q}} e
         lappend out $e
     }
     join $out \n
@@ -265,14 +265,14 @@ planted: ngspice log line 26 measures 's7_q', not one of the deck's
 planted: measure s1_q is 'failed', not a number (line 25)}
 
 test extsim-7.11 {an ngspice log with no data rows (the transient did not run) fails} -body {
-    eslice::checks::extsim::read_log planted \
+    eslice::ngspice_log planted \
         [regsub -line {^No\. of Data Rows : 3599$} [::t32::spice_log] ""] {s0_q s1_q}
 } -returnCodes error -result {planted: the ngspice log gives no count of data rows (the transient did not run)}
 
 test extsim-7.12 {a garbled progress line and a garbled initial-solution row fail} -body {
-    set a [catch {eslice::checks::extsim::read_log planted \
+    set a [catch {eslice::ngspice_log planted \
         [string map {"Reference value :  5.97000e-09" "Reference value :  5.97 e-09"} [::t32::spice_log]] {s0_q s1_q}} e1]
-    set b [catch {eslice::checks::extsim::read_log planted \
+    set b [catch {eslice::ngspice_log planted \
         [string map {"out_q                              7.10815e-08" "out_q   7.1 V"} [::t32::spice_log]] {s0_q s1_q}} e2]
     list $a $e1 $b $e2
 } -result {1 {planted: unparsed line 19 of the ngspice log: Reference value :  5.97 e-09} 1 {planted: unparsed line 17 in the initial solution of the ngspice log: out_q   7.1 V}}

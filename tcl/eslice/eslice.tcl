@@ -259,7 +259,7 @@ proc eslice::ngspice {what dir deck tag} {
     eslice::run $log -dir $dir -env {PDK ihp-sg13g2} [eslice::tool ngspice] -b $deck
     set text [eslice::slurp $log]
     foreach l [split $text \n] {
-        if {[regexp -nocase {error|failed|abort|singular|timestep too small} $l]} {
+        if {[regexp -nocase {error|warning|failed|abort|fatal|singular|timestep too small|could not|cannot|can't|not found|no such|unknown|undefined} $l]} {
             error "$what: ngspice reported: [string trim $l] (log $log)"
         }
     }
@@ -267,14 +267,97 @@ proc eslice::ngspice {what dir deck tag} {
 }
 
 # The values of ngspice measures NAMES ("name = value" lines) in TEXT, as a
-# dict; a missing or non-numeric one is an error naming WHAT.
+# dict; a missing or non-numeric one, or one that appears more than once,
+# is an error naming WHAT.  TEXT may be a part of a log; a whole log of a
+# deck with a transient is read line by line by eslice::ngspice_log.
 proc eslice::measures {what text names} {
     set vals {}
     foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
+        set hits [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $text]
+        if {[llength $hits] > 2} {error "$what: measure $name appears [expr {[llength $hits] / 2}] times"}
+        set v [lindex $hits 1]
+        if {[llength $hits] == 0 || ![string is double -strict $v]} {
             error "$what: no measure $name"
         }
         dict set vals $name $v
+    }
+    return $vals
+}
+
+# Read the log of an ngspice batch run of a deck with a transient and
+# .meas lines (checks 7.3 and 7.6): every line must be one ngspice prints
+# on a clean run of such a deck
+# (banner notes, the circuit title, the analysis and solver lines, the
+# initial solution table, progress, the measure lines, the run statistics).
+# Any other line (a warning, a note not known here, a garbled or cut line)
+# is an error naming its number.  Each of NAMES must have exactly one
+# measure line with a number, and no other measure may appear.  Returns a
+# dict name -> value.  WHAT names the run in errors.
+proc eslice::ngspice_log {what text names} {
+    set known {
+        {^Note: No compatibility mode selected!$}
+        {^Circuit: \*.*$}
+        {^Doing analysis at TEMP = -?[0-9.]+ and TNOM = -?[0-9.]+$}
+        {^Using SPARSE 1\.3 as Direct Linear Solver$}
+        {^Initial Transient Solution$}
+        {^-+$}
+        {^No\. of Data Rows : [1-9][0-9]*$}
+        {^\s*Measurements for Transient Analysis$}
+        {^Total analysis time \(seconds\) = [0-9.]+$}
+        {^Total elapsed time \(seconds\) = [0-9.]+\s*$}
+        {^Total DRAM available = [0-9.]+ [KMG]B\.$}
+        {^DRAM currently available = [0-9.]+ [KMG]B\.$}
+        {^Maximum ngspice program size = +[0-9.]+ [KMG]B\.$}
+        {^Current ngspice program size = +[0-9.]+ [KMG]B\.$}
+        {^Shared ngspice pages = +[0-9.]+ [KMG]B\.$}
+        {^Text \(code\) pages = +[0-9.]+ [KMG]B\.$}
+        {^Stack = [0-9]+ bytes\.$}
+        {^Library pages = +[0-9.]+ [KMG]B\.$}
+    }
+    set vals [dict create]
+    set table 0
+    set rows 0
+    set n 0
+    foreach l [split $text \n] {
+        incr n
+        set l [string trimright $l]
+        if {$l eq ""} {set table 0; continue}
+        # Progress: "Reference value : <time>" pieces joined by carriage returns.
+        if {[string first "Reference value" $l] >= 0} {
+            foreach piece [split $l \r] {
+                if {[string trim $piece] ne ""
+                        && ![regexp {^\s*Reference value :\s+\S+$} $piece]} {
+                    error "$what: unparsed line $n of the ngspice log: [string trim $piece]"
+                }
+            }
+            continue
+        }
+        if {[regexp {^Node\s+Voltage$} $l]} {set table 1; continue}
+        if {$table} {
+            if {[regexp {^----\s+-------$} $l]} continue
+            if {[regexp {^(\S+)\s+(\S+)$} $l -> node v] && [string is double -strict $v]} continue
+            error "$what: unparsed line $n in the initial solution of the ngspice log: $l"
+        }
+        # A measure: "name = value", a TRIG/TARG measure followed by its
+        # two times.
+        if {[regexp {^(\S+)\s+=\s+(\S+)(?:\s+targ=\s+\S+\s+trig=\s+\S+)?$} $l -> name v]
+                && ![regexp {^(Total|Stack)$} $name]} {
+            if {$name ni $names} {error "$what: ngspice log line $n measures '$name', not one of the deck's"}
+            if {[dict exists $vals $name]} {error "$what: measure $name twice in the ngspice log (line $n)"}
+            if {![string is double -strict $v]} {error "$what: measure $name is '$v', not a number (line $n)"}
+            dict set vals $name $v
+            continue
+        }
+        set ok 0
+        foreach re $known {
+            if {[regexp $re $l]} {set ok 1; break}
+        }
+        if {!$ok} {error "$what: unparsed line $n of the ngspice log: $l"}
+        if {[regexp {^No\. of Data Rows : (\d+)$} $l -> k]} {set rows $k}
+    }
+    if {$rows == 0} {error "$what: the ngspice log gives no count of data rows (the transient did not run)"}
+    foreach name $names {
+        if {![dict exists $vals $name]} {error "$what: no measure $name in the ngspice log (a missing sample)"}
     }
     return $vals
 }

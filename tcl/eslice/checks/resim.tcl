@@ -406,7 +406,7 @@ proc eslice::checks::resim::bench_run {dir tag template fields w} {
     if {[regexp {@[A-Z]+@} $deck m]} {error "resim: bench field $m not filled"}
     eslice::spit [file join $dir $tag.sp] $deck
     set text [eslice::ngspice resim $dir $tag.sp $tag]
-    return [eslice::measures "resim ($tag)" $text {slew delay ebefore qbefore eafter qafter}]
+    return [eslice::ngspice_log "resim ($tag)" $text {slew delay ebefore qbefore eafter qafter}]
 }
 
 # Simulate the arc at one corner.  The driver width is found by a secant

@@ -248,7 +248,7 @@ test harness-2.7 {a check whose tool does not return FAILs naming the tool (7.2,
     set out [dict get $r out]
     regexp -line {^7\.2\s+lvs\s+dice_latch\s+(FAIL|PASS)\s+(.*)$} $out -> v fig
     list [dict get $r code] $v [::t00::nolog $fig]
-} -result {0 FAIL {cannot run: eslice: netgen timed out after 2 s (log)}}
+} -result {0 FAIL {netgen: cannot run: eslice: netgen timed out after 2 s (log); klayout match, 1 circuit}}
 
 test harness-2.8 {the table: every row within factor and floor; a garbled row is an error} -body {
     set d [eslice::builddir tests bounds]

@@ -131,20 +131,14 @@ proc ::t25::libname {cell corner} {
     return ${cell}_[dict get {typ typ_1p20V_25C slow slow_1p08V_125C} $corner].lib
 }
 
-# A copy of the product holding, in its build folder, the cell
-# descriptions, Liberty files and Verilog models of dice_latch and reg1x2
-# from the main build (::etest::build_design).
+# A copy of the product holding, in its build folder, the view files of
+# dice_latch and reg1x2 from the main build (::etest::build_design), with
+# the stamps that say what each was made from.
 proc ::t25::copy {tag} {
     ::etest::build_design
     set dir [::etest::copy $tag]
-    foreach c {dice_latch reg1x2} {
-        set src [file join $::t25::root build $c]
-        set dst [file join $dir build $c]
-        file mkdir $dst
-        foreach f [list cell.dict $c.v [::t25::libname $c typ] [::t25::libname $c slow]] {
-            file copy [file join $src $f] [file join $dst $f]
-        }
-    }
+    # the built views with their stamps, which the checks take as fresh
+    ::etest::copy_views $dir {dice_latch reg1x2}
     return $dir
 }
 

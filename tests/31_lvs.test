@@ -176,7 +176,9 @@ test lvs-1.5 {a layout netlist cut in half (inside a device line, no .ends) fail
 # without the others.
 proc ::lvst::toolbox {tag tools} {
     set d [::lvst::dir $tag]
-    foreach t $tools {file link -symbolic [file join $d $t] [eslice::tool $t]}
+    # with the tools every external run needs: its time bound (timeout)
+    # and the freshness of the views (md5sum)
+    foreach t [concat $tools timeout md5sum] {file link -symbolic [file join $d $t] [eslice::tool $t]}
     return $d
 }
 
@@ -212,13 +214,13 @@ test lvs-1.10 {7.2 with netgen missing: FAIL, netgen's part cannot run, the KLay
         [::lvst::part $f netgen] [::lvst::part $f klayout]
 } -result {1 FAIL {netgen: cannot run: eslice: required tool 'netgen' is not on PATH} {klayout match, 1 circuit}}
 
-test lvs-1.11 {7.2 with the GDS missing: FAIL, the KLayout part cannot run} -body {
+test lvs-1.11 {7.2 with the GDS missing: FAIL; the KLayout part cannot run, and netgen's extraction, made from that GDS, is refused} -body {
     set d [::lvst::variant lvs_nogds {}]
     file delete [file join $d build dice_latch dice_latch.gds]
     set r [::etest::magic $d {eslice::check dice_latch -only 7.2}]
     set f [::lvst::figure [dict get $r out]]
     list [::etest::verdict [dict get $r out] 7.2] [::lvst::part $f netgen] [::lvst::part $f klayout]
-} -match glob -result {FAIL {netgen match, 38 devices} {klayout: cannot run: lvs (KLayout): no GDS */dice_latch.gds}}
+} -match glob -result {FAIL {netgen: cannot run: the ext view of dice_latch is stale: its source build/dice_latch/dice_latch.gds is gone} {klayout: cannot run: lvs (KLayout): no GDS */dice_latch.gds}}
 
 test lvs-1.12 {7.2 with the SPICE netlist missing: FAIL, netgen's part cannot run, the port check names it} -body {
     set d [::lvst::variant lvs_nospice {}]
@@ -227,7 +229,7 @@ test lvs-1.12 {7.2 with the SPICE netlist missing: FAIL, netgen's part cannot ru
     set f [::lvst::figure [dict get $r out]]
     list [::etest::verdict [dict get $r out] 7.2] [::lvst::part $f netgen] [::lvst::part $f klayout] \
         [::lvst::part $f port]
-} -match glob -result {FAIL {netgen: cannot run: lvs: no netlist */dice_latch.spice} {klayout match, 1 circuit} {port order: eslice: cannot read */dice_latch.spice}}
+} -result {FAIL {netgen: cannot run: the cdl view of dice_latch lacks its file build/dice_latch/dice_latch.spice} {klayout match, 1 circuit} {port order: the cdl view of dice_latch lacks its file build/dice_latch/dice_latch.spice}}
 
 # ---------------------------------------------------------------------------
 # lvs-2: the report parser (fixtures made by netgen, see tests/cases/lvs/README)

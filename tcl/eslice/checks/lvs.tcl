@@ -530,9 +530,12 @@ proc eslice::lvs::klayout_reason {v} {
 
 proc eslice::checks::lvs {cell desc} {
     set dir [eslice::builddir $cell]
-    set layout [eslice::fresh $cell ext ext/${cell}_lvs.spice]
-    set spice [eslice::fresh $cell cdl $cell.spice]
-    set cdl [eslice::fresh $cell cdl $cell.cdl]
+    # Each netlist is taken only when its view was made from the present
+    # sources (eslice::fresh); a stale or missing one fails the part that
+    # reads it, and the port check names it.
+    set layout [file join $dir ext ${cell}_lvs.spice]
+    set spice [file join $dir $cell.spice]
+    set cdl [file join $dir $cell.cdl]
     set gds [file join $dir $cell.gds]
     set work [file join $dir check lvs]
     file delete -force $work
@@ -546,7 +549,11 @@ proc eslice::checks::lvs {cell desc} {
     set parts {}
     set pass 1
     # netgen
-    if {[catch {eslice::lvs::run $layout $spice $cell [file join $work netgen]} r]} {
+    if {[catch {
+        eslice::fresh $cell ext ext/${cell}_lvs.spice
+        eslice::fresh $cell cdl $cell.spice
+        eslice::lvs::run $layout $spice $cell [file join $work netgen]
+    } r]} {
         lappend parts "netgen: cannot run: [lindex [split $r \n] 0]"
         set pass 0
     } elseif {[dict get $r match]} {
@@ -556,7 +563,10 @@ proc eslice::checks::lvs {cell desc} {
         set pass 0
     }
     # KLayout
-    if {[catch {eslice::lvs::klayout_run $gds $cdl $cell [file join $work klayout]} k]} {
+    if {[catch {
+        eslice::fresh $cell cdl $cell.cdl
+        eslice::lvs::klayout_run $gds $cdl $cell [file join $work klayout]
+    } k]} {
         lappend parts "klayout: cannot run: [lindex [split $k \n] 0]"
         set pass 0
     } elseif {[dict get $k match]} {
@@ -568,7 +578,11 @@ proc eslice::checks::lvs {cell desc} {
     }
     # Port order of the three netlists' .subckt lines against the cell's.
     foreach {what f} [list layout $layout "SPICE netlist" $spice CDL $cdl] {
-        if {[catch {eslice::lvs::subckt_ports $f $cell} got]} {
+        if {[catch {
+            eslice::fresh $cell [expr {$what eq "layout" ? "ext" : "cdl"}] \
+                [string range $f [string length $dir/] end]
+            eslice::lvs::subckt_ports $f $cell
+        } got]} {
             lappend parts "port order: $got"
             set pass 0
             continue

@@ -1,18 +1,19 @@
 # The committed views under views/ (one folder per view, named like the
 # kit's) against the ones the build writes: CDL (M device cards, the kit's
 # CDL form), the SPICE netlist of the same schematic (X calls, netgen's
-# input; views/cdl.tcl) and Verilog text-equal here;
-# LEF by check 7.7, Liberty within tolerance by check 7.5, specify delays
-# by check 7.8 (eslice specification, sections 6 and 7).
+# input; views/cdl.tcl), Verilog and Liberty byte-equal here (the build
+# that made the committed files and this run's build give the same
+# bytes); LEF by check 7.7, Liberty within tolerance by check 7.5, specify
+# delays by check 7.8 (eslice specification, sections 6 and 7).
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
 
 namespace eval ::t36 {}
-proc ::t36::same {view cell ext} {
+proc ::t36::same {view cell ext {sep .}} {
     ::etest::build_design
-    set built [file join $::etest::root build $cell $cell.$ext]
-    set committed [file join $::etest::root views $view $cell.$ext]
+    set built [file join $::etest::root build $cell $cell$sep$ext]
+    set committed [file join $::etest::root views $view $cell$sep$ext]
     foreach f [list $built $committed] {
         if {![file exists $f]} {return "missing [file tail [file dirname $f]]/[file tail $f]"}
     }
@@ -27,6 +28,16 @@ test views-1.1 {the committed CDL views and SPICE netlists equal the regenerated
 test views-1.2 {the committed Verilog models equal the regenerated ones} -body {
     list [::t36::same verilog dice_latch v] [::t36::same verilog reg1x2 v]
 } -result {equal equal}
+
+test views-1.5 {the committed Liberty files equal the regenerated ones, byte for byte} -body {
+    set out {}
+    foreach cell {dice_latch reg1x2} {
+        foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+            lappend out [::t36::same lib $cell ${corner}.lib _]
+        }
+    }
+    set out
+} -result {equal equal equal equal}
 
 test views-1.3 {every committed view file names no folder of this machine} -body {
     set hits {}

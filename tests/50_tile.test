@@ -18,10 +18,25 @@ proc tile_views {cell} {
 }
 
 # The default design as its first build in this run made it (the views of
-# both cells), kept for tile-5.1.
+# both cells): their md5 for tile-5.1, and a copy of the files of the
+# Liberty and Verilog views, which tile-5.1 puts back after its layout
+# rebuild.
+proc tile_keep {cell} {
+    set d [file join $::etest::root build $cell]
+    set keep [file join [temporaryDirectory] first $cell]
+    file delete -force $keep
+    foreach view {liberty verilog} {
+        set st [string trim [eslice::slurp [file join $d $view.stamp]]]
+        foreach f [list $view.stamp {*}[dict get $st files]] {
+            file mkdir [file dirname [file join $keep $f]]
+            file copy -force [file join $d $f] [file join $keep $f]
+        }
+    }
+}
 test tile-0.1 {the default design is built, with the five views of each cell} -body {
     ::etest::build_design
     set ::tile_first [dict create dice_latch [tile_views dice_latch] reg1x2 [tile_views reg1x2]]
+    foreach cell {dice_latch reg1x2} {tile_keep $cell}
     list [dict size [dict get $::tile_first dice_latch]] [dict size [dict get $::tile_first reg1x2]]
 } -result {15 15}
 
@@ -214,25 +229,46 @@ test tile-3.4 {one bit wired to the other bit's D in the tile's netlists: netgen
     set out
 } -result {0 {netlists do not match} 0 {netlists do not match (reg1x2: devices 0, nets 3, pins 0 not matched)}}
 
-# A second build of the whole design in this process (leaf, tile, every
-# view of each) gives byte-identical view files: layout (.mag, GDS),
-# description, extraction, CDL, LEF, Liberty, Verilog and the stamps.  It
-# also leaves the default design built for the test files after this one.
-test tile-5.1 {two builds of the design give byte-identical views} -body {
+# A second build of the layout of the whole design in this process (leaf
+# and tile, their extraction, CDL and LEF) gives byte-identical files:
+# .mag, GDS, description, extraction, CDL, LEF and the stamps.  The
+# Liberty and Verilog of the first build are then put back, and each is
+# fresh: every source it was made from (the extracted netlist among them)
+# is unchanged.  That the Liberty and Verilog themselves come out
+# byte-identical from two builds is views-1.2 and views-1.5 (the committed
+# views against this run's).  The test leaves the default design built
+# for the test files after this one.
+test tile-5.1 {two builds of the design's layout give byte-identical views; the first Liberty and Verilog stay fresh} -body {
     eslice::leaf dice_latch -wn 0.30 -wp 0.45
-    eslice::views dice_latch
+    eslice::views dice_latch -only {ext cdl lef}
     eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
-    eslice::views reg1x2
+    eslice::views reg1x2 -only {cdl ext lef}
     set diff {}
+    set kept 0
     foreach cell {dice_latch reg1x2} {
+        set keep [file join [temporaryDirectory] first $cell]
+        set again [glob -nocomplain -directory $keep -tails -type f *.stamp]
+        set skip {}
+        foreach st $again {
+            lappend skip $st {*}[dict get [string trim [eslice::slurp [file join $keep $st]]] files]
+        }
         set a [dict get $::tile_first $cell]
         set b [tile_views $cell]
         foreach f [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+            if {$f in $skip} continue
             if {![dict exists $a $f] || ![dict exists $b $f] || [dict get $a $f] ne [dict get $b $f]} {
                 lappend diff $cell/$f
             }
         }
+        foreach f $skip {
+            file mkdir [file dirname [file join $::etest::root build $cell $f]]
+            file copy -force [file join $keep $f] [file join $::etest::root build $cell $f]
+            incr kept
+        }
+        foreach view {liberty verilog} {
+            if {[catch {eslice::fresh $cell $view} err]} {lappend diff $err}
+        }
     }
-    list [expr {[dict size [dict get $::tile_first dice_latch]] + [dict size [dict get $::tile_first reg1x2]]}] $diff
-} -result {30 {}}
+    list [expr {[dict size [dict get $::tile_first dice_latch]] + [dict size [dict get $::tile_first reg1x2]]}] $kept $diff
+} -result {30 10 {}}
 cleanupTests

@@ -35,8 +35,23 @@ if {[catch {
             }
         } else {
             lappend ::eslice_finished [file normalize [info script]]
+            set now [clock milliseconds]
+            puts "TIME [file tail [info script]]: [format %.1f [expr {($now - $::eslice_t0) / 1000.0}]] s"
+            set ::eslice_t0 $now
         }
         uplevel 1 [list tcltest::_cleanupTests $calledFromAllFile]
+    }
+    # The wall time of each test file, and of each test that takes 30 s
+    # or more, is printed (lines starting "TIME"), for the CI time of
+    # eslice specification 7.12.
+    set ::eslice_t0 [clock milliseconds]
+    rename tcltest::test tcltest::_test
+    proc tcltest::test {name args} {
+        set t0 [clock milliseconds]
+        set code [catch {uplevel 1 [list tcltest::_test $name {*}$args]} r opts]
+        set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+        if {$dt >= 30} {puts "TIME $name: [format %.1f $dt] s"}
+        return -options $opts $r
     }
     # The test files run at the global level and set global variables of
     # their own: what is kept across them lives in ::eslice_all.

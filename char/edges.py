@@ -9,9 +9,9 @@ waveforms are normalised to 0..1 in voltage and to a 20 %-80 % time of 1
 in time (origin at the 50 % point), cut at 0.2 % and 99.8 % (where the
 edge starts at 0 and ends at 1), and thinned to about a dozen points
 (error under 0.2 % of the swing between 5 % and 95 %, under 1 % in the
-tails, or under 0.5 ps in time where that is looser, as on fast edges);
-the thinned polyline is what the simulator sees, so its own 50 % point and
-20 %-80 % time set the time axis.  An edge of slew S
+tails), the same points at every slew; the thinned polyline is what the
+simulator sees, so its own 50 % point and 20 %-80 % time set the time
+axis.  An edge of slew S
 (20 %-80 %, as the Liberty index) is that shape stretched by S and placed
 with its 50 % point at the wanted time.  Such a heavily loaded,
 fast-driven inverter edge reproduced the kit's sg13g2_inv_1 typ delay
@@ -31,7 +31,6 @@ import measure
 SHAPE_CUT = 0.002
 THIN_TOL = 0.002
 THIN_TOL_TAIL = 0.01
-THIN_TIME_NS = 0.0005
 
 SHAPE_DECK = """* eslice characterization: inverter edge shape ({corner})
 .lib cornerMOSlv.lib {model}
@@ -153,14 +152,14 @@ def read_wrdata(path):
 
 
 class Shapes:
-    """Rising and falling edge shapes of one corner, thinned per slew: the
-    voltage tolerance is THIN_TOL (THIN_TOL_TAIL in the tails) or the one
-    that moves the edge by at most THIN_TIME_NS in time, whichever is
-    larger, so that fast edges carry few breakpoints."""
+    """Rising and falling edge shapes of one corner, thinned once (within
+    THIN_TOL of the swing between 5 % and 95 %, THIN_TOL_TAIL in the
+    tails): an edge of any slew is the same polyline stretched in time."""
 
     def __init__(self, rise, fall):
         self.raw = {True: rise, False: fall}
-        self.cache = {}
+        self.thinned = {r: _normalise(self.raw[r], THIN_TOL, THIN_TOL_TAIL)
+                        for r in (True, False)}
 
     def write_table(self, path):
         """The simulated inverter edges as a table: for each point, the
@@ -178,14 +177,18 @@ class Shapes:
                     fh.write("%s %.4f %.6f %.6f\n" % ("rise" if rising else "fall",
                                                        x * 1e12, x / s, y))
 
+    def write_thinned(self, path):
+        """The thinned edges that every deck uses: for each vertex, the time
+        from the polyline's own 50 % point in units of its own 20 %-80 %
+        time, and the progress 0..1; rising edge first."""
+        with open(path, "w") as fh:
+            fh.write("# edge  (t-t50)/slew  progress (0..1)   (vertices of the PWL edges)\n")
+            for rising in (True, False):
+                for x, y in self.thinned[rising]:
+                    fh.write("%s %.6f %.6f\n" % ("rise" if rising else "fall", x, y))
+
     def shape(self, slew, rising):
-        key = (round(slew * 1e15), rising)
-        if key not in self.cache:
-            # a voltage error dv moves the edge by about dv * slew / 0.6
-            tt = 0.6 * THIN_TIME_NS * 1e-9 / slew
-            self.cache[key] = _normalise(self.raw[rising], max(THIN_TOL, tt),
-                                         max(THIN_TOL_TAIL, tt))
-        return self.cache[key]
+        return self.thinned[rising]
 
     def edge(self, t50, slew, rising, shaped=True):
         """Progress 0..1 of one edge as absolute (t, y) points (s).  An
@@ -196,9 +199,12 @@ class Shapes:
             return [(t50 - half, 0.0), (t50 + half, 1.0)]
         return [(t50 + x * slew, y) for x, y in self.shape(slew, rising)]
 
-    def at(self, progress, rising, slew):
+    def at(self, progress, rising, slew, shaped=True):
         """Time (s) from the 50 % point at which an edge of this slew
-        reaches the given progress (0..1)."""
+        reaches the given progress (0..1); a linear ramp (shaped=False)
+        runs from 0 to 1 in slew / 0.6."""
+        if not shaped:
+            return (progress - 0.5) * slew / 0.6
         p = self.shape(slew, rising)
         return measure.crossing([a for a, _ in p], [b for _, b in p], progress, True) * slew
 

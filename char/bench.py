@@ -121,11 +121,11 @@ def wrap(line, width=100):
     return "\n".join(out)
 
 
-def step_points(windows, tstop):
+def step_points(windows, tstop, marks=()):
     """PWL points (t, V) of the step source: a vertex every spacing inside
-    each window (merged where windows overlap, the finer spacing kept), a
-    small zigzag so that no two vertices are alike."""
-    times = set()
+    each window (merged where windows overlap, the finer spacing kept) and
+    one at each mark, a small zigzag so that no two vertices are alike."""
+    times = set(round(m * 1e15) for m in marks if 1e-12 < m < tstop * 0.999)
     for a, b, h in windows:
         a = max(a, 1e-12)
         b = min(b, tstop * 0.999)
@@ -163,6 +163,8 @@ class Bench:
         self.evals = []
         # step windows: (start s, end s, vertex spacing s); see deck()
         self.windows = []
+        # marks: times (s) at which a breakpoint is placed (see deck())
+        self.marks = []
 
     # -- time helpers (s) --------------------------------------------------
     def pre(self, slew, rising, shaped=True):
@@ -202,16 +204,23 @@ class Bench:
              ".lib cornerMOSlv.lib %s" % c["model"],
              ".include %s" % ctx.cell.netlist,
              ".temp %g" % c["temp"],
+             ".option method=%s" % chardefs.INTEGRATION,
              "VVSS vss 0 0"]
         for name in sorted(self.src):
             pts = self.src[name].pwl(ctx.shapes, vdd, tstop)
             L.append(wrap("V%s %s 0 PWL(%s)" % (name.upper(), name, edges.pwl_text(pts))))
-        if self.windows:
+        if self.windows or self.marks:
             # A source tied to nothing else whose PWL vertices, spaced as
             # each window asks, are breakpoints: ngspice lands on each and
             # restarts with a step a tenth of the distance to the next, so
-            # the step inside a window is under its spacing.
-            L.append(wrap("VSTEP stp 0 PWL(%s)" % edges.pwl_text(step_points(self.windows, tstop))))
+            # the step inside a window is under its spacing.  A mark is one
+            # more breakpoint: ngspice restarts there with a first-order
+            # (backward Euler) step, which ends the numerical ringing that
+            # the trapezoidal rule leaves on a stiff node, so that a
+            # settled-state check a little later reads the circuit's own
+            # level.
+            L.append(wrap("VSTEP stp 0 PWL(%s)" % edges.pwl_text(
+                step_points(self.windows, tstop, self.marks))))
         roles = ctx.cell.roles()
         for k in range(len(self.insts)):
             L.append("VVDD%d vdd%d 0 %g" % (k, k, vdd))

@@ -60,50 +60,106 @@ RESOLUTION_NS = 0.0005
 # The judging time is JUDGE_NS (per corner) after the last input edge of
 # the event has passed: E below CLOSED_FRAC of the supply and every D edge
 # past 1 - CLOSED_FRAC of its swing (for a pulse: E back below
-# CLOSED_FRAC).  At the judging time every output must be within
-# SETTLE_FRAC of a rail (else the run fails: the cell has not settled);
-# the rail it is at is the state the cell settled in.
+# CLOSED_FRAC).  At the judging time a bit has settled when every output
+# is within SETTLE_FRAC of a rail (Q_N, where the cell has one, at the
+# other rail from Q); the rail Q is at is the state the cell settled in.
 #   setup passes when the cell settles in the new value;
 #   hold passes when the cell settles in the old value and Q never crossed
 #        50 % toward the new value between the first edge of the event and
 #        the judging time (a glitch through 50 % is an output transition);
-#   min pulse width passes when the pulse reaches full swing at the pin
-#        (its rising edge has ended, the pin at VDD, before its falling
-#        edge starts) and the cell settles in the new value, for both data
-#        values.
-# The option --judge-scale of char/eslice_char.py multiplies the judging
-# time (the test that doubling it moves no constraint by more than 2 ps
-# uses 2).
+#   min pulse width passes when every bit settles in the new value (the
+#        pulse reaches full swing at the pin by construction: its edges are
+#        linear ramps and the falling one starts no earlier than the rising
+#        one has reached VDD).
 SETTLE_FRAC = 0.10
 CLOSED_FRAC = 0.10
 JUDGE_NS = {"typ": 1.0, "slow": 2.0}
+
+# Finished figures (eslice specification, section 9): every setup, hold
+# and pulse width written must not move by more than FINISHED_NS when
+# every largest time step is halved or the judging time is doubled.  After
+# its search, each figure is proved so in every run: the probes on the
+# search's grid just outside the band of FINISHED_NS on each side are
+# simulated again with the judging time doubled (FINISHED_JUDGE) and, in
+# decks of their own, with every largest step halved (FINISHED_STEP); each
+# must give the outcome the search implies there (and gives, simulated at
+# the normal settings), or the run fails naming the figure.
+FINISHED_NS = 0.002
+FINISHED_JUDGE = 2.0
+FINISHED_STEP = 0.5
+
+# Settled state: every measured event (a delay arc, a pin's edge, a setup,
+# hold or pulse-width probe) starts from a cell whose every output is
+# within RAIL_FRAC of VDD of its rail, and a delay arc's wait ends so;
+# checked in every run (a wait too short fails the run).
+RAIL_FRAC = 0.001
+# The trapezoidal rule rings numerically on a stiff node once its step has
+# grown to the largest step (the kit's sg13g2_dlhr_1, schematic netlist
+# without wiring capacitance: Q_N at 0.001 pF alternated +-4 mV 0.1 ns
+# after switching, typ).  Every settled-state check therefore has a
+# breakpoint DAMP_LEAD_NS before it, where ngspice restarts with a
+# first-order step that ends the ringing.
+DAMP_LEAD_NS = 0.04
+
+# Integration method of every transient: the trapezoidal rule (ngspice's
+# default).  Gear (second order) needs a finer step for the same figure: a
+# setup of dice_latch (typ, D slew 0.0186 ns, E slew 0.51636 ns) was 5.0
+# and 1.8 ps short of its value at a 5 ps largest step with 40 and 20 ps
+# steps under Gear, 0.6 ps with 20 ps under the trapezoidal rule.  The
+# trapezoidal rule's numerical ringing is ended before every check
+# (DAMP_LEAD_NS).
+INTEGRATION = "trap"
 
 # Largest time step of ngspice's transient (ns), per kind of deck.  Every
 # input edge is a PWL polyline of about a dozen vertices, and each vertex
 # is a breakpoint at which ngspice restarts with a step a tenth of the
 # distance to the next one, so the step inside an edge is tied to the
-# edge (a few ps on the fastest, 0.0186 ns edges); the largest step bounds
-# the step between vertices of slow edges and in the cell's own response.
-#   TMAX_NS: delay, transition and output-arc power decks (run twice:
-#            the second run adds breakpoints a tenth of each output edge's
-#            20 %-80 % time apart around that edge, found by the first);
-#   TMAX_SEARCH_NS: setup, hold and pulse width decks;
+# edge (a fraction of a ps on the fastest, 0.0186 ns edges); the largest
+# step bounds the step between vertices of slow edges and in the cell's
+# own response.
+#   TMAX_NS: delay, transition and output-arc power decks (where an output
+#            edge is faster than ten largest steps, run twice: the second
+#            run adds breakpoints a tenth of each output edge's 20 %-80 %
+#            time apart around that edge, found by the first);
+#   TMAX_SEARCH_NS: setup, hold and pulse width decks (halved in the decks
+#            that prove the figures finished);
 #   TMAX_PIN_NS: pin capacitance and input-pin power decks.
-# The option --step-scale of char/eslice_char.py multiplies all three (the
-# test that halving the largest step moves no constraint by more than 2 ps
-# uses 0.5).
+# The options --step-scale and --judge-scale of char/eslice_char.py
+# multiply all three steps and the judging time (stability measurements
+# of the docs).
 TMAX_NS = 0.020
 TMAX_SEARCH_NS = 0.020
 TMAX_PIN_NS = 0.020
 
-# Write wait: time (ns) with E high after D has settled, so that the latch
-# holds D before the next event; checked on Q in every phase.
+# Write wait: time (ns) with E high after D (or a re-opening E) has
+# settled, so that the latch holds D before the next event; every output
+# is checked to be within RAIL_FRAC of its rail at its end.
 WRITE_WAIT = {"typ": 0.35, "slow": 0.6}
-# Time (ns) left after an edge for the output to settle before the next
-# event of a delay phase, per pF of load plus a fixed part; checked (Q
-# within 2 % of its rail at the end).
-DELAY_SETTLE_FIXED = {"typ": 0.5, "slow": 0.8}
-DELAY_SETTLE_PER_PF = {"typ": 12.0, "slow": 20.0}
+# Before every setup/hold probe, with the latch holding the old value, E
+# falls, stays low this long (ns) and rises again, then a write wait: every
+# probe then has the same recent history.  Without it, the kit's
+# sg13g2_dlhrq_1 (typ, D falling, D and E slew 0.0186 ns) put its setup
+# 3.5 ps apart depending on whether the probe before it had captured or
+# held (the stack node between the feedback inverter's clocked NMOS and its
+# data NMOS floats while E is high and keeps the charge of the last time E
+# was low); dice_latch showed no such dependence.
+PRECLOSE_NS = 0.2
+# Time (ns) left after a measured edge of a delay deck (from the end of
+# the input edge) before the next event, per pF of load plus a fixed part,
+# so that every output is within RAIL_FRAC of its rail at its end (checked
+# in every run).  On dice_latch (typ, 0.0186 ns input) an output reached
+# 0.1 % of its rail 0.3, 1.0, 2.2 and 5.7 ns after the end of the input
+# edge at 0.001, 0.039, 0.108 and 0.3 pF (slow: 0.5, 1.5, 3.4, 8.7 ns);
+# these waits hold a third more.
+DELAY_SETTLE_FIXED = {"typ": 0.4, "slow": 0.6}
+DELAY_SETTLE_PER_PF = {"typ": 24.0, "slow": 36.0}
+# Likewise after the edges of a delay deck that switch no output (E falls,
+# then D moves while the latch is closed), so that the next measured edge
+# starts settled: a move of D couples a few mV into Q (5 mV at 0.108 pF,
+# dice_latch, typ), which decays with a time constant of about 0.24 ns
+# there.
+QUIET_SETTLE_FIXED = {"typ": 0.3, "slow": 0.5}
+QUIET_SETTLE_PER_PF = {"typ": 8.0, "slow": 12.0}
 # Time (ns) after the end of an input edge that does not switch an output
 # (pin capacitance and input-pin power) before the next edge.
 PASSIVE_SETTLE = {"typ": 0.5, "slow": 0.8}

@@ -37,7 +37,21 @@ import libwrite  # noqa: E402
 import ngrun  # noqa: E402
 
 
-def run_round(ctx, groups, with_first):
+def spread(benches, glist):
+    """Whole groups of phase builders onto the shortest bench each."""
+    for items in glist:
+        b = min(benches, key=lambda x: x.t)
+        for it in items:
+            it(b)
+
+
+def run_benches(ctx, benches):
+    jobs = [ctx.job(b) for b in benches if b.evals]
+    ngrun.run_all([j for j, _, _ in jobs])
+    evaluate(ctx, [(b, out) for _, b, out in jobs])
+
+
+def run_round(ctx, groups):
     """One round of every search of a corner (round 0: the bracket ends),
     whole groups spread over MAX_PROCS decks.  Returns False when no
     search had a step left."""
@@ -59,24 +73,75 @@ def run_round(ctx, groups, with_first):
             glist.append(items)
     if not pending:
         return False
-    nparts = chardefs.MAX_PROCS
     benches = [bench.Bench(ctx, "searches, part %d" % (k + 1), [{}], chardefs.TMAX_SEARCH_NS)
-               for k in range(nparts)]
-    for items in glist:
-        b = min(benches, key=lambda x: x.t)
-        for it in items:
-            it(b)
-    jobs = [ctx.job(b) for b in benches if b.evals]
-    ngrun.run_all([j for j, _, _ in jobs])
-    evaluate(ctx, [(b, out) for _, b, out in jobs])
+               for k in range(chardefs.MAX_PROCS)]
+    spread(benches, glist)
+    run_benches(ctx, benches)
     done = {}
     for s, p, probes, sink in pending:
         if len(sink) != 1:
             raise experiments.CharError("a probe of %s %s was not evaluated" % (s.kind, s.key))
-        done.setdefault(id(s), (s, probes, {}))[2][p] = sink[0]
+        done.setdefault(id(s), (s, probes, {}))[2][p] = sink[0][0]
     for s, probes, outs in done.values():
         s.update(probes, [outs[p] for p in range(len(probes))])
     return True
+
+
+def prove_finished(ctx, groups):
+    """Every figure of every search proved finished (eslice specification,
+    section 9; docs/characterization.md, section 6): its proving probes
+    (just outside the band of FINISHED_NS on each side, on the search's
+    grid) simulated at the normal settings and judged both at the judging
+    time and at FINISHED_JUDGE times it, and simulated again in decks of
+    their own with every largest step times FINISHED_STEP.  Any outcome
+    other than the one the search implies fails the run.  Returns the
+    number of figures and of probes."""
+    normal = [bench.Bench(ctx, "finished, part %d" % (k + 1), [{}], chardefs.TMAX_SEARCH_NS)
+              for k in range(chardefs.MAX_PROCS)]
+    half = [bench.Bench(ctx, "finished at half step, part %d" % (k + 1), [{}],
+                        chardefs.TMAX_SEARCH_NS * chardefs.FINISHED_STEP)
+            for k in range(chardefs.MAX_PROCS)]
+    checks = []
+    gn, gh = [], []
+    for group in groups:
+        per = [(s, s.verify_probes()) for s in group]
+        itn, ith = [], []
+        for p in range(max(len(v) for _, v in per)):
+            for s, phases in per:
+                if p >= len(phases):
+                    continue
+                xs, expects = phases[p]
+                sn, sh = [], []
+                itn.append(lambda b, s=s, xs=xs, sink=sn:
+                           s.phase(b, xs, sink, (1.0, chardefs.FINISHED_JUDGE)))
+                ith.append(lambda b, s=s, xs=xs, sink=sh: s.phase(b, xs, sink))
+                checks.append((s, xs, expects, sn, sh))
+        gn.append(itn)
+        gh.append(ith)
+    spread(normal, gn)
+    spread(half, gh)
+    run_benches(ctx, normal + half)
+    for s, xs, expects, sn, sh in checks:
+        if len(sn) != 1 or len(sh) != 1:
+            raise experiments.CharError("a proving probe of %s %s was not evaluated"
+                                        % (s.kind, s.key))
+        s.check(xs, expects, sn[0][0], "at the normal settings")
+        s.check(xs, expects, sn[0][1], "with the judging time doubled")
+        s.check(xs, expects, sh[0][0], "with every largest step halved")
+        # the record of the proof: per bit, the probe, what it must give and
+        # what it gave at the normal settings, judged at twice the judging
+        # time, and at half the largest step
+        for i, x in enumerate(xs):
+            if x is None:
+                continue
+            for fig, ok in expects[i]:
+                ctx.res["proofs"].append({
+                    "figure": s.name(i, fig), "probe_ns": x / experiments.NS,
+                    "must": "pass" if ok else "fail",
+                    "normal": sn[0][0][i], "judge_doubled": sn[0][1][i],
+                    "step_halved": sh[0][0][i]})
+    nfig = sum(2 * s.n if s.kind == "constraint" else 1 for g in groups for s in g)
+    return nfig, len(checks)
 
 
 def load_run(ctx, b, out):
@@ -116,18 +181,25 @@ def characterize(cell, cname, workdir, axes, judge_scale=1.0, step_scale=1.0, on
         leakjob, states, leakout = ctx.leak_job()
         ngrun.run_all([j for j, _, _ in first + stage] + [leakjob])
         second = []
+        measured = []
         for _, b, out in first:
             t, cols = load_run(ctx, b, out)
             b.windows = ctx.step_windows(b, t, cols)
-            second.append(ctx.job(b))
+            if b.windows:
+                second.append(ctx.job(b))
+            else:
+                # no output edge faster than ten largest steps: the first
+                # run is the one a second run would repeat
+                measured.append((b, out))
         ngrun.run_all([j for j, _, _ in second])
         # leakage first: the energies take out the static power of each state
         ctx.leak_evaluate(states, leakout)
-        evaluate(ctx, [(b, out) for _, b, out in second + stage])
-    # Stage 2: searches, bracket ends then a fixed count of bisection rounds.
-    run_round(ctx, groups, True)
-    while run_round(ctx, groups, False):
+        evaluate(ctx, measured + [(b, out) for _, b, out in second + stage])
+    # Stage 2: searches, bracket ends then a fixed count of bisection rounds,
+    # then the proof that every figure found is finished.
+    while run_round(ctx, groups):
         pass
+    ctx.finished = prove_finished(ctx, groups)
     res = ctx.res
     n = len(ctx.cslews)
     searches = [s for g in groups for s in g]
@@ -180,30 +252,41 @@ def header_text(cell, cname, axes, source, judge_scale=1.0, step_scale=1.0):
            len(kit_loads), chardefs.KIT_CONSTRAINT_TEMPLATE, fmt(cslews),
            loads[chardefs.CONSTRAINT_LOAD_POS]),
         "Input edges: the output edge of an inverter (0.74/1.12 um, fast input, "
-        "50 fF load), scaled so that its 20 %-80 % time equals the index "
-        "(char/edges.py).",
+        "50 fF load), thinned to within %g %% of the swing (%g %% in the "
+        "tails) and scaled so that its 20 %%-80 %% time equals the index "
+        "(char/edges.py); the edges of a min_pulse_width pulse are linear "
+        "ramps (0 to 100 %% in the slew / 0.6)."
+        % (100 * experiments.edges.THIN_TOL, 100 * experiments.edges.THIN_TOL_TAIL),
         "Arcs: D->Q with E held high; E->Q as E rises with D already at the "
         "new value.  Multi-bit cells: every bit is driven alike and measured "
-        "on its own pins.",
+        "on its own pins.  Every measured event starts, and every delay "
+        "event ends, with each output within %g %% of VDD of its rail."
+        % (100 * chardefs.RAIL_FRAC),
         "Setup and hold (D's 50 %% point against the falling E's) are judged "
         "on the state the cell settles in, %g ns after E has fallen below %g %% "
         "and D has passed %g %% of its swing: every output within %g %% of a "
         "rail (else neither passes).  Setup: the earliest-closing E at which the "
         "cell settles in the new value.  Hold: the latest D edge after which "
         "the cell settles in the old value with Q never crossing 50 %% toward "
-        "the new one.  min_pulse_width of E high (50 %% to 50 %%): the "
-        "narrowest pulse that reaches full swing at the pin and after which "
-        "the cell settles in the new value, judged the same way, for both "
-        "data values (the greater is written)."
+        "the new one.  Each probe follows the same close and re-open of E.  "
+        "min_pulse_width of E high (50 %% to 50 %%): the narrowest pulse of "
+        "linear ramps that reaches full swing at the pin (the rising ramp at "
+        "VDD when the falling one starts) and after which the cell settles in "
+        "the new value, judged the same way, for both data values (the "
+        "greater is written)."
         % (J, cf, 100 - cf, sf),
         "Each is the end of a bisection bracket on its safe side: ends "
         "simulated first, then a fixed count of halvings until it is under "
         "%g ps.  Largest time step: %g ps in these searches, %g ps in the "
         "delay and power runs (a tenth of the output's 20 %%-80 %% time "
         "near each output edge), %g ps in the pin runs; the PWL vertices of "
-        "each input edge are breakpoints."
+        "each input edge are breakpoints; trapezoidal integration.  Every "
+        "figure is proved finished in the run that wrote it: the probes just "
+        "outside %g ps on each side give the outcomes of the search with the "
+        "judging time doubled and with every largest step halved."
         % (chardefs.RESOLUTION_NS * 1e3, chardefs.TMAX_SEARCH_NS * 1e3 * step_scale,
-           chardefs.TMAX_NS * 1e3 * step_scale, chardefs.TMAX_PIN_NS * 1e3 * step_scale),
+           chardefs.TMAX_NS * 1e3 * step_scale, chardefs.TMAX_PIN_NS * 1e3 * step_scale,
+           chardefs.FINISHED_NS * 1e3),
         "Internal power (pJ per transition): the energy the supply delivers "
         "from the start of the input edge until the cell has settled, less "
         "what it delivers into the loads (C V^2 of an output that rises) and "
@@ -213,11 +296,12 @@ def header_text(cell, cname, axes, source, judge_scale=1.0, step_scale=1.0):
         "(when).",
         "Pin capacitance: the charge the pin's source delivers from the start "
         "of its edge to its 50 % point, over half the swing, at every input "
-        "slew and state; rise and fall "
-        "capacitance the greatest, the range least to greatest, capacitance "
-        "the mean of rise and fall.  Leakage per state: the DC power "
-        "delivered by every source (the supply and each input at its level); "
-        "cell_leakage_power the mean.  Not characterized: wire loads.",
+        "slew and state; rise_capacitance the greatest of the rising edges, "
+        "fall_capacitance the least of the falling edges, each range least "
+        "to greatest, capacitance the mean of rise and fall.  Leakage per "
+        "state: the DC power delivered by every source (the supply and each "
+        "input at its level); cell_leakage_power the mean.  Not "
+        "characterized: wire loads.",
     ]
     out = []
     for p in paras:
@@ -304,15 +388,17 @@ def main(argv=None):
             # the record of the searches: setup, hold and width per corner
             with open(os.path.join(a.outdir, "%s_constraints.json" % cell.name), "w") as fh:
                 json.dump({cn: plain({k: results[cn].res[k]
-                                      for k in ("setup", "hold", "mpw", "mpw_each")})
+                                      for k in ("setup", "hold", "mpw", "mpw_each", "proofs")})
                            for cn in corners}, fh, indent=1, sort_keys=True)
         # Only now, with every corner complete, do the Liberty files appear.
         for cn in texts:
             name = "%s_%s.lib" % (cell.name, chardefs.CORNERS[cn]["tag"])
             with open(os.path.join(a.outdir, name), "w") as fh:
                 fh.write(texts[cn])
-        print("eslice_char: %s %s: %d ngspice runs, %.1f s"
-              % (cell.name, ",".join(corners), ngrun.runs(), time.time() - t_start))
+        print("eslice_char: %s %s: %d ngspice runs, %.1f s; proved finished: %s"
+              % (cell.name, ",".join(corners), ngrun.runs(), time.time() - t_start,
+                 ", ".join("%s %d figures (%d probes)" % ((cn,) + results[cn].finished)
+                           for cn in corners)))
         return 0
     except Exception as e:  # noqa: BLE001 - every failure exits 1
         print("eslice_char: FAILED: %s" % e, file=sys.stderr)

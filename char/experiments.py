@@ -87,11 +87,13 @@ class Corner:
         self.step_scale = step_scale
         self.shapes = None
         self.res = {"dq": {}, "eq": {}, "setup": {}, "hold": {}, "mpw": {},
-                    "mpw_each": {}, "cap": {}, "pinpower": {}, "leak": []}
+                    "mpw_each": {}, "cap": {}, "pinpower": {}, "leak": [], "proofs": []}
         self.ndeck = 0
         # the supply's DC power (W) per state (e, ds, qs), from the leakage run
         self.leak_supply = {}
         self.write_wait = chardefs.WRITE_WAIT[cname] * NS
+        # (figures, probes) proved finished
+        self.finished = (0, 0)
 
     # ------------------------------------------------------------------
     def run_shape(self):
@@ -100,6 +102,7 @@ class Corner:
         rise, fall = edges.shapes_from_wrdata(os.path.join(self.dir, "shape.txt"), self.vdd)
         self.shapes = edges.Shapes(rise, fall)
         self.shapes.write_table(os.path.join(self.dir, "shape.tab"))
+        self.shapes.write_thinned(os.path.join(self.dir, "edges.tab"))
 
     def job(self, b):
         """A deck job for bench b; returns (job, bench, out)."""
@@ -116,14 +119,30 @@ class Corner:
         """The rail (0 or 1) of an output when its bit holds level."""
         return 1 - level if inverted else level
 
-    def expect_level(self, t, cols, bit, inst, at, level, what):
-        """Every output of bit within SETTLE_FRAC of the rail of level."""
+    def expect_level(self, t, cols, bit, inst, at, level, what, frac=None):
+        """Every output of bit within frac of VDD (SETTLE_FRAC unless
+        given) of the rail of level."""
+        if frac is None:
+            frac = chardefs.SETTLE_FRAC
         for role, pin, inv in self.cell.outputs(bit):
             v = measure.value_at(t, self.wave(cols, role, inst), at)
             want = self.out_level(level, inv)
-            if abs(v - want * self.vdd) > chardefs.SETTLE_FRAC * self.vdd:
-                raise CharError("%s: %s is %.3f V at %.4g s, expected %s (%s)"
-                                % (self.cname, pin, v, at, "high" if want else "low", what))
+            if abs(v - want * self.vdd) > frac * self.vdd:
+                raise CharError("%s: %s is %.4f V at %.4g s, not within %g %% of VDD of its %s"
+                                " rail (%s)" % (self.cname, pin, v, at, 100 * frac,
+                                                "high" if want else "low", what))
+
+    def settled(self, b, at, levels, what):
+        """Check, when deck b is evaluated, that every output of every bit
+        of every instance is within RAIL_FRAC of VDD of its rail at time
+        at: the cell has settled (levels: the value each bit holds)."""
+        # a breakpoint shortly before: no numerical ringing at the check
+        b.marks.append(at - chardefs.DAMP_LEAD_NS * NS)
+        for i in range(self.cell.nbits):
+            for k in range(len(b.insts)):
+                b.evals.append((0, lambda t, c, i=i, k=k, lv=levels[i]:
+                                self.expect_level(t, c, i, k, at, lv, what,
+                                                  chardefs.RAIL_FRAC)))
 
     def settled_state(self, t, cols, bit, inst, at):
         """The value (0 or 1) bit i has settled in at time at: Q within
@@ -146,8 +165,8 @@ class Corner:
 
     def write(self, b, level):
         """With E high, move every D to level (a fast ramp) and wait until
-        the latch has written it; returns the time the wait ends.  Checked
-        on the outputs."""
+        the latch has written it; returns the time the wait ends, at which
+        every output is checked to have settled (RAIL_FRAC)."""
         slew = self.slews[0]
         if all(b.level("d%d" % i) == level for i in range(self.cell.nbits)):
             # D is already there and the phase before ended with E high
@@ -159,10 +178,29 @@ class Corner:
             for i in range(self.cell.nbits):
                 end = max(end, b.edge("d%d" % i, level, t50, slew, False))
             tw = end + self.write_wait
-        for i in range(self.cell.nbits):
-            for k in range(len(b.insts)):
-                b.evals.append((0, lambda t, c, i=i, k=k, tw=tw:
-                                self.expect_level(t, c, i, k, tw, level, "after a write")))
+        self.settled(b, tw, [level] * self.cell.nbits, "after a write wait")
+        b.t = tw
+        return tw
+
+    def preclose(self, b, level):
+        """The same recent history before every probe, whatever the probe
+        before it gave: with the latch holding level (E high), E falls, stays
+        low for PRECLOSE_NS and rises again (fast ramps), then a write wait.
+        A node of the cell that floats while E is high (the stack node of a
+        clocked feedback inverter) is thereby charged the same way before
+        each probe.  Returns the time the write wait ends, at which every
+        output is checked to have settled (RAIL_FRAC)."""
+        slew = self.slews[0]
+        t0 = b.t
+        t50 = b.t + b.pre(slew, False, False)
+        end = b.edge("e", 0, t50, slew, False) + chardefs.PRECLOSE_NS * NS
+        t50 = end + b.pre(slew, True, False)
+        tw = b.edge("e", 1, t50, slew, False) + self.write_wait
+        nb = self.cell.nbits
+        for i in range(nb):
+            b.evals.append((0, lambda t, c, i=i, t0=t0, tw=tw:
+                            self.expect_steady(t, c, i, 0, t0, tw, level)))
+        self.settled(b, tw, [level] * nb, "after the close and re-open before a probe")
         b.t = tw
         return tw
 
@@ -175,14 +213,15 @@ class Corner:
         b.t = end + self.write_wait
         return t50
 
-    def expect_steady(self, t, cols, bit, inst, t0, t1, level):
+    def expect_steady(self, t, cols, bit, inst, t0, t1, level, frac=None):
         """No output of bit crosses 50 % in [t0, t1], and each is at the
-        rail of level at t1."""
+        rail of level at t1 (within frac of VDD, SETTLE_FRAC unless
+        given)."""
         for role, pin, inv in self.cell.outputs(bit):
             want = self.out_level(level, inv)
             if measure.crosses(t, self.wave(cols, role, inst), 0.5 * self.vdd, want == 0, t0, t1):
                 raise CharError("%s: %s changed while the latch was closed" % (self.cname, pin))
-        self.expect_level(t, cols, bit, inst, t1, level, "closed latch")
+        self.expect_level(t, cols, bit, inst, t1, level, "closed latch", frac)
 
     # -- delay, transition and output-arc internal power ------------------
     def delay_insts(self, li):
@@ -219,22 +258,29 @@ class Corner:
             tend = t50 + b.post(s, level == 1) + settle
             b.t = tend
             t0 = t50 - b.pre(s, level == 1)
+            # the event starts and ends with the cell settled
+            self.settled(b, t0, [1 - qlevel] * nb, "before a measured %s edge" % src.upper())
+            self.settled(b, tend, [qlevel] * nb, "at the end of a measured %s edge's wait"
+                         % src.upper())
             for k, (ikind, li, m) in enumerate(insts):
                 b.evals.append((1, lambda t, c, k=k, ikind=ikind, li=li, t0=t0, t50=t50, tend=tend:
                                 self.measure_arc(t, c, kind, k, ikind, si, li, qlevel,
                                                  t0, t50, tend)))
 
-        def quiet(src, level, hold):
-            # an edge that is not measured: a fast ramp
+        qsettle = (chardefs.QUIET_SETTLE_FIXED[self.cname]
+                   + chardefs.QUIET_SETTLE_PER_PF[self.cname] * self.loads[li]) * NS
+
+        def close_and_set(dlevel, hold):
+            # edges that are not measured (fast ramps): E falls, and 0.1 ns
+            # after it has ended every D moves to dlevel; the outputs hold
             sq = self.slews[0]
-            t50 = b.t + b.pre(sq, level == 1, False)
-            for i in range(nb):
-                name = "e" if src == "e" else "d%d" % i
-                if src == "e" and i > 0:
-                    break
-                b.edge(name, level, t50, sq, False)
             t0 = b.t
-            b.t = t50 + b.post(sq, level == 1, False) + 0.3 * NS
+            t50 = b.t + b.pre(sq, False, False)
+            end = b.edge("e", 0, t50, sq, False) + 0.1 * NS
+            t50 = end + b.pre(sq, dlevel == 1, False)
+            for i in range(nb):
+                end = b.edge("d%d" % i, dlevel, t50, sq, False)
+            b.t = end + qsettle
             tend = b.t
             for i in range(nb):
                 for k in range(len(insts)):
@@ -244,11 +290,9 @@ class Corner:
         # start: E high, D low, Q low (transparent operating point)
         arc("dq", "d", 1, 1)        # D rises, Q rises
         arc("dq", "d", 0, 0)        # D falls, Q falls
-        quiet("e", 0, 0)            # E falls, Q holds 0
-        quiet("d", 1, 0)            # D rises while closed, Q holds 0
+        close_and_set(1, 0)         # E falls, D rises while closed, Q holds 0
         arc("eq", "e", 1, 1)        # E rises, Q rises
-        quiet("e", 0, 1)
-        quiet("d", 0, 1)
+        close_and_set(0, 1)         # E falls, D falls while closed, Q holds 1
         arc("eq", "e", 1, 0)        # E rises, Q falls
         return b
 
@@ -297,10 +341,6 @@ class Corner:
                 rising = self.out_level(qlevel, inv) == 1
                 w = self.wave(cols, role, k)
                 tq = measure.crossing(t, w, 0.5 * vdd, rising, t0, tend)
-                vend = measure.value_at(t, w, tend)
-                if abs(vend - (vdd if rising else 0.0)) > 0.02 * vdd:
-                    raise CharError("%s: %s has not settled within 2 %% by the end of its"
-                                    " delay phase" % (self.cname, pin))
                 switched.append((role, rising, tq))
         nb = self.cell.nbits
         after = (1, (qlevel,) * nb, (qlevel,) * nb)
@@ -352,6 +392,9 @@ class Corner:
             rising = level == 1
             t50 = b.t + b.pre(s, rising)
             t0 = t50 - b.pre(s, rising)
+            # the edge starts with the cell settled
+            self.settled(b, t0, list(st["q"]), "before a measured %s edge of %s" % (
+                "rising" if rising else "falling", pin))
             t1 = b.edge(name, level, t50, s)
             if t1 == t50:
                 raise CharError("pin bench: %s is already at %d" % (name, level))
@@ -504,6 +547,31 @@ def _steps(width, res):
     return max(1, int(math.ceil(math.log2(width / res))))
 
 
+def band_steps(grid):
+    """k: the number of whole grid steps in the band FINISHED_NS."""
+    return int(math.floor(chardefs.FINISHED_NS * NS / grid * (1 + 1e-9)))
+
+
+def merge_probes(cand, grid):
+    """Candidate probes (x, figure, passes) sorted by x, those closer than
+    a thousandth of the grid merged: [(x, [(figure, passes), ...]), ...]."""
+    merged = []
+    for x, fig, ok in sorted(cand, key=lambda c: c[0]):
+        if merged and abs(merged[-1][0] - x) < grid * 1e-3:
+            merged[-1][1].append((fig, ok))
+        else:
+            merged.append((x, [(fig, ok)]))
+    return merged
+
+
+# What each outcome of a setup/hold probe means (docs/characterization.md,
+# section 6).
+OUTCOME = {"S": "the cell settles in the new value",
+           "H": "the cell holds the old value without a glitch through 50 %",
+           "N": "the cell holds the old value after a glitch through 50 %",
+           "U": "the cell has not settled at the judging time"}
+
+
 class ConstraintSearch:
     """Setup and hold of one D edge (v1 the new value) at one pair of D
     and E slews, per bit, searched together.  x is the setup offset, E's
@@ -511,10 +579,13 @@ class ConstraintSearch:
       'S' the cell settles in the new value (setup passes),
       'H' it settles in the old value and Q never crossed 50 % toward the
           new one (hold passes),
-      'N' it settles in the old value after Q crossed 50 % (neither).
+      'N' it settles in the old value after Q crossed 50 % (neither),
+      'U' it has not settled at the judging time (neither).
     Setup passes for x at or above its boundary, hold for x at or below
     its own; both brackets start as one, [lo, hi] with lo 'H' and hi 'S'
-    (simulated first), and split when a probe gives 'N'."""
+    (simulated first), and split when a probe gives 'N' or 'U'.  Every
+    bit's D is at the same offset in a probe; every probe lies on the grid
+    lo + j (hi - lo) / 2^steps."""
 
     kind = "constraint"
 
@@ -523,6 +594,7 @@ class ConstraintSearch:
         self.key = key
         self.n = n
         lo, hi = self.bracket()
+        self.lo0, self.hi0 = lo, hi
         self.br = [[lo, hi, lo, hi] for _ in range(n)]   # lo_h, hi_h, lo_s, hi_s
         self.round = 0
         self.res = chardefs.RESOLUTION_NS * NS
@@ -546,26 +618,46 @@ class ConstraintSearch:
         lo = -(e10 - d10 + 0.1 * NS)
         return lo, hi
 
+    def grid(self):
+        """The spacing of the bisection grid (s)."""
+        return (self.hi0 - self.lo0) / 2 ** self.steps
+
+    def name(self, i, fig):
+        di, ei, v1 = self.key
+        c = self.ctx
+        return "%s %s %s of %s (D slew %g ns, E slew %g ns)" % (
+            c.cname, fig, "rise_constraint" if v1 else "fall_constraint",
+            c.cell.bits[i][0], c.cslews[di] / NS, c.cslews[ei] / NS)
+
     def joint(self, i):
         b = self.br[i]
         return b[0] == b[2] and b[1] == b[3]
 
+    def brackets(self, i):
+        """The open brackets of bit i: (lower, upper, kind) with kind
+        'joint', 'hold' or 'setup'."""
+        b = self.br[i]
+        if self.joint(i):
+            return [(b[0], b[1], "joint")]
+        return [(b[0], b[1], "hold"), (b[2], b[3], "setup")]
+
     def probes(self):
-        """The per-bit x values (None: no D edge) of each phase this round."""
+        """The x values of each phase this round, one per bit (every bit of
+        a multi-bit cell at the same offset, driven alike: a bit's outcome
+        depends by a few ps on whether its neighbour switches at the same
+        time).  Round 0: the bracket ends; then one phase per distinct
+        middle of the bits' brackets, so that every bracket halves."""
         if self.round == 0:
             return [[b[0] for b in self.br], [b[1] for b in self.br]]
         if self.round > self.steps:
             return []
-        a = []
-        bset = []
-        for i, b in enumerate(self.br):
-            if self.joint(i):
-                a.append((b[0] + b[1]) / 2)
-                bset.append(None)
-            else:
-                a.append((b[0] + b[1]) / 2)
-                bset.append((b[2] + b[3]) / 2)
-        return [a] + ([bset] if any(x is not None for x in bset) else [])
+        mids = []
+        for i in range(self.n):
+            for lo, hi, _ in self.brackets(i):
+                m = (lo + hi) / 2
+                if not any(abs(m - x) < self.grid() * 1e-3 for x in mids):
+                    mids.append(m)
+        return [[m] * self.n for m in sorted(mids)]
 
     def update(self, xs_list, out_list):
         if self.round == 0:
@@ -576,29 +668,35 @@ class ConstraintSearch:
                         "%s setup/hold %s bit %d: bracket does not hold (low end %s, high end %s;"
                         " expected H and S)" % (self.ctx.cname, self.key, i, olo[i], ohi[i]))
         else:
-            joint = [self.joint(i) for i in range(self.n)]
+            tol = self.grid() * 1e-3
             for i in range(self.n):
                 b = self.br[i]
-                xa, oa = xs_list[0][i], out_list[0][i]
-                if joint[i]:
-                    if oa == "S":
-                        b[1] = b[3] = xa
-                    elif oa == "H":
-                        b[0] = b[2] = xa
+                for lo, hi, kind in self.brackets(i):
+                    m = (lo + hi) / 2
+                    got = [outs[i] for xs, outs in zip(xs_list, out_list) if abs(xs[i] - m) < tol]
+                    if len(got) != 1:
+                        raise CharError("%s setup/hold %s bit %d: no probe at the middle of its"
+                                        " %s bracket" % (self.ctx.cname, self.key, i, kind))
+                    o = got[0]
+                    if kind == "joint":
+                        if o == "S":
+                            b[1] = b[3] = m
+                        elif o == "H":
+                            b[0] = b[2] = m
+                        else:
+                            # N or U: neither passes
+                            b[1] = m
+                            b[2] = m
+                    elif kind == "hold":
+                        if o == "H":
+                            b[0] = m
+                        else:
+                            b[1] = m
                     else:
-                        # N or U: neither passes
-                        b[1] = xa
-                        b[2] = xa
-                else:
-                    if oa == "H":
-                        b[0] = xa
-                    else:
-                        b[1] = xa
-                    xb, ob = xs_list[1][i], out_list[1][i]
-                    if ob == "S":
-                        b[3] = xb
-                    else:
-                        b[2] = xb
+                        if o == "S":
+                            b[3] = m
+                        else:
+                            b[2] = m
         self.round += 1
 
     def result(self):
@@ -612,16 +710,66 @@ class ConstraintSearch:
                                 % (self.ctx.cname, self.key, i, self.res / NS * 1e3))
         return [b[3] / NS for b in self.br], [-b[0] / NS for b in self.br]
 
-    def phase(self, b, xs, sink):
+    def verify_probes(self):
+        """The probes that prove each figure finished (docs/characterization.md,
+        section 6): on the bisection grid g, with k the whole steps of g in
+        FINISHED_NS, setup (written x_s) passes at x_s + k g and fails at
+        x_s - (k + 1) g; hold (written -x_h) passes at x_h - k g and fails
+        at x_h + (k + 1) g.  Probes of one bit that fall together are one.
+        Returns phases [(xs per bit, [(figure, passes), ...] per bit)]."""
+        g = self.grid()
+        k = band_steps(g)
+        per_bit = []
+        for b in self.br:
+            xs_, xh_ = b[3], b[0]
+            per_bit.append(merge_probes(
+                [(xs_ + k * g, "setup", True), (xs_ - (k + 1) * g, "setup", False),
+                 (xh_ - k * g, "hold", True), (xh_ + (k + 1) * g, "hold", False)], g))
+        # one phase per distinct offset, every bit at it (as in the search);
+        # each bit judged only where the probe is its own
+        offsets = []
+        for m in per_bit:
+            for x, _ in m:
+                if not any(abs(x - y) < g * 1e-3 for y in offsets):
+                    offsets.append(x)
+        phases = []
+        for x in sorted(offsets):
+            ex = []
+            for m in per_bit:
+                mine = [e for y, e in m if abs(x - y) < g * 1e-3]
+                ex.append(mine[0] if mine else [])
+            phases.append(([x] * self.n, ex))
+        return phases
+
+    def check(self, xs, expects, outs, setting):
+        """Raise when a proving probe's outcome is not the expected one."""
+        for i in range(self.n):
+            o = outs[i]
+            for fig, ok in expects[i]:
+                got = (o == "S") if fig == "setup" else (o == "H")
+                if got == ok:
+                    continue
+                x0 = self.br[i][3] if fig == "setup" else self.br[i][0]
+                val = x0 if fig == "setup" else -x0
+                raise CharError(
+                    "%s = %.4f ns is not finished (eslice specification, section 9): %s, the"
+                    " probe %.2f ps %s it (offset %.4f ns) gives %s (%s), where %s must %s"
+                    % (self.name(i, fig), val / NS, setting, abs(xs[i] - x0) / NS * 1e3,
+                       "above" if (xs[i] - x0) * (1 if fig == "setup" else -1) > 0 else "below",
+                       xs[i] / NS, o, OUTCOME[o], fig, "pass" if ok else "fail"))
+
+    def phase(self, b, xs, sink, judges=(1.0,)):
         """Add the probe phase for per-bit offsets xs to bench b; the
-        evaluation appends the per-bit outcomes to sink."""
+        evaluation appends to sink one list per judging time (the judging
+        time times each of judges) of the per-bit outcomes."""
         c = self.ctx
         nb = c.cell.nbits
         vdd = c.vdd
         di, ei, v1 = self.key
         sD, sE = c.cslews[di], c.cslews[ei]
         v0 = 1 - v1
-        tw = c.write(b, v0)
+        c.write(b, v0)
+        tw = c.preclose(b, v0)
         d_pre = b.pre(sD, v1 == 1)
         e_pre = b.pre(sE, False)
         live = [x for x in xs if x is not None]
@@ -636,38 +784,43 @@ class ConstraintSearch:
         e_low = te + c.shapes.at(1 - chardefs.CLOSED_FRAC, False, sE)
         d_done = max(td for td in tds if td is not None) + \
             c.shapes.at(1 - chardefs.CLOSED_FRAC, v1 == 1, sD)
-        tj = max(e_low, d_done) + c.judge
-        c.reopen(b, tj)
+        tjs = [max(e_low, d_done) + c.judge * j for j in judges]
+        c.reopen(b, tjs[-1])
 
-        def ev(t, cols, te=te, tds=tds, tj=tj):
-            outs = []
-            for i in range(nb):
-                if tds[i] is None:
-                    outs.append(None)
-                    continue
-                level = c.settled_state(t, cols, i, 0, tj)
-                if level is None:
-                    # not settled at the judging time: neither passes
-                    outs.append("U")
-                    continue
-                if level == v1:
-                    outs.append("S")
-                    continue
-                t0 = min(tds[i] - d_pre, te - e_pre)
-                q = c.wave(cols, "q%d" % i)
-                glitch = measure.crosses(t, q, 0.5 * vdd, v1 == 1, t0, tj)
-                outs.append("N" if glitch else "H")
-            sink.append(outs)
+        def ev(t, cols, te=te, tds=tds, tjs=tjs):
+            res = []
+            for tj in tjs:
+                outs = []
+                for i in range(nb):
+                    if tds[i] is None:
+                        outs.append(None)
+                        continue
+                    level = c.settled_state(t, cols, i, 0, tj)
+                    if level is None:
+                        # not settled at the judging time: neither passes
+                        outs.append("U")
+                        continue
+                    if level == v1:
+                        outs.append("S")
+                        continue
+                    t0 = min(tds[i] - d_pre, te - e_pre)
+                    q = c.wave(cols, "q%d" % i)
+                    glitch = measure.crosses(t, q, 0.5 * vdd, v1 == 1, t0, tj)
+                    outs.append("N" if glitch else "H")
+                res.append(outs)
+            sink.append(res)
         b.evals.append((1, ev))
 
 
 class MpwSearch:
     """Minimum pulse width of E high for one data value v1 at one E slew.
-    The narrowest pulse that reaches full swing at the pin (its rising
-    edge has ended before its falling edge starts) is tried first (round
-    0); if it stores v1 it is the result, else the bracket's high end is
-    tried (round 1, it must pass) and bisection follows.  A width passes
-    when every bit settles in v1."""
+    The pulse's edges are linear ramps of the slew (0 to 100 % in slew /
+    0.6).  The narrowest pulse that reaches full swing at the pin (its
+    rising ramp has reached VDD when its falling ramp starts: a width of
+    slew / 0.6) is tried first (round 0); if it stores v1 it is the
+    result, else the bracket's high end is tried (round 1, it must pass)
+    and bisection follows on the grid wFS + j (write wait) / 2^steps.  A
+    width passes when every bit settles in v1."""
 
     kind = "mpw"
 
@@ -677,13 +830,22 @@ class MpwSearch:
         self.n = 1
         ei, v1 = key
         sE = ctx.cslews[ei]
-        self.wfs = ctx.shapes.span(sE, True)[1] + ctx.shapes.span(sE, False)[0]
+        self.wfs = ctx.shapes.span(sE, True, False)[1] + ctx.shapes.span(sE, False, False)[0]
         self.lo = self.wfs
         self.hi = self.wfs + ctx.write_wait
         self.round = 0
         self.done = False
         self.res = chardefs.RESOLUTION_NS * NS
         self.steps = _steps(self.hi - self.lo, self.res)
+
+    def grid(self):
+        return self.ctx.write_wait / 2 ** self.steps
+
+    def name(self, i, fig):
+        ei, v1 = self.key
+        c = self.ctx
+        return "%s min_pulse_width of %s (E slew %g ns, writing %d)" % (
+            c.cname, c.cell.enable, c.cslews[ei] / NS, v1)
 
     def probes(self):
         # round 0: the full-swing width alone; round 1, if it failed: the
@@ -724,7 +886,31 @@ class MpwSearch:
             raise CharError("%s min pulse width %s: below full swing" % (self.ctx.cname, self.key))
         return self.hi / NS
 
-    def phase(self, b, xs, sink):
+    def verify_probes(self):
+        """On the bisection grid g, with k the whole steps of g in
+        FINISHED_NS: the width written, w, passes at w + k g and fails at
+        w - (k + 1) g, unless that is narrower than full swing (not a
+        pulse the definition allows: the width cannot move there)."""
+        g = self.grid()
+        k = band_steps(g)
+        w = self.hi
+        out = [([w + k * g], [[("min_pulse_width", True)]])]
+        if w - (k + 1) * g >= self.wfs - g * 1e-3:
+            out.append(([w - (k + 1) * g], [[("min_pulse_width", False)]]))
+        return out
+
+    def check(self, xs, expects, outs, setting):
+        for fig, ok in expects[0]:
+            if outs[0] == ok:
+                continue
+            raise CharError(
+                "%s = %.4f ns is not finished (eslice specification, section 9): %s, a pulse"
+                " %.2f ps %s it (%.4f ns) %s the data, where it must %s"
+                % (self.name(0, fig), self.hi / NS, setting, abs(xs[0] - self.hi) / NS * 1e3,
+                   "wider than" if xs[0] > self.hi else "narrower than", xs[0] / NS,
+                   "stores" if outs[0] else "does not store", "store it" if ok else "not"))
+
+    def phase(self, b, xs, sink, judges=(1.0,)):
         c = self.ctx
         nb = c.cell.nbits
         ei, v1 = self.key
@@ -738,22 +924,29 @@ class MpwSearch:
         td_end = td
         for i in range(nb):
             td_end = b.edge("d%d" % i, v1, td, sD, False)
-        tp = td_end + 0.3 * NS + b.pre(sE, True)
-        b.edge("e", 1, tp, sE)
+        # the pulse: linear ramps of slew sE
+        tp = td_end + 0.3 * NS + b.pre(sE, True, False)
+        b.edge("e", 1, tp, sE, False)
         tpf = tp + w
-        b.edge("e", 0, tpf, sE)
-        tj = tpf + c.shapes.at(1 - chardefs.CLOSED_FRAC, False, sE) + c.judge
-        c.reopen(b, tj)
-        tq0, tq1 = tf_end, tp - b.pre(sE, True)
+        b.edge("e", 0, tpf, sE, False)
+        e_low = tpf + c.shapes.at(1 - chardefs.CLOSED_FRAC, False, sE, False)
+        tjs = [e_low + c.judge * j for j in judges]
+        c.reopen(b, tjs[-1])
+        tq0, tq1 = tf_end, tp - b.pre(sE, True, False)
+        b.marks.append(tq1 - chardefs.DAMP_LEAD_NS * NS)
 
-        def ev(t, cols, tj=tj, tq0=tq0, tq1=tq1):
-            ok = True
+        def ev(t, cols, tjs=tjs, tq0=tq0, tq1=tq1):
             for i in range(nb):
-                # closed before the pulse: the old value held
-                c.expect_steady(t, cols, i, 0, tq0, tq1, 1 - v1)
-                # not settled at the judging time (None) fails
-                ok = c.settled_state(t, cols, i, 0, tj) == v1 and ok
-            sink.append([ok])
+                # closed before the pulse: the old value held, settled
+                c.expect_steady(t, cols, i, 0, tq0, tq1, 1 - v1, chardefs.RAIL_FRAC)
+            res = []
+            for tj in tjs:
+                ok = True
+                for i in range(nb):
+                    # not settled at the judging time (None) fails
+                    ok = c.settled_state(t, cols, i, 0, tj) == v1 and ok
+                res.append([ok])
+            sink.append(res)
         b.evals.append((1, ev))
 
 

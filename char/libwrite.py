@@ -74,18 +74,19 @@ def when_string(cell, state):
 
 def pin_caps(entries):
     """Capacitance entries of a pin from its measured edges
-    {"rise": [(pF, slew index, state)...], "fall": [...]}: rise and fall
-    capacitance are the greatest over every state and slew (the heaviest
-    load a driver sees), their ranges the least and the greatest, and
-    capacitance the mean of rise and fall, as in the kit's Liberty.
-    Returns (capacitance, rise, (rise least, rise greatest), fall,
-    (fall least, fall greatest))."""
+    {"rise": [(pF, slew index, state)...], "fall": [...]}
+    (docs/characterization.md, section 9): rise_capacitance the greatest of
+    the rising edges over every state and slew, fall_capacitance the least
+    of the falling edges (as the kit's D and enable pins on its latches,
+    whose fall_capacitance is the least of its range), each range the least
+    and the greatest of its edges, and capacitance the mean of rise and
+    fall, as in the kit's Liberty.  Returns (capacitance, rise, (rise
+    least, rise greatest), fall, (fall least, fall greatest))."""
     r = [x for x, _, _ in entries["rise"]]
     f = [x for x, _, _ in entries["fall"]]
-    capr = measure.worst(r, largest=True)
-    capf = measure.worst(f, largest=True)
-    return ((capr + capf) / 2, capr, (measure.worst(r, largest=False), capr),
-            capf, (measure.worst(f, largest=False), capf))
+    rlo, rhi = measure.worst(r, largest=False), measure.worst(r, largest=True)
+    flo, fhi = measure.worst(f, largest=False), measure.worst(f, largest=True)
+    return ((rhi + flo) / 2, rhi, (rlo, rhi), flo, (flo, fhi))
 
 
 def greatest_load(loads):

@@ -1,16 +1,20 @@
 # The characterizer (char/, docs/characterization.md; eslice
 # specification, section 9):
 #   char-1  every least and greatest value it writes to Liberty, on unequal
-#           inputs in both orders
+#           inputs in both orders; the probes that prove a figure finished
+#           and the error that names a figure that is not
 #   char-2  it fails closed: no Liberty after a bad netlist, an ngspice
 #           error, a state the cell does not hold, a bracket that does not
-#           hold
-#   char-3  its constraints are finished: halving the largest time step or
-#           doubling the judging time moves no setup, hold or pulse width of
-#           dice_latch by more than 2 ps, at typ and at slow; a judging time
-#           too short is shown to move them
-#   char-4  what it writes: the edge table in readable units, the Liberty
-#           entries of section 9 in the committed views
+#           hold; a measured event that does not start settled stops it
+#   char-3  its constraints are finished: the views' own runs proved every
+#           setup, hold and pulse width of dice_latch and reg1x2 at typ and
+#           slow (halving every largest step or doubling the judging time
+#           moves none by more than 2 ps), and planted copies with a judging
+#           time too short, a step too coarse, or probes whose outcome
+#           depends on the probe before them fail with that reason
+#   char-4  what it writes: the edge tables in readable units, the thinned
+#           edges within their stated tolerance, the Liberty entries of
+#           section 9 in the committed views
 #   char-5  the committed correlation report (docs/correlation.md) is the
 #           one a run makes now
 #
@@ -63,7 +67,7 @@ print(libwrite.greatest_slew([0.0186, 2.5074, 1.263]), libwrite.greatest_slew([2
 }
 } -result {2.5074 2.5074}
 
-test char-1.4 {rise and fall capacitance are the greatest over states and slews, the ranges least to greatest, in both orders} -body {
+test char-1.4 {rise capacitance is the greatest rising edge, fall the least falling edge, the ranges least to greatest, in both orders} -body {
     ::t40::py caps {
 import libwrite
 a = {"rise": [(0.0031, 0, "E"), (0.0034, 1, "!E&!Q"), (0.0029, 2, "!E&Q")],
@@ -73,8 +77,8 @@ for x in (a, b):
     cap, r, rr, f, fr = libwrite.pin_caps(x)
     print("%.5f %.4f %.4f %.4f %.4f %.4f %.4f" % (cap, r, rr[0], rr[1], f, fr[0], fr[1]))
 }
-} -result {0.00305 0.0034 0.0029 0.0034 0.0027 0.0025 0.0027
-0.00305 0.0034 0.0029 0.0034 0.0027 0.0025 0.0027}
+} -result {0.00295 0.0034 0.0029 0.0034 0.0025 0.0025 0.0027
+0.00295 0.0034 0.0029 0.0034 0.0025 0.0025 0.0027}
 
 test char-1.5 {min_pulse_width is the greater of the widths of the two data values, in both orders} -body {
     ::t40::py mpw {
@@ -123,6 +127,102 @@ print(" ".join(out))
 }
 } -result {refused refused}
 
+# A search as its last round leaves it (brackets in ns), on a grid of
+# 0.5 ps (bracket 0 to 0.512 ns, 10 rounds): k = 4 grid steps in 2 ps.
+proc ::t40::proving {brackets} {
+    ::t40::py proving [string map [list @BR@ $brackets] {
+import experiments
+NS = 1e-9
+s = experiments.ConstraintSearch.__new__(experiments.ConstraintSearch)
+s.ctx = None; s.key = (0, 0, 1); s.n = 1; s.steps = 10; s.round = 11
+s.lo0, s.hi0 = 0.0, 0.512 * NS
+s.br = [[x * NS for x in @BR@]]
+for xs, ex in s.verify_probes():
+    print("%.4f" % (xs[0] / NS), " ".join("%s:%s" % (f, "pass" if ok else "fail")
+                                          for f, ok in sorted(ex[0])))
+}]
+}
+
+test char-1.9 {setup and hold that meet are proved by two probes, 2 ps outside on each side} -body {
+    # setup written at 0.1005 ns (passes at 0.1025, fails at 0.0980); hold
+    # at -0.1000 (passes at offset 0.0980, fails at 0.1025)
+    ::t40::proving {[0.1000, 0.1005, 0.1000, 0.1005]}
+} -result {0.0980 hold:pass setup:fail
+0.1025 hold:fail setup:pass}
+
+test char-1.10 {setup and hold apart are proved by four probes, each figure's own} -body {
+    ::t40::proving {[0.0990, 0.0995, 0.1005, 0.1010]}
+} -result {0.0970 hold:pass
+0.0985 setup:fail
+0.1015 hold:fail
+0.1030 setup:pass}
+
+test char-1.11 {whole grid steps in the 2 ps band} -body {
+    ::t40::py band {
+import experiments
+NS = 1e-9
+print(" ".join(str(experiments.band_steps(g * 1e-12)) for g in (0.5, 0.3, 0.49, 0.25, 2.0)))
+}
+} -result {4 6 4 8 1}
+
+# Check a proving probe's outcome: the figure named, the setting, where.
+proc ::t40::check {kind outcome setting} {
+    ::t40::py check_$kind [string map [list @O@ $outcome @S@ $setting @K@ $kind] {
+import experiments, types
+NS = 1e-9
+ctx = types.SimpleNamespace(cname="typ", cslews=[0.0186 * NS, 0.51636 * NS],
+                            cell=types.SimpleNamespace(bits=[("D", "Q")], enable="E"),
+                            write_wait=0.35 * NS)
+if "@K@" == "mpw":
+    s = experiments.MpwSearch.__new__(experiments.MpwSearch)
+    s.ctx = ctx; s.key = (1, 0); s.hi = 0.8606 * NS; s.wfs = 0.8606 * NS
+    xs, ex = [0.8626 * NS], [[("min_pulse_width", True)]]
+    outs = [@O@]
+else:
+    s = experiments.ConstraintSearch.__new__(experiments.ConstraintSearch)
+    s.ctx = ctx; s.key = (0, 1, 1); s.n = 1
+    s.br = [[0.1000 * NS, 0.1005 * NS, 0.1000 * NS, 0.1005 * NS]]
+    xs, ex = [0.1025 * NS], [[("hold", False), ("setup", True)]]
+    outs = ["@O@"]
+try:
+    s.check(xs, ex, outs, "@S@")
+    print("passes")
+except experiments.CharError as e:
+    print(e)
+}]
+}
+
+test char-1.12 {a proving probe that gives its expected outcome passes} -body {
+    list [::t40::check setup S {with the judging time doubled}] [::t40::check mpw True {with every largest step halved}]
+} -result {passes passes}
+
+test char-1.13 {a setup probe that fails where it must pass names the figure, the setting and the outcome} -body {
+    ::t40::check setup N {with the judging time doubled}
+} -result {typ setup rise_constraint of D (D slew 0.0186 ns, E slew 0.51636 ns) = 0.1005 ns is not finished (eslice specification, section 9): with the judging time doubled, the probe 2.00 ps above it (offset 0.1025 ns) gives N (the cell holds the old value after a glitch through 50 %), where setup must pass}
+
+test char-1.14 {a hold probe that passes where it must fail names the hold figure} -body {
+    ::t40::check setup H {with every largest step halved}
+} -result {typ hold rise_constraint of D (D slew 0.0186 ns, E slew 0.51636 ns) = -0.1000 ns is not finished (eslice specification, section 9): with every largest step halved, the probe 2.50 ps below it (offset 0.1025 ns) gives H (the cell holds the old value without a glitch through 50 %), where hold must fail}
+
+test char-1.15 {a pulse-width probe that does not store the data names the pulse width} -body {
+    ::t40::check mpw False {at the normal settings}
+} -result {typ min_pulse_width of E (E slew 0.51636 ns, writing 0) = 0.8606 ns is not finished (eslice specification, section 9): at the normal settings, a pulse 2.00 ps wider than it (0.8626 ns) does not store the data, where it must store it}
+
+test char-1.16 {a pulse width at full swing is proved by the wider probe alone; a wider one by both} -body {
+    ::t40::py mpwprobes {
+import experiments, types
+NS = 1e-9
+ctx = types.SimpleNamespace(write_wait=0.35 * NS)
+s = experiments.MpwSearch.__new__(experiments.MpwSearch)
+s.ctx = ctx; s.key = (1, 1); s.steps = 10; s.wfs = 0.8606 * NS
+for w in (0.8606, 0.8706):
+    s.hi = w * NS
+    print(" ".join("%.5f:%s" % (xs[0] / NS, "pass" if ex[0][0][1] else "fail")
+                   for xs, ex in s.verify_probes()))
+}
+} -result {0.86231:pass
+0.87231:pass 0.86855:fail}
+
 # ---------------------------------------------------------------------------
 # char-2: failing closed (typ corner only, to keep them short)
 # ---------------------------------------------------------------------------
@@ -168,87 +268,130 @@ test char-2.4 {planted: a setup/hold bracket whose high end does not capture fai
     ::t40::charrun $dir [::t40::netlist] bracket --only constraints
 } -match glob -result {1 0 {eslice_char: FAILED: typ corner: typ setup/hold (*) bit 0: bracket does not hold (low end H, high end H; expected H and S)}}
 
+# Run a part of the characterizer of DIR (the repository or a patched copy)
+# at typ in its own work folder: BODY (Python) after the corner CTX of CELL
+# (dice_latch's extracted netlist, or a kit cell's schematic) is set up.
+proc ::t40::part {dir tag cell body} {
+    if {$cell eq "dice_latch"} {
+        set net [::t40::netlist]
+    } else {
+        set net [eslice::kitfile libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    }
+    set work [file join $::t40::work part_$tag]
+    file delete -force $work
+    set f [file join $::t40::work part_$tag.py]
+    eslice::spit $f [string map [list @DIR@ $dir @CELL@ $cell @NET@ $net @WORK@ $work \
+        @BODY@ $body] {
+import json, os, sys
+sys.path.insert(0, os.path.join("@DIR@", "char"))
+import bench, chardefs, eslice_char, experiments, ngrun
+cell = bench.Cell(json.load(open(os.path.join("@DIR@", "char", "cells", "@CELL@.json"))), "@NET@")
+ctx = experiments.Corner(cell, "typ", "@WORK@", chardefs.axes())
+ctx.run_shape()
+try:
+@BODY@
+except experiments.CharError as e:
+    print("FAILED: %s" % e)
+}]
+    return [string trim [exec [eslice::tool python3] $f]]
+}
+
+# The searches of one slew pair (D slew index DI, E slew index EI, both
+# data values) and the proof that their figures are finished.
+proc ::t40::searches {dir tag cell di ei} {
+    ::t40::part $dir $tag $cell [string map [list @DI@ $di @EI@ $ei] {
+    groups = [g for g in ctx.searches() if g[0].kind == "constraint"
+              and g[0].key[:2] == (@DI@, @EI@)]
+    while eslice_char.run_round(ctx, groups):
+        pass
+    print("proved %d figures (%d probes)" % eslice_char.prove_finished(ctx, groups))}]
+}
+
+test char-2.5 {planted: a delay deck's wait too short for Q to settle within 0.1 % stops the run} -body {
+    set dir [::etest::copy char_settle]
+    ::etest::patch $dir [file join $::t40::cases short_settle.patch]
+    set body {
+    leak, states, out = ctx.leak_job()
+    b = ctx.delay_bench(0, 3)
+    j, _, dout = ctx.job(b)
+    ngrun.run_all([leak, j])
+    ctx.leak_evaluate(states, out)
+    eslice_char.evaluate(ctx, [(b, dout)])
+    print("measured")}
+    list [::t40::part $::t40::root settle_real dice_latch $body] \
+        [::t40::part $dir settle_short dice_latch $body]
+} -match glob -result {measured {FAILED: typ: Q is * V at * s, not within 0.1 % of VDD of its * rail (*)}}
+
 # ---------------------------------------------------------------------------
-# char-3: stability of the constraints (eslice specification, section 9)
+# char-3: finished constraints (eslice specification, section 9)
 # ---------------------------------------------------------------------------
 
-# Setup, hold and the pulse width of each data value, of dice_latch at
-# both corners, from the record of a run: a dict key -> ns.
-proc ::t40::constraints {records} {
-    set out [dict create]
-    foreach {corner f} $records {
-        set text [eslice::slurp $f]
-        set py [::t40::py flat_$corner [string map [list @F@ $f @C@ $corner] {
+# What the views' own run of CELL says it proved, per corner: {figures
+# probes} from its last line, and from its record the number of proving
+# probe outcomes and how many of them differ from what they must give.
+proc ::t40::proved {cell} {
+    ::etest::build_design
+    set lib [file join $::t40::root build $cell liberty]
+    set log [eslice::slurp [file join $lib char.log]]
+    set out {}
+    foreach corner {typ slow} {
+        if {![regexp "proved finished: .*$corner (\\d+) figures \\((\\d+) probes\\)" $log -> nf np]} {
+            error "no proof of the $corner figures in [file join $lib char.log]"
+        }
+        set rec [::t40::py proofs_$cell$corner [string map [list @F@ [file join $lib ${cell}_$corner.json]] {
 import json
 r = json.load(open("@F@"))
-if "setup" not in r and "@C@" in r:
-    r = r["@C@"]
-for kind in ("setup", "hold"):
-    for bit, per in r[kind].items():
-        for v1, tab in per.items():
-            for key, x in tab.items():
-                print("@C@/%s/%s/%s/%s %.6f" % (kind, bit, v1, key.replace(" ", ""), x))
-for ei, each in r["mpw_each"].items():
-    for v1, x in each.items():
-        print("@C@/mpw/%s/%s %.6f" % (ei, v1, x))
+n = bad = 0
+for p in r["proofs"]:
+    fig = p["figure"].split()[1]
+    for k in ("normal", "judge_doubled", "step_halved"):
+        o = p[k]
+        got = o if fig == "min_pulse_width" else (o == ("S" if fig == "setup" else "H"))
+        n += 1
+        bad += got != (p["must"] == "pass")
+print(len(r["proofs"]), n, bad)
 }]]
-        foreach l [split $py \n] {
-            if {[llength $l] == 2} {dict set out [lindex $l 0] [lindex $l 1]}
-        }
+        lappend out $corner $nf $np {*}$rec
     }
     return $out
 }
 
-# Run the searches of dice_latch (the characterizer of DIR, the repository
-# or a patched copy) at CORNERS with ARGS; compare every constraint with
-# the view's own run (build/dice_latch/liberty).  Returns {number
-# compared, number more than 2 ps apart}.
-proc ::t40::stability {tag dir corners args} {
-    set net [::t40::netlist]
-    set out [file join $::t40::work stab_$tag]
-    file delete -force $out
-    set log [file join $::t40::work stab_$tag.log]
-    eslice::run $log [eslice::tool python3] [file join $dir char eslice_char.py] \
-        --desc [file join $dir char cells dice_latch.json] --netlist $net \
-        --outdir $out --workdir [file join $out work] --only constraints \
-        --corners [join $corners ,] {*}$args
-    set lib [file join $::t40::root build dice_latch liberty]
-    set f [file join $out dice_latch_constraints.json]
-    set b {}; set n {}
-    foreach c $corners {
-        lappend b $c [file join $lib dice_latch_$c.json]
-        lappend n $c $f
-    }
-    set base [::t40::constraints $b]
-    set new [::t40::constraints $n]
-    if {[lsort [dict keys $base]] ne [lsort [dict keys $new]]} {
-        error "the runs hold different constraints"
-    }
-    set n 0; set bad 0; set worst 0.0
-    dict for {k v} $base {
-        set d [expr {abs([dict get $new $k] - $v) * 1000.0}]
-        if {$d > 2.0} {incr bad}
-        if {$d > $worst} {set worst $d}
-        incr n
-    }
-    puts "char-3 $tag: $n constraints, largest move [format %.2f $worst] ps"
-    return [list $n $bad]
-}
+# dice_latch: 16 slew pairs x 2 data values x setup and hold, and 4 x 2
+# pulse widths, per corner; reg1x2 the same per bit.
+test char-3.1 {the views' run of dice_latch proved every setup, hold and pulse width finished at typ and slow} -body {
+    lassign [::t40::proved dice_latch] c1 nf1 np1 r1 n1 b1 c2 nf2 np2 r2 n2 b2
+    list $c1 $nf1 [expr {$np1 >= 40}] [expr {$r1 >= $nf1}] [expr {$n1 == 3 * $r1}] $b1 \
+         $c2 $nf2 [expr {$np2 >= 40}] [expr {$r2 >= $nf2}] [expr {$n2 == 3 * $r2}] $b2
+} -result {typ 72 1 1 1 0 slow 72 1 1 1 0}
 
-test char-3.1 {halving every largest time step moves no constraint of dice_latch by more than 2 ps (typ, slow)} -body {
-    ::t40::stability step $::t40::root {typ slow} --step-scale 0.5
-} -result {144 0}
+test char-3.2 {the views' run of reg1x2 proved every figure of both bits finished at typ and slow} -body {
+    lassign [::t40::proved reg1x2] c1 nf1 np1 r1 n1 b1 c2 nf2 np2 r2 n2 b2
+    list $c1 $nf1 [expr {$r1 >= $nf1}] [expr {$n1 == 3 * $r1}] $b1 \
+         $c2 $nf2 [expr {$r2 >= $nf2}] [expr {$n2 == 3 * $r2}] $b2
+} -result {typ 136 1 1 0 slow 136 1 1 0}
 
-test char-3.2 {doubling the judging time moves no constraint of dice_latch by more than 2 ps (typ, slow)} -body {
-    ::t40::stability judge $::t40::root {typ slow} --judge-scale 2
-} -result {144 0}
+test char-3.3 {the searches of one slew pair prove their figures finished (dice_latch, typ, D slew 0.0186 ns, E slew 0.0186 ns)} -body {
+    ::t40::searches $::t40::root real00 dice_latch 0 0
+} -result {proved 4 figures (4 probes)}
 
-test char-3.3 {planted: a judging time of 1 ps, too short to settle, moves constraints by more than 2 ps (typ)} -body {
+test char-3.4 {planted: a judging time too short fails the proof with the judging time doubled} -body {
     set dir [::etest::copy char_judge]
     ::etest::patch $dir [file join $::t40::cases short_judge.patch]
-    lassign [::t40::stability shortjudge $dir {typ}] n bad
-    list $n [expr {$bad > 0}]
-} -result {72 1}
+    ::t40::searches $dir judge dice_latch 0 0
+} -match glob -result {FAILED: typ * fall_constraint of D (D slew 0.0186 ns, E slew 0.0186 ns) = * ns is not finished (eslice specification, section 9): with the judging time doubled, the probe * gives *}
+
+test char-3.5 {planted: a largest step too coarse fails the proof with every largest step halved} -body {
+    set dir [::etest::copy char_step]
+    ::etest::patch $dir [file join $::t40::cases coarse_step.patch]
+    ::t40::searches $dir step dice_latch 0 2
+} -match glob -result {FAILED: typ * of D (D slew 0.0186 ns, E slew 1.263 ns) = * ns is not finished (eslice specification, section 9): with every largest step halved, the probe * gives *}
+
+test char-3.6 {planted: probes whose outcome depends on the probe before them fail the proof at the normal settings (the kit's sg13g2_dlhrq_1)} -body {
+    set dir [::etest::copy char_history]
+    ::etest::patch $dir [file join $::t40::cases no_preclose.patch]
+    list [::t40::searches $::t40::root hist_real sg13g2_dlhrq_1 0 0] \
+        [::t40::searches $dir hist sg13g2_dlhrq_1 0 0]
+} -match glob -result {{proved 4 figures (4 probes)} {FAILED: typ * of D (D slew 0.0186 ns, E slew 0.0186 ns) = * ns is not finished (eslice specification, section 9): at the normal settings, the probe * gives *}}
 
 # ---------------------------------------------------------------------------
 # char-4: what the characterizer writes
@@ -301,6 +444,64 @@ foreach {id cell corner counts} {
         ::t40::says [file join $::t40::root views lib ${cell}_$corner.lib]
     } -result [list 0.3 2.5074 {0.0186, 0.51636, 1.263, 2.5074} {0.0186, 0.3294, 1.263, 2.5074} \
                    {0.001, 0.039, 0.108, 0.3} {*}$counts]
+}
+
+test char-4.6 {every deck's edges are the simulated inverter edge thinned as the description says (typ and slow)} -body {
+    ::etest::build_design
+    set out {}
+    foreach corner {typ slow} {
+        set d [file join $::t40::root build dice_latch liberty $corner]
+        lappend out $corner [::t40::py thin_$corner [string map [list @D@ $d] {
+# The simulated points (shape.tab) against the thinned vertices (edges.tab):
+# every inner vertex is a simulated point, every simulated point between
+# two vertices lies within 0.2 % of the swing of their chord where it is
+# between 5 % and 95 % progress, 1 % elsewhere, and the chord from each
+# vertex to the point after the next vertex breaks that rule (the next
+# vertex is the farthest point the rule allows).
+sim, thin = {}, {}
+for line in open("@D@/shape.tab"):
+    if line.startswith("#"):
+        continue
+    e, ps, x, y = line.split()
+    sim.setdefault(e, []).append((float(x), float(y)))
+for line in open("@D@/edges.tab"):
+    if line.startswith("#"):
+        continue
+    e, x, y = line.split()
+    thin.setdefault(e, []).append(float(y))
+def within(pts, i, j):
+    (x0, y0), (x1, y1) = pts[i], pts[j]
+    for xk, yk in pts[i + 1:j]:
+        tol = 0.002 if 0.05 <= yk <= 0.95 else 0.01
+        if abs(y0 + (y1 - y0) * (xk - x0) / (x1 - x0) - yk) > tol:
+            return False
+    return True
+res = []
+for e in ("rise", "fall"):
+    pts = sim[e]
+    ys = [y for _, y in pts]
+    idx = [ys.index(y) if y in ys else min(range(len(ys)), key=lambda k: abs(ys[k] - y))
+           for y in thin[e]]
+    inner = all(min(abs(ys[k] - y) for k in range(len(ys))) < 1e-6 for y in thin[e][1:-1])
+    ok = all(within(pts, a, b) for a, b in zip(idx, idx[1:]))
+    greedy = all(not within(pts, a, b + 1) for a, b in zip(idx, idx[1:-1]))
+    res.append("%s %d %s" % (e, len(thin[e]), inner and ok and greedy))
+print(" ".join(res))
+}]]
+    }
+    set out
+} -match glob -result {typ {rise 1? True fall 1? True} slow {rise 1? True fall 1? True}}
+
+foreach {id cell corner} {
+    4.7 dice_latch typ_1p20V_25C 4.8 dice_latch slow_1p08V_125C
+    4.9 reg1x2 typ_1p20V_25C 4.10 reg1x2 slow_1p08V_125C} {
+    test char-$id "committed $cell $corner: the pulse width at the three slower E slews is the full-swing width of linear ramps, the slew / 0.6" -body {
+        set text [eslice::slurp [file join $::t40::root views lib ${cell}_$corner.lib]]
+        if {![regexp {min_pulse_width;\s*rise_constraint \(mpw_CONSTRAINT_4x4\) \{\s*index_1 \("[^"]*"\);\s*values \("([^"]*)"\)} $text -> v]} {
+            error "no min_pulse_width table"
+        }
+        lrange [split [string map {" " ""} $v] ,] 1 end
+    } -result {0.8606 2.105 4.179}
 }
 
 # ---------------------------------------------------------------------------

@@ -10,7 +10,7 @@ characterizer's tables (points of the kit's own indices; eslice
 specification, section 9).  sg13g2_dlhq_1 and sg13g2_dfrbp_1 are never
 used here.
 
-Made by `make correlate` (typ corner, 259 s on this machine).
+Made by `make correlate` (typ corner, 271 s on this machine).
 
 Error = characterizer minus kit: in % of the kit's value for delays,
 transitions, pin capacitance (capacitance, rise and fall; the ends of
@@ -32,23 +32,23 @@ figure is measured is in characterization.md.
 
 | cell | table kind | points | mean | mean magnitude | greatest magnitude | target | met |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dlhr_1 | delay | 128 | -1.67 % | 1.67 % | 4.44 % | mean within 2 % | yes |
-| sg13g2_dlhr_1 | hold | 32 | -6.58 ps | 8.74 ps | 19.36 ps | max within 10 ps | no |
-| sg13g2_dlhr_1 | internal power, input pins | 12 | -2.10 fJ | 2.96 fJ | 5.44 fJ | none set | - |
-| sg13g2_dlhr_1 | internal power, output-switching events | 64 | -12.30 % | 12.95 % | 30.22 % | none set | - |
+| sg13g2_dlhr_1 | delay | 128 | -1.71 % | 1.71 % | 4.44 % | mean within 2 % | yes |
+| sg13g2_dlhr_1 | hold | 32 | -7.86 ps | 9.14 ps | 20.43 ps | max within 10 ps | no |
+| sg13g2_dlhr_1 | internal power, input pins | 12 | -2.11 fJ | 2.96 fJ | 5.44 fJ | none set | - |
+| sg13g2_dlhr_1 | internal power, output-switching events | 64 | -12.29 % | 12.95 % | 30.22 % | none set | - |
 | sg13g2_dlhr_1 | leakage | 6 | -3.98 % | 5.17 % | 5.94 % | max within 5 % | no |
-| sg13g2_dlhr_1 | min_pulse_width | 4 | +1845.36 ps | 1848.03 ps | 4320.88 ps | max within 10 ps | no |
-| sg13g2_dlhr_1 | pin capacitance | 6 | +17.65 % | 17.65 % | 53.58 % | max within 5 % | no |
-| sg13g2_dlhr_1 | pin capacitance ranges | 8 | -3.10 % | 9.39 % | 25.18 % | max within 5 % | no |
-| sg13g2_dlhr_1 | setup | 32 | -17.25 ps | 17.51 ps | 82.68 ps | max within 10 ps | no |
+| sg13g2_dlhr_1 | min_pulse_width | 4 | +15.39 ps | 19.31 ps | 40.82 ps | max within 10 ps | no |
+| sg13g2_dlhr_1 | pin capacitance | 6 | +7.16 % | 8.07 % | 31.82 % | max within 5 % | no |
+| sg13g2_dlhr_1 | pin capacitance ranges | 8 | -0.68 % | 8.63 % | 31.82 % | max within 5 % | no |
+| sg13g2_dlhr_1 | setup | 32 | -16.06 ps | 16.32 ps | 83.31 ps | max within 10 ps | no |
 | sg13g2_dlhr_1 | transition | 128 | -1.59 % | 1.59 % | 5.53 % | mean within 2 % | yes |
-| sg13g2_dlhrq_1 | delay | 64 | -2.49 % | 2.49 % | 5.76 % | mean within 2 % | no |
-| sg13g2_dlhrq_1 | hold | 32 | -4.95 ps | 8.70 ps | 19.51 ps | max within 10 ps | no |
-| sg13g2_dlhrq_1 | internal power, input pins | 12 | -2.11 fJ | 2.98 fJ | 5.56 fJ | none set | - |
-| sg13g2_dlhrq_1 | internal power, output-switching events | 64 | -15.47 % | 15.47 % | 24.76 % | none set | - |
+| sg13g2_dlhrq_1 | delay | 64 | -2.54 % | 2.54 % | 5.76 % | mean within 2 % | no |
+| sg13g2_dlhrq_1 | hold | 32 | -5.81 ps | 8.69 ps | 18.95 ps | max within 10 ps | no |
+| sg13g2_dlhrq_1 | internal power, input pins | 12 | -2.12 fJ | 2.98 fJ | 5.55 fJ | none set | - |
+| sg13g2_dlhrq_1 | internal power, output-switching events | 64 | -15.43 % | 15.43 % | 24.79 % | none set | - |
 | sg13g2_dlhrq_1 | leakage | 6 | -4.80 % | 5.56 % | 9.37 % | max within 5 % | no |
-| sg13g2_dlhrq_1 | min_pulse_width | 4 | +1846.14 ps | 1847.25 ps | 4320.88 ps | max within 10 ps | no |
-| sg13g2_dlhrq_1 | pin capacitance | 6 | +16.41 % | 17.10 % | 51.64 % | max within 5 % | no |
-| sg13g2_dlhrq_1 | pin capacitance ranges | 8 | -4.99 % | 10.89 % | 23.61 % | max within 5 % | no |
-| sg13g2_dlhrq_1 | setup | 32 | -19.00 ps | 19.62 ps | 90.63 ps | max within 10 ps | no |
-| sg13g2_dlhrq_1 | transition | 64 | -2.31 % | 2.31 % | 7.14 % | mean within 2 % | no |
+| sg13g2_dlhrq_1 | min_pulse_width | 4 | +16.17 ps | 18.53 ps | 40.82 ps | max within 10 ps | no |
+| sg13g2_dlhrq_1 | pin capacitance | 6 | +6.00 % | 8.58 % | 30.15 % | max within 5 % | no |
+| sg13g2_dlhrq_1 | pin capacitance ranges | 8 | -2.61 % | 10.15 % | 30.15 % | max within 5 % | no |
+| sg13g2_dlhrq_1 | setup | 32 | -18.10 ps | 18.70 ps | 91.25 ps | max within 10 ps | no |
+| sg13g2_dlhrq_1 | transition | 64 | -2.32 % | 2.32 % | 7.14 % | mean within 2 % | no |

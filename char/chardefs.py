@@ -130,6 +130,16 @@ INTEGRATION = "trap"
 TMAX_NS = 0.020
 TMAX_SEARCH_NS = 0.020
 TMAX_PIN_NS = 0.020
+# A pulse-width probe is a race between the pulse's edges and the cell's
+# own writing: with the largest step alone bounding the step there, the
+# pulse width of reg1x2 (typ, E slew 0.0186 ns, writing 1, 0.1171 ns) was
+# not finished (a pulse 1.71 ps wider did not store the data with every
+# largest step halved).  From the start of the pulse to MPW_WINDOW_NS after
+# E has closed, a pulse-width deck therefore has a breakpoint every
+# MPW_SPACING times its largest step (5 ps in the decks of a run, 2.5 ps in
+# those that prove the figures finished).
+MPW_WINDOW_NS = 0.2
+MPW_SPACING = 0.25
 
 # Write wait: time (ns) with E high after D (or a re-opening E) has
 # settled, so that the latch holds D before the next event; every output

@@ -934,6 +934,11 @@ class MpwSearch:
         c.reopen(b, tjs[-1])
         tq0, tq1 = tf_end, tp - b.pre(sE, True, False)
         b.marks.append(tq1 - chardefs.DAMP_LEAD_NS * NS)
+        # the step tied to the pulse: from its start to MPW_WINDOW_NS after
+        # E is closed, a breakpoint every MPW_SPACING of the deck's largest
+        # step (halved with it in the decks that prove the figure finished)
+        b.windows.append((tq1, e_low + chardefs.MPW_WINDOW_NS * NS,
+                          b.tmax * chardefs.MPW_SPACING * NS))
 
         def ev(t, cols, tjs=tjs, tq0=tq0, tq1=tq1):
             for i in range(nb):

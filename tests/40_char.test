@@ -37,7 +37,7 @@ proc ::t40::py {name text} {
     set f [file join $::t40::work $name.py]
     eslice::spit $f [string map [list @CHAR@ [file join $::t40::root char]] \
         "import sys\nsys.path.insert(0, \"@CHAR@\")\n$text"]
-    return [exec [eslice::tool python3] $f]
+    return [exec {*}[eslice::bounded [list [eslice::tool python3] $f]]]
 }
 
 # ---------------------------------------------------------------------------
@@ -293,7 +293,7 @@ try:
 except experiments.CharError as e:
     print("FAILED: %s" % e)
 }]
-    return [string trim [exec [eslice::tool python3] $f]]
+    return [string trim [exec {*}[eslice::bounded [list [eslice::tool python3] $f]]]]
 }
 
 # The searches of one slew pair (D slew index DI, E slew index EI, both

@@ -17,28 +17,36 @@
  capacitance and the input-pin power.
 
  Input edges: the output edge of an inverter (0.74/1.12 um, fast input,
- 50 fF load), scaled so that its 20 %-80 % time equals the index
- (char/edges.py).
+ 50 fF load), thinned to within 0.2 % of the swing (1 % in the tails) and
+ scaled so that its 20 %-80 % time equals the index (char/edges.py); the
+ edges of a min_pulse_width pulse are linear ramps (0 to 100 % in the slew
+ / 0.6).
 
  Arcs: D->Q with E held high; E->Q as E rises with D already at the new
  value.  Multi-bit cells: every bit is driven alike and measured on its own
- pins.
+ pins.  Every measured event starts, and every delay event ends, with each
+ output within 0.1 % of VDD of its rail.
 
  Setup and hold (D's 50 % point against the falling E's) are judged on the
  state the cell settles in, 2 ns after E has fallen below 10 % and D has
  passed 90 % of its swing: every output within 10 % of a rail (else neither
  passes).  Setup: the earliest-closing E at which the cell settles in the
  new value.  Hold: the latest D edge after which the cell settles in the
- old value with Q never crossing 50 % toward the new one.  min_pulse_width
- of E high (50 % to 50 %): the narrowest pulse that reaches full swing at
- the pin and after which the cell settles in the new value, judged the same
- way, for both data values (the greater is written).
+ old value with Q never crossing 50 % toward the new one.  Each probe
+ follows the same close and re-open of E.  min_pulse_width of E high (50 %
+ to 50 %): the narrowest pulse of linear ramps that reaches full swing at
+ the pin (the rising ramp at VDD when the falling one starts) and after
+ which the cell settles in the new value, judged the same way, for both
+ data values (the greater is written).
 
  Each is the end of a bisection bracket on its safe side: ends simulated
  first, then a fixed count of halvings until it is under 0.5 ps.  Largest
  time step: 20 ps in these searches, 20 ps in the delay and power runs (a
  tenth of the output's 20 %-80 % time near each output edge), 20 ps in the
- pin runs; the PWL vertices of each input edge are breakpoints.
+ pin runs; the PWL vertices of each input edge are breakpoints; trapezoidal
+ integration.  Every figure is proved finished in the run that wrote it:
+ the probes just outside 2 ps on each side give the outcomes of the search
+ with the judging time doubled and with every largest step halved.
 
  Internal power (pJ per transition): the energy the supply delivers from
  the start of the input edge until the cell has settled, less what it
@@ -49,10 +57,11 @@
 
  Pin capacitance: the charge the pin's source delivers from the start of
  its edge to its 50 % point, over half the swing, at every input slew and
- state; rise and fall capacitance the greatest, the range least to
- greatest, capacitance the mean of rise and fall.  Leakage per state: the
- DC power delivered by every source (the supply and each input at its
- level); cell_leakage_power the mean.  Not characterized: wire loads.
+ state; rise_capacitance the greatest of the rising edges, fall_capacitance
+ the least of the falling edges, each range least to greatest, capacitance
+ the mean of rise and fall.  Leakage per state: the DC power delivered by
+ every source (the supply and each input at its level); cell_leakage_power
+ the mean.  Not characterized: wire loads.
 */
 library (reg1x2_slow_1p08V_125C) {
   comment : "eslice reg1x2, slow corner (eslice specification, section 9)";
@@ -232,7 +241,7 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.342693, 0.560664, 0.927173, 1.95071", \
+              "0.341996, 0.559956, 0.926458, 1.94999", \
               "0.529039, 0.747147, 1.1144, 2.13769", \
               "0.913782, 1.13254, 1.50083, 2.52489", \
               "1.28801, 1.50804, 1.87661, 2.90129" \
@@ -242,7 +251,7 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0540185, 0.318457, 0.844571, 2.31117", \
+              "0.0540127, 0.318473, 0.844566, 2.31117", \
               "0.0523058, 0.31848, 0.844596, 2.31117", \
               "0.0509687, 0.318725, 0.844783, 2.31132", \
               "0.0515098, 0.319026, 0.844901, 2.31152" \
@@ -252,9 +261,9 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.390312, 0.646593, 1.07647, 2.26715", \
-              "0.556949, 0.813653, 1.24561, 2.44437", \
-              "0.890585, 1.14856, 1.58219, 2.78678", \
+              "0.390392, 0.646704, 1.07812, 2.28222", \
+              "0.556949, 0.813653, 1.2457, 2.44957", \
+              "0.890585, 1.14856, 1.58219, 2.78699", \
               "1.18237, 1.442, 1.87617, 3.08203" \
             );
           }
@@ -262,8 +271,8 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0568941, 0.355817, 0.940885, 2.57302", \
-              "0.0558867, 0.355766, 0.940909, 2.57304", \
+              "0.0569009, 0.355827, 0.94089, 2.57305", \
+              "0.0558867, 0.355766, 0.940908, 2.57306", \
               "0.0546328, 0.35645, 0.941458, 2.57337", \
               "0.0553854, 0.356881, 0.941994, 2.57405" \
             );
@@ -278,39 +287,39 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.295791, 0.514232, 0.881418, 1.89902", \
-              "0.479971, 0.698751, 1.06703, 2.08838", \
-              "0.778213, 0.998144, 1.36736, 2.39231", \
-              "1.00179, 1.22376, 1.59295, 2.619" \
+              "0.295132, 0.513678, 0.882095, 1.90691", \
+              "0.479971, 0.698754, 1.06737, 2.09226", \
+              "0.778213, 0.998144, 1.36738, 2.39305", \
+              "1.00179, 1.22376, 1.59295, 2.61918" \
             );
           }
           rise_transition (TIMING_DELAY_4x4) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0518414, 0.31815, 0.844569, 2.3111", \
-              "0.0518706, 0.318508, 0.844619, 2.31116", \
+              "0.0518261, 0.318205, 0.844559, 2.31115", \
+              "0.0518706, 0.318508, 0.844623, 2.31114", \
               "0.0535158, 0.319385, 0.845321, 2.31186", \
-              "0.0560106, 0.31962, 0.845659, 2.31268" \
+              "0.0560103, 0.31962, 0.845659, 2.31268" \
             );
           }
           cell_fall (TIMING_DELAY_4x4) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.314379, 0.571833, 1.00399, 2.20006", \
-              "0.500523, 0.758356, 1.19171, 2.39276", \
-              "0.798918, 1.06057, 1.49335, 2.69747", \
-              "1.02236, 1.289, 1.72169, 2.92572" \
+              "0.313651, 0.571298, 1.00541, 2.21144", \
+              "0.500523, 0.758367, 1.19236, 2.3985", \
+              "0.798918, 1.06057, 1.49339, 2.69877", \
+              "1.02236, 1.289, 1.72169, 2.92611" \
             );
           }
           fall_transition (TIMING_DELAY_4x4) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.055184, 0.355712, 0.940878, 2.57301", \
-              "0.0574798, 0.355402, 0.94083, 2.57306", \
-              "0.0672693, 0.35496, 0.939339, 2.57218", \
+              "0.055182, 0.35569, 0.940894, 2.57304", \
+              "0.0574798, 0.355402, 0.940836, 2.57304", \
+              "0.0672693, 0.35496, 0.93934, 2.57219", \
               "0.074649, 0.355663, 0.938905, 2.57078" \
             );
           }
@@ -321,20 +330,20 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0326466, 0.0321554, 0.0320391, 0.0320405", \
-              "0.0368462, 0.0367088, 0.0365885, 0.0364731", \
-              "0.0521592, 0.0521112, 0.0520578, 0.0519442", \
-              "0.070448, 0.070412, 0.0703828, 0.070315" \
+              "0.0325923, 0.0320936, 0.0319948, 0.0319847", \
+              "0.0368462, 0.0367089, 0.0365896, 0.0364956", \
+              "0.0521592, 0.0521112, 0.0520579, 0.0519659", \
+              "0.070448, 0.070412, 0.0703828, 0.0703213" \
             );
           }
           fall_power (POWER_4x4) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.048205, 0.0476861, 0.0476288, 0.0476488", \
-              "0.0512215, 0.0510669, 0.050972, 0.0511378", \
-              "0.062399, 0.0623434, 0.0622749, 0.0622533", \
-              "0.0752624, 0.0752206, 0.0751864, 0.0751228" \
+              "0.0482383, 0.047705, 0.04762, 0.047581", \
+              "0.0512215, 0.0510669, 0.0509383, 0.0508171", \
+              "0.062399, 0.0623434, 0.0622748, 0.06216", \
+              "0.0752624, 0.0752206, 0.0751864, 0.0751174" \
             );
           }
         }
@@ -344,20 +353,20 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0288126, 0.0287266, 0.028747, 0.028783", \
-              "0.0347022, 0.0346857, 0.0346898, 0.0346892", \
-              "0.0469707, 0.0469408, 0.0469429, 0.0469638", \
-              "0.0577292, 0.057692, 0.0576951, 0.0577085" \
+              "0.0287437, 0.0286533, 0.0286462, 0.0286574", \
+              "0.0346944, 0.0346648, 0.0346663, 0.0346984", \
+              "0.0469629, 0.0469316, 0.0469329, 0.046946", \
+              "0.0577213, 0.0576828, 0.0576848, 0.0577036" \
             );
           }
           fall_power (POWER_4x4) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0278777, 0.027864, 0.0278764, 0.0278876", \
-              "0.0347105, 0.0346863, 0.0346895, 0.0347034", \
-              "0.0474051, 0.0473606, 0.0473624, 0.047372", \
-              "0.0584966, 0.058438, 0.0584372, 0.0584524" \
+              "0.0277985, 0.0277745, 0.0277882, 0.027796", \
+              "0.0347014, 0.0346744, 0.0346754, 0.0346956", \
+              "0.0473961, 0.0473485, 0.0473483, 0.0473651", \
+              "0.0584876, 0.058426, 0.0584232, 0.0584529" \
             );
           }
         }
@@ -374,7 +383,7 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.357013, 0.576857, 0.943384, 1.96688", \
+              "0.356311, 0.576156, 0.942672, 1.96616", \
               "0.545335, 0.765182, 1.13245, 2.15572", \
               "0.939686, 1.16001, 1.52828, 2.55231", \
               "1.32498, 1.54663, 1.91515, 2.93983" \
@@ -384,7 +393,7 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0564364, 0.318667, 0.844655, 2.31123", \
+              "0.0564328, 0.318707, 0.844655, 2.31123", \
               "0.0547532, 0.318726, 0.84468, 2.31124", \
               "0.053335, 0.319021, 0.84487, 2.31141", \
               "0.053858, 0.319313, 0.844933, 2.31159" \
@@ -394,9 +403,9 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.405483, 0.663374, 1.0932, 2.28376", \
-              "0.573394, 0.831489, 1.26346, 2.46215", \
-              "0.913331, 1.17265, 1.60625, 2.81082", \
+              "0.405562, 0.663483, 1.09489, 2.29894", \
+              "0.573394, 0.831489, 1.26355, 2.4674", \
+              "0.913331, 1.17265, 1.60625, 2.81104", \
               "1.21229, 1.47338, 1.90755, 3.11339" \
             );
           }
@@ -404,8 +413,8 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0585269, 0.356187, 0.940978, 2.57311", \
-              "0.0574744, 0.35603, 0.94101, 2.57312", \
+              "0.0585241, 0.356183, 0.940972, 2.57314", \
+              "0.0574744, 0.35603, 0.94101, 2.57314", \
               "0.0561406, 0.356814, 0.941562, 2.57345", \
               "0.0568522, 0.357389, 0.942098, 2.57411" \
             );
@@ -420,38 +429,38 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.305626, 0.525955, 0.893057, 1.91058", \
-              "0.489975, 0.710454, 1.07869, 2.10001", \
-              "0.79407, 1.01552, 1.38468, 2.40962", \
-              "1.02121, 1.24459, 1.61376, 2.63979" \
+              "0.30499, 0.5254, 0.893762, 1.91859", \
+              "0.489975, 0.710457, 1.07903, 2.10392", \
+              "0.79407, 1.01552, 1.3847, 2.41035", \
+              "1.02121, 1.24459, 1.61376, 2.63996" \
             );
           }
           rise_transition (TIMING_DELAY_4x4) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.054404, 0.318665, 0.844603, 2.31117", \
-              "0.054397, 0.318949, 0.844676, 2.31125", \
+              "0.0543953, 0.31864, 0.844562, 2.31123", \
+              "0.054397, 0.318948, 0.844672, 2.31125", \
               "0.0560208, 0.31961, 0.845326, 2.3119", \
-              "0.0585749, 0.319935, 0.8457, 2.31272" \
+              "0.0585735, 0.319935, 0.8457, 2.31272" \
             );
           }
           cell_fall (TIMING_DELAY_4x4) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.325057, 0.584094, 1.01623, 2.21225", \
-              "0.510903, 0.770446, 1.20381, 2.40485", \
-              "0.811617, 1.07577, 1.50857, 2.71271", \
-              "1.03713, 1.30675, 1.73943, 2.94348" \
+              "0.324346, 0.583583, 1.01766, 2.22371", \
+              "0.510903, 0.770457, 1.20445, 2.4106", \
+              "0.811617, 1.07577, 1.50861, 2.71401", \
+              "1.03713, 1.30675, 1.73944, 2.94387" \
             );
           }
           fall_transition (TIMING_DELAY_4x4) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0571103, 0.355994, 0.940985, 2.57307", \
-              "0.0595179, 0.355723, 0.940929, 2.57314", \
+              "0.0571158, 0.356017, 0.940955, 2.57315", \
+              "0.0595179, 0.355723, 0.940925, 2.57315", \
               "0.0698778, 0.355339, 0.939443, 2.57228", \
               "0.0773435, 0.356148, 0.939048, 2.57092" \
             );
@@ -463,20 +472,20 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0326466, 0.0321554, 0.0320391, 0.0320405", \
-              "0.0368462, 0.0367088, 0.0365885, 0.0364731", \
-              "0.0521592, 0.0521112, 0.0520578, 0.0519442", \
-              "0.070448, 0.070412, 0.0703828, 0.070315" \
+              "0.0325923, 0.0320936, 0.0319948, 0.0319847", \
+              "0.0368462, 0.0367089, 0.0365896, 0.0364956", \
+              "0.0521592, 0.0521112, 0.0520579, 0.0519659", \
+              "0.070448, 0.070412, 0.0703828, 0.0703213" \
             );
           }
           fall_power (POWER_4x4) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.048205, 0.0476861, 0.0476288, 0.0476488", \
-              "0.0512215, 0.0510669, 0.050972, 0.0511378", \
-              "0.062399, 0.0623434, 0.0622749, 0.0622533", \
-              "0.0752624, 0.0752206, 0.0751864, 0.0751228" \
+              "0.0482383, 0.047705, 0.04762, 0.047581", \
+              "0.0512215, 0.0510669, 0.0509383, 0.0508171", \
+              "0.062399, 0.0623434, 0.0622748, 0.06216", \
+              "0.0752624, 0.0752206, 0.0751864, 0.0751174" \
             );
           }
         }
@@ -486,20 +495,20 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0288126, 0.0287266, 0.028747, 0.028783", \
-              "0.0347022, 0.0346857, 0.0346898, 0.0346892", \
-              "0.0469707, 0.0469408, 0.0469429, 0.0469638", \
-              "0.0577292, 0.057692, 0.0576951, 0.0577085" \
+              "0.0287437, 0.0286533, 0.0286462, 0.0286574", \
+              "0.0346944, 0.0346648, 0.0346663, 0.0346984", \
+              "0.0469629, 0.0469316, 0.0469329, 0.046946", \
+              "0.0577213, 0.0576828, 0.0576848, 0.0577036" \
             );
           }
           fall_power (POWER_4x4) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
             index_2 ("0.001, 0.039, 0.108, 0.3");
             values ( \
-              "0.0278777, 0.027864, 0.0278764, 0.0278876", \
-              "0.0347105, 0.0346863, 0.0346895, 0.0347034", \
-              "0.0474051, 0.0473606, 0.0473624, 0.047372", \
-              "0.0584966, 0.058438, 0.0584372, 0.0584524" \
+              "0.0277985, 0.0277745, 0.0277882, 0.027796", \
+              "0.0347014, 0.0346744, 0.0346754, 0.0346956", \
+              "0.0473961, 0.0473485, 0.0473483, 0.0473651", \
+              "0.0584876, 0.058426, 0.0584232, 0.0584529" \
             );
           }
         }
@@ -511,11 +520,11 @@ library (reg1x2_slow_1p08V_125C) {
       pin (D[0]) {
         direction : "input";
         max_transition : 2.5074;
-        capacitance : 0.0102622;
-        rise_capacitance : 0.0101903;
-        rise_capacitance_range (0.00834691, 0.0101903);
-        fall_capacitance : 0.0103341;
-        fall_capacitance_range (0.00833859, 0.0103341);
+        capacitance : 0.00947986;
+        rise_capacitance : 0.0101897;
+        rise_capacitance_range (0.00871843, 0.0101897);
+        fall_capacitance : 0.00877007;
+        fall_capacitance_range (0.00877007, 0.0103341);
         timing () {
           related_pin : "E";
           sdf_edges : both_edges;
@@ -524,20 +533,20 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.51636, 1.263, 2.5074");
             index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "-0.228609, -0.353949, -0.442942, -0.548343", \
-              "-0.496026, -0.590644, -0.655287, -0.74539", \
-              "-0.773591, -0.836206, -0.90801, -0.992708", \
-              "-1.13105, -1.17239, -1.30402, -1.41011" \
+              "-0.228293, -0.353632, -0.442548, -0.548162", \
+              "-0.496538, -0.591179, -0.655684, -0.745697", \
+              "-0.773737, -0.836607, -0.908276, -0.993082", \
+              "-1.13147, -1.17301, -1.30478, -1.4106" \
             );
           }
           fall_constraint (CONSTRAINT_4x4) {
             index_1 ("0.0186, 0.51636, 1.263, 2.5074");
             index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "-0.268395, -0.386157, -0.453855, -0.54349", \
-              "-0.51106, -0.654567, -0.744832, -0.835425", \
-              "-0.756249, -0.929238, -1.12133, -1.26267", \
-              "-1.04025, -1.23314, -1.56158, -1.87747" \
+              "-0.268748, -0.386652, -0.454251, -0.543795", \
+              "-0.511556, -0.654831, -0.745226, -0.83573", \
+              "-0.756695, -0.929633, -1.12185, -1.26341", \
+              "-1.04065, -1.23345, -1.56232, -1.87843" \
             );
           }
         }
@@ -549,20 +558,20 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.51636, 1.263, 2.5074");
             index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "0.228978, 0.354306, 0.44325, 0.548605", \
-              "0.496388, 0.590912, 0.655684, 0.745697", \
-              "0.773906, 0.836607, 0.908276, 0.994575", \
-              "1.13132, 1.1727, 1.30591, 1.41108" \
+              "0.228661, 0.353988, 0.442855, 0.548424", \
+              "0.4969, 0.591447, 0.656081, 0.746003", \
+              "0.774052, 0.837008, 0.908807, 0.993828", \
+              "1.13174, 1.17332, 1.30515, 1.41157" \
             );
           }
           fall_constraint (CONSTRAINT_4x4) {
             index_1 ("0.0186, 0.51636, 1.263, 2.5074");
             index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "0.268762, 0.386514, 0.454163, 0.543752", \
-              "0.511417, 0.654831, 0.745226, 0.83573", \
-              "0.756557, 0.929633, 1.12159, 1.26304", \
-              "1.04051, 1.23345, 1.56232, 1.87795" \
+              "0.269116, 0.387008, 0.454559, 0.544057", \
+              "0.511913, 0.655096, 0.74562, 0.836035", \
+              "0.757003, 0.930027, 1.12211, 1.26378", \
+              "1.04092, 1.23375, 1.56306, 1.8789" \
             );
           }
         }
@@ -570,33 +579,33 @@ library (reg1x2_slow_1p08V_125C) {
           when : "!E&!Q[0]";
           rise_power (passive_POWER_4x1) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-            values ("0.00586714, 0.00523877, 0.00652623, 0.00885786");
+            values ("0.00581498, 0.00523796, 0.00652542, 0.00885705");
           }
           fall_power (passive_POWER_4x1) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-            values ("0.0145828, 0.0141182, 0.0153815, 0.0176711");
+            values ("0.0146173, 0.0141182, 0.0153815, 0.0176711");
           }
         }
         internal_power () {
           when : "!E&Q[0]";
           rise_power (passive_POWER_4x1) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-            values ("0.00160311, 0.000963925, 0.00224394, 0.00457528");
+            values ("0.00154598, 0.000963924, 0.00224394, 0.00457528");
           }
           fall_power (passive_POWER_4x1) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-            values ("0.0188874, 0.0184136, 0.0196675, 0.021954");
+            values ("0.0189261, 0.0184126, 0.0196665, 0.021953");
           }
         }
       }
       pin (D[1]) {
         direction : "input";
         max_transition : 2.5074;
-        capacitance : 0.0102481;
-        rise_capacitance : 0.010178;
-        rise_capacitance_range (0.00837648, 0.010178);
-        fall_capacitance : 0.0103182;
-        fall_capacitance_range (0.00836573, 0.0103182);
+        capacitance : 0.0094882;
+        rise_capacitance : 0.0101774;
+        rise_capacitance_range (0.00875003, 0.0101774);
+        fall_capacitance : 0.00879905;
+        fall_capacitance_range (0.00879905, 0.0103182);
         timing () {
           related_pin : "E";
           sdf_edges : both_edges;
@@ -605,20 +614,20 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.51636, 1.263, 2.5074");
             index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "-0.245204, -0.372514, -0.465119, -0.571133", \
-              "-0.517048, -0.614455, -0.683081, -0.773892", \
-              "-0.801942, -0.865502, -0.943046, -1.02967", \
-              "-1.16979, -1.20703, -1.3436, -1.45423" \
+              "-0.244486, -0.371467, -0.464407, -0.570421", \
+              "-0.516831, -0.614188, -0.682684, -0.773279", \
+              "-0.80114, -0.864699, -0.94225, -1.02892", \
+              "-1.16886, -1.2061, -1.34284, -1.45375" \
             );
           }
           fall_constraint (CONSTRAINT_4x4) {
             index_1 ("0.0186, 0.51636, 1.263, 2.5074");
             index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "-0.284214, -0.409691, -0.488637, -0.581718", \
-              "-0.529245, -0.678116, -0.783061, -0.879039", \
-              "-0.778719, -0.952491, -1.15929, -1.30889", \
-              "-1.06826, -1.26151, -1.59412, -1.92428" \
+              "-0.28382, -0.409468, -0.488106, -0.581235", \
+              "-0.529025, -0.677851, -0.782667, -0.878429", \
+              "-0.778239, -0.952097, -1.15877, -1.30778", \
+              "-1.06788, -1.2609, -1.59338, -1.92333" \
             );
           }
         }
@@ -630,20 +639,20 @@ library (reg1x2_slow_1p08V_125C) {
             index_1 ("0.0186, 0.51636, 1.263, 2.5074");
             index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "0.245572, 0.372871, 0.465427, 0.571395", \
-              "0.517411, 0.614723, 0.683875, 0.774198", \
-              "0.802257, 0.865903, 0.943311, 1.03042", \
-              "1.17005, 1.20735, 1.34435, 1.45472" \
+              "0.244854, 0.371824, 0.464715, 0.570683", \
+              "0.517194, 0.614455, 0.683081, 0.773585", \
+              "0.801454, 0.865101, 0.94278, 1.02967", \
+              "1.16913, 1.20641, 1.3436, 1.45472" \
             );
           }
           fall_constraint (CONSTRAINT_4x4) {
             index_1 ("0.0186, 0.51636, 1.263, 2.5074");
             index_2 ("0.0186, 0.51636, 1.263, 2.5074");
             values ( \
-              "0.284582, 0.410047, 0.488945, 0.58198", \
-              "0.529601, 0.67838, 0.783455, 0.879344", \
-              "0.779027, 0.952885, 1.15955, 1.30926", \
-              "1.06852, 1.26181, 1.59486, 1.92476" \
+              "0.284188, 0.409824, 0.488413, 0.581497", \
+              "0.529381, 0.678116, 0.783061, 0.878734", \
+              "0.778547, 0.952491, 1.15903, 1.30815", \
+              "1.06815, 1.2612, 1.59375, 1.92381" \
             );
           }
         }
@@ -651,22 +660,22 @@ library (reg1x2_slow_1p08V_125C) {
           when : "!E&!Q[1]";
           rise_power (passive_POWER_4x1) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-            values ("0.0066753, 0.00600568, 0.00725732, 0.00955733");
+            values ("0.0066224, 0.00600488, 0.00725651, 0.00955649");
           }
           fall_power (passive_POWER_4x1) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-            values ("0.0151297, 0.0146243, 0.0158515, 0.0181077");
+            values ("0.015166, 0.0146243, 0.0158515, 0.0181077");
           }
         }
         internal_power () {
           when : "!E&Q[1]";
           rise_power (passive_POWER_4x1) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-            values ("0.00241096, 0.00173109, 0.00297529, 0.00527493");
+            values ("0.00235302, 0.00173109, 0.00297529, 0.00527493");
           }
           fall_power (passive_POWER_4x1) {
             index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-            values ("0.0194335, 0.0189197, 0.0201375, 0.0223907");
+            values ("0.0194742, 0.0189188, 0.0201366, 0.0223898");
           }
         }
       }
@@ -675,39 +684,39 @@ library (reg1x2_slow_1p08V_125C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0217927;
-      rise_capacitance : 0.0214878;
-      rise_capacitance_range (0.0180973, 0.0214878);
-      fall_capacitance : 0.0220975;
-      fall_capacitance_range (0.0184027, 0.0220975);
+      capacitance : 0.0204255;
+      rise_capacitance : 0.0214883;
+      rise_capacitance_range (0.0189079, 0.0214883);
+      fall_capacitance : 0.0193626;
+      fall_capacitance_range (0.0193626, 0.0220982);
       timing () {
         related_pin : "E";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.201655, 1.68598, 4.12385, 8.18696");
+          values ("0.198578, 0.8606, 2.105, 4.179");
         }
       }
       internal_power () {
         when : "!D[0]&!Q[0]&!D[1]&!Q[1]";
         rise_power (passive_POWER_4x1) {
           index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-          values ("7.32694e-05, -0.000530421, 0.00225968, 0.00696931");
+          values ("-3.78358e-05, -0.000530422, 0.00225968, 0.00696931");
         }
         fall_power (passive_POWER_4x1) {
           index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-          values ("0.0228339, 0.0225538, 0.0252599, 0.0298658");
+          values ("0.0229042, 0.0225539, 0.02526, 0.0298659");
         }
       }
       internal_power () {
         when : "D[0]&Q[0]&D[1]&Q[1]";
         rise_power (passive_POWER_4x1) {
           index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-          values ("0.00179153, 0.00120433, 0.00399093, 0.00870046");
+          values ("0.00168313, 0.00120433, 0.00399093, 0.00870046");
         }
         fall_power (passive_POWER_4x1) {
           index_1 ("0.0186, 0.3294, 1.263, 2.5074");
-          values ("0.021108, 0.0208253, 0.0235272, 0.0281328");
+          values ("0.0211759, 0.0208248, 0.0235268, 0.0281323");
         }
       }
     }

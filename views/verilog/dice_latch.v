@@ -20,11 +20,11 @@ module dice_latch (D, E, Q);
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.343274, 0.390171);
-    (posedge E => (Q : D)) = (0.31763, 0.343535);
-    $setuphold(negedge E, posedge D, 0.140747, -0.140253, notifier);
-    $setuphold(negedge E, negedge D, 0.167346, -0.166854, notifier);
-    $width(posedge E, 0.118611, 0, notifier);
+    (D => Q) = (0.342535, 0.390211);
+    (posedge E => (Q : D)) = (0.316786, 0.342767);
+    $setuphold(negedge E, posedge D, 0.140429, -0.139936, notifier);
+    $setuphold(negedge E, negedge D, 0.167266, -0.166774, notifier);
+    $width(posedge E, 0.11474, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -27,11 +27,11 @@ module reg1x2_bit0 (D, E, Q);
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.346281, 0.394767);
-    (posedge E => (Q : D)) = (0.32056, 0.347585);
-    $setuphold(negedge E, posedge D, 0.143217, -0.142723, notifier);
-    $setuphold(negedge E, negedge D, 0.170301, -0.169808, notifier);
-    $width(posedge E, 0.126814, 0, notifier);
+    (D => Q) = (0.345585, 0.394749);
+    (posedge E => (Q : D)) = (0.319749, 0.34689);
+    $setuphold(negedge E, posedge D, 0.142398, -0.141905, notifier);
+    $setuphold(negedge E, negedge D, 0.170706, -0.170214, notifier);
+    $width(posedge E, 0.123285, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -49,11 +49,11 @@ module reg1x2_bit1 (D, E, Q);
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.354811, 0.40353);
-    (posedge E => (Q : D)) = (0.326639, 0.354013);
-    $setuphold(negedge E, posedge D, 0.15211, -0.151616, notifier);
-    $setuphold(negedge E, negedge D, 0.178672, -0.178179, notifier);
-    $width(posedge E, 0.126814, 0, notifier);
+    (D => Q) = (0.354094, 0.403492);
+    (posedge E => (Q : D)) = (0.325943, 0.353285);
+    $setuphold(negedge E, posedge D, 0.151259, -0.150767, notifier);
+    $setuphold(negedge E, negedge D, 0.178569, -0.178078, notifier);
+    $width(posedge E, 0.123285, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -109,7 +109,7 @@ TSTEP = TMAX):
 | deck | largest step |
 |---|---|
 | delay, transition, output-arc power | 20 ps, and near each output edge faster than 200 ps a tenth of its 20 %-80 % time (below) |
-| setup, hold, min pulse width | 20 ps (10 ps in the decks that prove the figures finished, section 6) |
+| setup, hold, min pulse width | 20 ps (10 ps in the decks that prove the figures finished, section 6); in a pulse-width probe, from the start of the pulse to 0.2 ns after E has closed, a breakpoint every 5 ps (2.5 ps in the proving decks) |
 | pin capacitance, input-pin power | 20 ps |
 
 Each PWL vertex of an input edge is a breakpoint: ngspice lands on it and
@@ -119,7 +119,18 @@ step inside an edge is tied to the edge itself (a fraction of a ps on the
 slow edges and in the cell's own response, where ngspice's truncation
 error control sets it.  The breakpoints before the settled-state checks
 (section 1) are the only others, besides those of the delay decks' second
-runs below.
+runs below and those of the pulse-width probes: a pulse-width probe is a
+race between the pulse's edges and the cell's own writing, and with the
+largest step alone bounding the step there, reg1x2's pulse width at typ,
+E slew 0.0186 ns, writing 1 (0.1171 ns) failed its proof (a pulse 1.71 ps
+wider did not store the data with every largest step halved; the views'
+run of `eslice::views reg1x2` on this machine).  Each pulse-width probe
+therefore carries breakpoints a quarter of the largest step apart from
+the start of its pulse to 0.2 ns after E has closed (halved with the
+largest step in the proving decks); with them, dice_latch's pulse widths
+at E slew 0.0186 ns moved from 0.114057 to 0.11474 ns (typ) and from
+0.181293 to 0.183051 ns (slow), the rest not at all (`eslice::views
+dice_latch`, both corners, before and after).
 
 The setup, hold and pulse-width step was chosen by simulation (typ,
 dice_latch, the searches of char/experiments.py on a few slew pairs,

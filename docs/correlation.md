@@ -10,7 +10,7 @@ characterizer's tables (points of the kit's own indices; eslice
 specification, section 9).  sg13g2_dlhq_1 and sg13g2_dfrbp_1 are never
 used here.
 
-Made by `make correlate` (typ corner, 271 s on this machine).
+Made by `make correlate` (typ corner, 335 s on this machine).
 
 Error = characterizer minus kit: in % of the kit's value for delays,
 transitions, pin capacitance (capacitance, rise and fall; the ends of
@@ -47,7 +47,7 @@ figure is measured is in characterization.md.
 | sg13g2_dlhrq_1 | internal power, input pins | 12 | -2.12 fJ | 2.98 fJ | 5.55 fJ | none set | - |
 | sg13g2_dlhrq_1 | internal power, output-switching events | 64 | -15.43 % | 15.43 % | 24.79 % | none set | - |
 | sg13g2_dlhrq_1 | leakage | 6 | -4.80 % | 5.56 % | 9.37 % | max within 5 % | no |
-| sg13g2_dlhrq_1 | min_pulse_width | 4 | +16.17 ps | 18.53 ps | 40.82 ps | max within 10 ps | no |
+| sg13g2_dlhrq_1 | min_pulse_width | 4 | +16.09 ps | 18.62 ps | 40.82 ps | max within 10 ps | no |
 | sg13g2_dlhrq_1 | pin capacitance | 6 | +6.00 % | 8.58 % | 30.15 % | max within 5 % | no |
 | sg13g2_dlhrq_1 | pin capacitance ranges | 8 | -2.61 % | 10.15 % | 30.15 % | max within 5 % | no |
 | sg13g2_dlhrq_1 | setup | 32 | -18.10 ps | 18.70 ps | 91.25 ps | max within 10 ps | no |

@@ -144,25 +144,25 @@ on both pins (index points of the kit's tables).
 | figure | corner | dice_latch | sg13g2_dlhq_1 | sg13g2_dfrbp_1 |
 |---|---|---|---|---|
 | area (um2) |  | 73.18 | 30.84 | 52.62 |
-| leakage (pW, cell mean) | typ | 361.3 | 368.5 | 567.0 |
-| E/GATE/CLK -> Q, rise / fall (ns) | typ | 0.318 / 0.343 | 0.261 / 0.252 | 0.292 / 0.258 |
-| D -> Q transparent, rise / fall (ns) | typ | 0.344 / 0.390 | 0.287 / 0.248 | - |
-| setup, D rise / fall (ns) | typ | 0.158 / 0.200 | 0.103 / 0.046 | 0.112 / 0.115 |
-| hold, D rise / fall (ns) | typ | -0.140 / -0.168 | -0.095 / -0.037 | -0.056 / -0.032 |
-| input capacitance D, E/GATE/CLK (pF) | typ | 0.0119, 0.0123 | 0.0023, 0.0023 | 0.0015, 0.0028 |
-| leakage (pW, cell mean) | slow | 2087.3 | 1700.6 | 2633.7 |
-| E/GATE/CLK -> Q, rise / fall (ns) | slow | 0.510 / 0.565 | 0.404 / 0.400 | 0.453 / 0.412 |
-| D -> Q transparent, rise / fall (ns) | slow | 0.556 / 0.639 | 0.444 / 0.391 | - |
-| setup, D rise / fall (ns) | slow | 0.255 / 0.325 | 0.159 / 0.076 | 0.188 / 0.183 |
-| hold, D rise / fall (ns) | slow | -0.224 / -0.270 | -0.147 / -0.061 | -0.093 / -0.046 |
-| input capacitance D, E/GATE/CLK (pF) | slow | 0.0117, 0.0120 | 0.0021, 0.0021 | 0.0015, 0.0026 |
+| leakage (pW, cell mean) | typ | 386.5 | 368.5 | 567.0 |
+| E/GATE/CLK -> Q, rise / fall (ns) | typ | 0.317 / 0.343 | 0.261 / 0.252 | 0.292 / 0.258 |
+| D -> Q transparent, rise / fall (ns) | typ | 0.343 / 0.390 | 0.287 / 0.248 | - |
+| setup, D rise / fall (ns) | typ | 0.140 / 0.167 | 0.103 / 0.046 | 0.112 / 0.115 |
+| hold, D rise / fall (ns) | typ | -0.140 / -0.167 | -0.095 / -0.037 | -0.056 / -0.032 |
+| input capacitance D, E/GATE/CLK (pF) | typ | 0.0096, 0.0103 | 0.0023, 0.0023 | 0.0015, 0.0028 |
+| leakage (pW, cell mean) | slow | 2091.9 | 1700.6 | 2633.7 |
+| E/GATE/CLK -> Q, rise / fall (ns) | slow | 0.509 / 0.564 | 0.404 / 0.400 | 0.453 / 0.412 |
+| D -> Q transparent, rise / fall (ns) | slow | 0.555 / 0.639 | 0.444 / 0.391 | - |
+| setup, D rise / fall (ns) | slow | 0.225 / 0.264 | 0.159 / 0.076 | 0.188 / 0.183 |
+| hold, D rise / fall (ns) | slow | -0.225 / -0.264 | -0.147 / -0.061 | -0.093 / -0.046 |
+| input capacitance D, E/GATE/CLK (pF) | slow | 0.0093, 0.0100 | 0.0021, 0.0021 | 0.0015, 0.0026 |
 
 What the figures say: the hardened latch is 2.4 times the area of the kit's
 latch and 1.4 times that of its flip-flop; its enable-to-Q and D-to-Q
-delays are 20 to 58 % longer than dlhq_1's at typ (most on D to Q falling)
-and 25 to 63 % longer at slow (most on D to Q falling); its leakage is 2 %
-below dlhq_1's at typ and 23 % above it at slow; its D and E pins load
-their drivers 5.2 and 5.4 times as much as dlhq_1's D and GATE at typ,
+delays are 19 to 58 % longer than dlhq_1's at typ (most on D to Q falling)
+and 25 to 63 % longer at slow (most on D to Q falling); its leakage is 5 %
+above dlhq_1's at typ and 23 % above it at slow; its D and E pins load
+their drivers 4.2 and 4.5 times as much as dlhq_1's D and GATE at typ,
 because each of the four storage nodes has its own data and enable inputs.
 <!-- end datasheet -->
 

@@ -93,7 +93,7 @@ section 9 in brackets.
 | transition [2 % mean] | sg13g2_dlhrq_1 | -2.32 % mean, 7.14 % greatest (sg13g2_dlhr_1: -1.59 % mean, met) | largest at the least load: Q rising at 0.0186 ns and 0.001 pF takes 20.6 ps against the kit's 22.2 ps; the characterizer's value is within 0.2 ps of a run with a 1 ps largest step, while its own runs with a plain 10 ps step gave 22.6 ps, so the kit's values may carry a coarser step; not established |
 | setup [10 ps] | both | 16.3 and 18.7 ps mean magnitude, 83.3 and 91.3 ps greatest (characterizer below the kit) | the characterizer judges the state the cell settles in (section 9); the kit's setup lies 5 to 90 ps before the boundary at which that state flips, by most where E's slew is slow (D slew 0.0186 ns, E slew 2.5074 ns), and no single push-out criterion reproduces it (docs/characterization.md, section 6) |
 | hold [10 ps] | both | 9.1 and 8.7 ps mean magnitude, 20.4 and 19.0 ps greatest | as for setup: the kit's hold lies up to 28 ps on the far side of the flip, the characterizer's at Q's first glitch through 50 % |
-| min_pulse_width [10 ps] | both | +20.0 ps at E slew 1.263 ns and +40.8 ps at 2.5074 ns, on both cells (met at 0.51636 ns, +8.5 ps, and at 0.0186 ns, -4.7 and -7.8 ps) | the characterizer's pulse reaches full swing at the pin (eslice specification, section 9): its linear ramps of slew S, the kit's convention here, take S / 0.6 to reach VDD (docs/characterization.md, section 7), while the kit's widths at these slews are 1 % less, 1.650 x S: a pulse that stops just short of VDD |
+| min_pulse_width [10 ps] | both | +20.0 ps at E slew 1.263 ns and +40.8 ps at 2.5074 ns, on both cells (met at 0.51636 ns, +8.5 ps, and at 0.0186 ns, -5.05 and -7.83 ps) | the characterizer's pulse reaches full swing at the pin (eslice specification, section 9): its linear ramps of slew S, the kit's convention here, take S / 0.6 to reach VDD (docs/characterization.md, section 7), while the kit's widths at these slews are 1 % less, 1.650 x S: a pulse that stops just short of VDD |
 | pin capacitance [5 %] | both | capacitance, rise and fall: +6.0 and +7.2 % mean, 30.2 and 31.8 % greatest; the range ends: 10.2 and 8.6 % mean magnitude, the same greatest | fall_capacitance of GATE, the least falling GATE edge, is 30 and 32 % above the kit's, which lies below every falling GATE edge measured with RESET_B high (the kit's GATE fall range is wider than any state with RESET_B high gives here); rise_capacitance (the greatest rising edge) is within -2.1 to +3.6 % of the kit's on every pin and fall_capacitance of D within 3.1 %; the rise ranges lie 5 to 11 % below the kit's (docs/characterization.md, section 9) |
 | leakage [5 %] | both | 5.2 and 5.6 % mean magnitude, 5.9 and 9.4 % greatest (characterizer below the kit) | model or netlist difference not found; the characterizer counts the power of every source, inputs held high included |
 

@@ -248,19 +248,19 @@ test tile-5.1 {two builds of the design's layout give byte-identical views; the 
     foreach cell {dice_latch reg1x2} {
         set keep [file join [temporaryDirectory] first $cell]
         set again [glob -nocomplain -directory $keep -tails -type f *.stamp]
-        set skip {}
+        set restored {}
         foreach st $again {
-            lappend skip $st {*}[dict get [string trim [eslice::slurp [file join $keep $st]]] files]
+            lappend restored $st {*}[dict get [string trim [eslice::slurp [file join $keep $st]]] files]
         }
         set a [dict get $::tile_first $cell]
         set b [tile_views $cell]
         foreach f [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
-            if {$f in $skip} continue
+            if {$f in $restored} continue
             if {![dict exists $a $f] || ![dict exists $b $f] || [dict get $a $f] ne [dict get $b $f]} {
                 lappend diff $cell/$f
             }
         }
-        foreach f $skip {
+        foreach f $restored {
             file mkdir [file dirname [file join $::etest::root build $cell $f]]
             file copy -force [file join $keep $f] [file join $::etest::root build $cell $f]
             incr kept

@@ -170,7 +170,7 @@ proc ::leaft_stale {} {
         set b [file join $eslice::root build dice_latch]
         set old [file join $eslice::root build old]
         file mkdir $old
-        foreach f {ext ext.stamp dice_latch.cdl cdl.stamp} {file copy [file join $b $f] $old}
+        foreach f {ext ext.stamp dice_latch.cdl dice_latch.spice cdl.stamp} {file copy [file join $b $f] $old}
     } good]
     ::etest::patch $dir F8_x1_output_wire_cut.patch
     set r2 [::etest::magic $dir {
@@ -204,10 +204,10 @@ test leaf-5.2 {a rebuilt leaf leaves only its layout and description: the earlie
     list [dict get $r2 code] $files
 } -result {0 {cell.dict dice_latch.gds dice_latch.mag}}
 
-test leaf-5.3 {7.2 and 7.3 after a rebuild without views: FAIL, no view; then FAIL, stale} -body {
+test leaf-5.3 {7.2 and 7.3 after a rebuild without views: FAIL, no view; then the stale extraction refused, the KLayout deck (on the GDS) finds the damage} -body {
     lassign [::leaft_stale] - r2
     set out [dict get $r2 out]
     list [::leaft_lines $out 7.2] [::leaft_lines $out 7.3]
-} -result {{FAIL {cannot run: no ext view of dice_latch (no stamp build/dice_latch/ext.stamp): run eslice::views dice_latch} FAIL {cannot run: the ext view of dice_latch is stale: build/dice_latch/dice_latch.mag changed since the view was made; run eslice::views dice_latch}} {FAIL {cannot run: no ext view of dice_latch (no stamp build/dice_latch/ext.stamp): run eslice::views dice_latch} FAIL {cannot run: the ext view of dice_latch is stale: build/dice_latch/dice_latch.mag changed since the view was made; run eslice::views dice_latch}}}
+} -result {{FAIL {netgen: cannot run: no ext view of dice_latch (no stamp build/dice_latch/ext.stamp): run eslice::views dice_latch; klayout: cannot run: no cdl view of dice_latch (no stamp build/dice_latch/cdl.stamp): run eslice::views dice_latch; port order of the layout: no ext view of dice_latch (no stamp build/dice_latch/ext.stamp): run eslice::views dice_latch; port order of the SPICE netlist: no cdl view of dice_latch (no stamp build/dice_latch/cdl.stamp): run eslice::views dice_latch; port order of the CDL: no cdl view of dice_latch (no stamp build/dice_latch/cdl.stamp): run eslice::views dice_latch} FAIL {netgen: cannot run: the ext view of dice_latch is stale: build/dice_latch/dice_latch.mag changed since the view was made; run eslice::views dice_latch; klayout: netlists do not match (dice_latch: devices 6, nets 4, pins 0 not matched); port order of the layout: the ext view of dice_latch is stale: build/dice_latch/dice_latch.mag changed since the view was made; run eslice::views dice_latch}} {FAIL {cannot run: no ext view of dice_latch (no stamp build/dice_latch/ext.stamp): run eslice::views dice_latch} FAIL {cannot run: the ext view of dice_latch is stale: build/dice_latch/dice_latch.mag changed since the view was made; run eslice::views dice_latch}}}
 
 cleanupTests

@@ -229,7 +229,7 @@ test lvs-1.12 {7.2 with the SPICE netlist missing: FAIL, netgen's part cannot ru
     set f [::lvst::figure [dict get $r out]]
     list [::etest::verdict [dict get $r out] 7.2] [::lvst::part $f netgen] [::lvst::part $f klayout] \
         [::lvst::part $f port]
-} -result {FAIL {netgen: cannot run: the cdl view of dice_latch lacks its file build/dice_latch/dice_latch.spice} {klayout match, 1 circuit} {port order: the cdl view of dice_latch lacks its file build/dice_latch/dice_latch.spice}}
+} -result {FAIL {netgen: cannot run: the cdl view of dice_latch lacks its file build/dice_latch/dice_latch.spice} {klayout match, 1 circuit} {port order of the SPICE netlist: the cdl view of dice_latch lacks its file build/dice_latch/dice_latch.spice}}
 
 # ---------------------------------------------------------------------------
 # lvs-2: the report parser (fixtures made by netgen, see tests/cases/lvs/README)

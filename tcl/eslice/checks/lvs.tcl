@@ -583,7 +583,7 @@ proc eslice::checks::lvs {cell desc} {
                 [string range $f [string length $dir/] end]
             eslice::lvs::subckt_ports $f $cell
         } got]} {
-            lappend parts "port order: $got"
+            lappend parts "port order of the $what: $got"
             set pass 0
             continue
         }

@@ -22,17 +22,28 @@ holds `ihp-sg13g2`; the project sets `PDK=ihp-sg13g2` itself):
     make        # the main job on the default design: one verdict line per check
     make test   # the tests (tcltest inside Magic); ends with "N passed, N failed"
 
-`make` builds dice_latch (`-wn 0.30 -wp 0.45`) and every view, its checks
-and those of its 2x2 abutment array, the macro reg1x2 with its views and
-checks, and the block with its DRC, LVS and STA at typ and slow.  It prints
-one line per check (`ID NAME CELL PASS|FAIL FIGURE`) and exits non-zero
-when any fails.  CI (`.ci/run`) installs the Debian packages it uses, runs
-`make test` and prints `UNMET.md`.
+`make` builds dice_latch (`-wn 0.30 -wp 0.45`) with every view, runs its
+checks 7.1 to 7.10 (7.1 also on its 2x2 abutment array), builds the macro
+reg1x2 with its views and runs its checks 7.1 to 7.8, then builds the
+block and runs 7.11 on it (six lines: the SDC and corners, DRC, the kit's
+antenna rules, KLayout LVS, STA at typ and at slow).  It prints one line
+per check (`ID NAME CELL PASS|FAIL FIGURE`), draws a PNG of each cell
+under `build/`, and exits non-zero when any check fails.  `make test`
+builds the same design from source and runs every one of those checks on
+it (tests/25_signoff.test asserts each line), then the tests of each check
+with its planted cases.  CI (`.ci/run`) installs the Debian packages it
+uses, runs `make test`, prints `UNMET.md` and the CI time (check 7.12).
+
+Two more targets, not run by CI:
+
+    make docs       # the datasheet section of docs/dice_latch.md and the PNGs in docs/
+    make correlate  # the characterizer on two kit latches: docs/correlation.md
 
 Tools used where they lie: Magic 8.3, netgen 1.5, ngspice 45, xschem 3.4,
 KLayout 0.30 with its Python module (`$PYTHON_EXE`), Icarus Verilog, OpenSTA
 (`sta`), OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`), the kit
-ihp-sg13g2 under `$PDK_ROOT`, tcllib (json), GNU patch.
+ihp-sg13g2 under `$PDK_ROOT`, tcllib (json), GNU patch, coreutils
+`timeout`.
 
 ## Inside Magic
 
@@ -48,8 +59,19 @@ ihp-sg13g2 under `$PDK_ROOT`, tcllib (json), GNU patch.
     eslice::check reg1x2
 
 Outputs go to `build/<cell>/`, written under a temporary name and renamed
-only when complete; a refused call (a bad option names the option, the
-value and the limit) leaves earlier outputs untouched.
+only when complete.  Cell names must be identifiers and numbers finite; a
+refused call (a bad option names the option, the value and the limit)
+leaves nothing behind and earlier outputs untouched.  `eslice::leaf` and
+`eslice::tile` clear the views of an earlier build of that cell.  Each
+view records the files it was made from (`build/<cell>/<view>.stamp`,
+with their md5); a check refuses a view whose sources have changed since.
+Two builds of the design give byte-identical views (layout, extraction,
+CDL, LEF, Liberty, Verilog).
+
+Every external tool run (magic, netgen, ngspice, klayout, sta, openroad,
+make, the Python scripts) has a time bound of 10 times the longest run of
+its kind measured here, at least 300 s (`tcl/eslice/bounds.tab`); a run
+past it is a FAIL naming the tool.  No result depends on the bound.
 
 ## Where things are
 
@@ -60,22 +82,24 @@ value and the limit) leaves earlier outputs untouched.
     tcl/eslice/block.tcl         the OpenROAD block builder
     tcl/eslice/views/            ext, CDL, LEF, Liberty, Verilog writers
     tcl/eslice/checks/           one file per check, each failing closed
+    tcl/eslice/bounds.tab        the time bound of each kind of external run
     schematics/                  xschem schematics (the source of the CDL)
     char/                        the ngspice characterizer behind the Liberty
+                                 (docs/characterization.md), and its correlation
+                                 with the kit (docs/correlation.md)
     bench/                       SPICE benches of the checks (vectors, re-simulation)
-    scripts/                     KLayout Python (DRC array, XOR, LEF pins, spacing), main job
+    scripts/                     KLayout Python (DRC array, XOR, LEF pins, spacing,
+                                 LVS verdict, pictures), main job, datasheet
     flow/block/                  the block: Verilog, config.mk, SDC, PDN, macro placement
-    views/{cdl,lef,lib,verilog}/ committed views, named like the kit's
+    views/{cdl,spice,lef,lib,verilog}/
+                                 committed views, named like the kit's: CDL with M
+                                 device cards (the kit's KLayout LVS), the same
+                                 schematic as a SPICE netlist with X calls (netgen)
+    docs/                        datasheets (dice_latch.md, reg1x2.md), pictures,
+                                 characterization.md, correlation.md
     tests/                       tcltest files; tests/cases/ inputs the project writes,
                                  tests/cases/faults/ the planted faults (patches)
 
 ## CI time
 
-`.ci/run` on a clean clone of main with an empty HOME, on this machine
-with its processes held to 2 cores (`git clone` into a new folder, then
-`HOME=<empty folder> taskset -c 0,1 bash .ci/run`): 359 tests passed, 0
-failed, wall time 13 min 53 s, within the 60 minutes of eslice
-specification, section 7.12 (CI fails itself past them:
-`scripts/ci_time.sh`).  Separate runs here put the largest parts at about
-1.5 min (characterization of dice_latch at both corners), 3 min
-(reg1x2) and 3 min (the block flow with its DRC, LVS and STA).
+@CITIME@

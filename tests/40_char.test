@@ -15,8 +15,10 @@
 #   char-4  what it writes: the edge tables in readable units, the thinned
 #           edges within their stated tolerance, the Liberty entries of
 #           section 9 in the committed views
-#   char-5  the committed correlation report (docs/correlation.md) is the
-#           one a run makes now
+#
+# The correlation report (docs/correlation.md) is made by `make correlate`
+# (the characterizer on two kit latches at typ; 335 s on this machine),
+# which CI does not run: UNMET.md lists that.
 #
 # Test inputs: tests/cases/char/bad_*.spice (netlists the characterizer
 # must refuse) and the patches tests/cases/char/*.patch (deliberate test
@@ -503,17 +505,5 @@ foreach {id cell corner} {
         lrange [split [string map {" " ""} $v] ,] 1 end
     } -result {0.8606 2.105 4.179}
 }
-
-# ---------------------------------------------------------------------------
-# char-5: the correlation report
-# ---------------------------------------------------------------------------
-
-test char-5.1 {a run of the correlation gives the committed docs/correlation.md} -body {
-    set log [file join $::t40::work correlate.log]
-    set code [eslice::run $log -ok {0 1} [eslice::tool python3] \
-        [file join $::t40::root char correlate.py] --workdir [file join $::t40::work correlate] \
-        --compare [file join $::t40::root docs correlation.md]]
-    list $code [regexp -line {^correlate: \d+ table kinds} [eslice::slurp $log]]
-} -result {0 1}
 
 cleanupTests

@@ -115,6 +115,7 @@ kit's, input pins within 3 fJ mean).
 |---|---|
 | a swap of E->Q rise_power and fall_power, and of D's rise_capacitance and fall_capacitance, caught by the independent benches | the two values of each pair lie 2 % (E->Q power) and 1.3 % (D capacitance) apart, closer than the benches of tests/41_libsim.test and the characterizer agree (3 % and 2 % tolerances, set from measured spreads); every other rise/fall pair is caught |
 | each Liberty table compared with the independent benches at every index point | tests/41_libsim.test compares delays, transitions and output-arc power at the least slew with the least and the greatest load, setup, hold and pulse width at the least slews, pin capacitance and input-pin power at every slew (reg1x2: at the least and the greatest); the other points of the delay, transition, constraint and output-power tables are compared with an independent simulation only where check 7.6 re-simulates its one arc |
+| the correlation report re-made in CI | `make correlate` (the characterizer on sg13g2_dlhrq_1 and sg13g2_dlhr_1 at typ, 335 s on this machine) makes docs/correlation.md; CI does not run it, to stay within the 60 minutes of check 7.12, so a change of the characterizer reaches the report only when `make correlate` is run again |
 | the Verilog model's `$setuphold` and `$width` timing checks | Icarus Verilog ignores them, so no simulation here exercises them; 7.8 compares their values with the Liberty |
 
 ## Failing test cases kept as listed misses

@@ -286,7 +286,7 @@ test extsim-7.13 {an extracted netlist that makes ngspice warn fails 7.3, naming
     eslice::spit $f $text
     lassign [::t32::check $dir] v fig code
     list $v $code $fig
-} -match glob -result {FAIL 1 {cannot run: extsim (typ): unparsed line 1 of the ngspice log: Warning: Value of resistor r.xdut.rtest_z is too small, set to 1.000000e-12}}
+} -match glob -result {FAIL 1 {cannot run: extsim: ngspice reported: Warning: Value of resistor r.xdut.rtest_z is too small, set to 1.000000e-12 (log *extsim.log)}}
 
 test extsim-7.14 {a comparison of no samples, or without a corner, is an error, never all equal} -body {
     set a [catch {eslice::checks::extsim::judge [eslice::checks::extsim::compare {typ {} slow {}} {}] {typ slow}} e1]

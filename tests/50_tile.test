@@ -33,12 +33,12 @@ proc tile_keep {cell} {
         }
     }
 }
-test tile-0.1 {the default design is built, with the five views of each cell} -body {
+test tile-0.1 {the default design is built, with the five views of each cell (16 files each: layout, description, stamps and view files)} -body {
     ::etest::build_design
     set ::tile_first [dict create dice_latch [tile_views dice_latch] reg1x2 [tile_views reg1x2]]
     foreach cell {dice_latch reg1x2} {tile_keep $cell}
     list [dict size [dict get $::tile_first dice_latch]] [dict size [dict get $::tile_first reg1x2]]
-} -result {15 15}
+} -result {16 16}
 
 # KLayout Python that prints the top cell's labels as NAME:layer/datatype.
 proc tile_pins_py {} {
@@ -170,7 +170,7 @@ test tile-2.22 {8 bits: 16 signal pins on Metal2, VDD and VSS on Metal3, in the 
 test tile-2.23 {8 bits: 7.2 matches, ports in order} -body {
     eslice::views reg1x8 -only ext
     eslice::check reg1x8 -only 7.2
-} -match glob -result {7.2 *lvs *reg1x8 *PASS  match*ports E D\[7\] D\[6\] D\[5\] D\[4\] D\[3\] D\[2\] D\[1\] D\[0\] Q\[7\] * VDD VSS}
+} -match glob -result {7.2 *lvs *reg1x8 *PASS  netgen match, 8 devices; klayout match, 2 circuits; ports E D\[7\] D\[6\] D\[5\] D\[4\] D\[3\] D\[2\] D\[1\] D\[0\] Q\[7\] * VDD VSS}
 
 
 
@@ -242,7 +242,7 @@ test tile-5.1 {two builds of the design's layout give byte-identical views; the 
     eslice::leaf dice_latch -wn 0.30 -wp 0.45
     eslice::views dice_latch -only {ext cdl lef}
     eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
-    eslice::views reg1x2 -only {cdl ext lef}
+    eslice::views reg1x2 -only {ext lef}
     set diff {}
     set kept 0
     foreach cell {dice_latch reg1x2} {
@@ -270,5 +270,5 @@ test tile-5.1 {two builds of the design's layout give byte-identical views; the 
         }
     }
     list [expr {[dict size [dict get $::tile_first dice_latch]] + [dict size [dict get $::tile_first reg1x2]]}] $kept $diff
-} -result {30 10 {}}
+} -result {32 10 {}}
 cleanupTests

@@ -113,8 +113,8 @@ kit's, input pins within 3 fJ mean).
 
 | item | reason |
 |---|---|
-| a swap of E->Q rise_power and fall_power, and of D's rise_capacitance and fall_capacitance, caught by the independent benches | the two values of each pair lie 2 % (E->Q power) and 1.3 % (D capacitance) apart, closer than the benches of tests/41_libsim.test and the characterizer agree (3 % and 2 % tolerances, set from measured spreads); every other rise/fall pair is caught |
-| each Liberty table compared with the independent benches at every index point | tests/41_libsim.test compares delays, transitions and output-arc power at the least slew with the least and the greatest load, setup, hold and pulse width at the least slews, pin capacitance and input-pin power at every slew (reg1x2: at the least and the greatest); the other points of the delay, transition, constraint and output-power tables are compared with an independent simulation only where check 7.6 re-simulates its one arc |
+| each Liberty table compared with the independent benches at every index point | tests/41_libsim.test compares delays, transitions and output-arc power at the least slew with the least and the greatest load, setup, hold and pulse width at the least slews, pin capacitance and input-pin power at every slew on dice_latch at typ and at the least and the greatest slew on dice_latch at slow and on reg1x2 (where the least and the greatest capacitance of every pin lie: every pin's edges grew with the slew on dice_latch at both corners); the other points of the delay, transition, constraint and output-power tables are compared with an independent simulation only where check 7.6 re-simulates its one arc, and the input-pin power of dice_latch at the two middle slews at slow not at all |
+| reg1x2's setup, hold, min_pulse_width, pin capacitance and input-pin power at the slow corner compared with the independent benches | tests/41_libsim.test compares every entry type of both bits of reg1x2 at typ and its delays, transitions, senses, edges, output-arc power and leakage at slow; every entry type of dice_latch, whose bits reg1x2 holds, at both corners; the slow constraint and input-pin benches of reg1x2 took a quarter of the file's ngspice time (96 of 381 s summed over the runs, two cores) and are left out to hold the file to about 6 minutes of CI |
 | the Verilog model's `$setuphold` and `$width` timing checks | Icarus Verilog ignores them, so no simulation here exercises them; 7.8 compares their values with the Liberty |
 
 ## Failing test cases kept as listed misses

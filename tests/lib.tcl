@@ -119,8 +119,9 @@ proc ::etest::build_design {} {
     }
     # The Liberty (and from it the Verilog) of dice_latch is written by a
     # Magic process of its own while this one builds reg1x2 and writes its
-    # views: the two characterizations share the machine's cores, each
-    # filling the other's pauses between rounds.  Each writes only its own
+    # views: the two characterizations share the machine's cores.  In the
+    # two CI runs measured (README, CI time) this build took 1771 s side by
+    # side and 1772 s one after the other.  Each writes only its own
     # cell's views (staging folders named by process), and two builds give
     # the same bytes either way (tests/36_views.test, views-1.2 and 1.5).
     if {[catch {

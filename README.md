@@ -102,4 +102,26 @@ past it is a FAIL naming the tool.  No result depends on the bound.
 
 ## CI time
 
-@CITIME@
+`.ci/run` on a clean clone of main at commit 9fb7425 with an empty HOME,
+on this machine with its processes held to 2 cores (`git clone` into a
+new folder, then `HOME=<empty folder> taskset -c 0,1 bash .ci/run`): 716
+tests passed, 0 failed, wall time 55 min 31 s, within the 60 minutes of
+eslice specification, section 7.12 (CI fails itself past them:
+`scripts/ci_time.sh`).  Other work ran on the machine's other cores
+during that run.  The commit that added this section changed, besides
+it, only a comment of tests/lib.tcl and the eslice_char.py row of
+tcl/eslice/bounds.tab (a time bound, on which no result depends); CI was
+not run again after it.
+
+Where the time went in that run (tests/all.tcl prints a `TIME` line for
+each test file and for each test of 30 s or more): the first sign-off
+test, which builds the default design and checks dice_latch, 1771 s,
+nearly all of it the characterization (dice_latch 916 s and reg1x2
+1730 s, run at the same time on the two cores, each with its typ and slow
+corners); the block's flow and its checks 179 s; the test files 30_drc
+159 s, 31_lvs 176 s, 34_resim 139 s, 40_char 137 s, 41_libsim 177 s,
+60_block 199 s, and under 75 s each for the rest.  An earlier run of the
+same tests with the two characterizations one after the other (`.ci/run`
+on 2 cores at commit 1cf3e49, before the fixes of six tests) took 1772 s
+for the same first test: running them side by side gained nothing
+measurable.

@@ -116,6 +116,7 @@ kit's, input pins within 3 fJ mean).
 | each Liberty table compared with the independent benches at every index point | tests/41_libsim.test compares delays, transitions and output-arc power at the least slew with the least and the greatest load, setup, hold and pulse width at the least slews, pin capacitance and input-pin power at every slew on dice_latch at typ and at the least and the greatest slew on dice_latch at slow and on reg1x2 (where the least and the greatest capacitance of every pin lie: every pin's edges grew with the slew on dice_latch at both corners); the other points of the delay, transition, constraint and output-power tables are compared with an independent simulation only where check 7.6 re-simulates its one arc, and the input-pin power of dice_latch at the two middle slews at slow not at all |
 | reg1x2's setup, hold, min_pulse_width, pin capacitance and input-pin power at the slow corner compared with the independent benches | tests/41_libsim.test compares every entry type of both bits of reg1x2 at typ and its delays, transitions, senses, edges, output-arc power and leakage at slow; every entry type of dice_latch, whose bits reg1x2 holds, at both corners; the slow constraint and input-pin benches of reg1x2 took a quarter of the file's ngspice time (96 of 381 s summed over the runs, two cores) and are left out to hold the file to about 6 minutes of CI |
 | the correlation report re-made in CI | `make correlate` (the characterizer on sg13g2_dlhrq_1 and sg13g2_dlhr_1 at typ, 335 s on this machine) makes docs/correlation.md; CI does not run it, to stay within the 60 minutes of check 7.12, so a change of the characterizer reaches the report only when `make correlate` is run again |
+| the characterizer's pin capacitance at the least slew against a finer step | at the 0.0186 ns slew every pin's least edges in the committed Liberty lie 1.0 to 1.25 % below the independent benches of tests/41_libsim.test (dice_latch D fall_capacitance 0.0088608 against 0.0089681 pF at typ, -1.20 %; -1.24 % at slow; reg1x2 D[1] -1.21 and -1.25 %), within the test's 2 % tolerance; at the greatest slew they agree within 0.05 %.  The bench with breakpoints every slew / 40 inside each edge; without them it reads 0.6 % low at a 1 ps step and 1.5 % low at 2 ps, so the characterizer's step inside its fastest edges is the likely cause (docs/characterization.md, section 4, says a fraction of a ps); not yet measured in the characterizer itself |
 | the Verilog model's `$setuphold` and `$width` timing checks | Icarus Verilog ignores them, so no simulation here exercises them; 7.8 compares their values with the Liberty |
 
 ## Failing test cases kept as listed misses

@@ -108,10 +108,10 @@ new folder, then `HOME=<empty folder> taskset -c 0,1 bash .ci/run`): 716
 tests passed, 0 failed, wall time 55 min 31 s, within the 60 minutes of
 eslice specification, section 7.12 (CI fails itself past them:
 `scripts/ci_time.sh`).  Other work ran on the machine's other cores
-during that run.  The commit that added this section changed, besides
-it, only a comment of tests/lib.tcl and the eslice_char.py row of
-tcl/eslice/bounds.tab (a time bound, on which no result depends); CI was
-not run again after it.
+during that run.  The commits after 9fb7425 change only this README, a
+comment of tests/lib.tcl, UNMET.md and the eslice_char.py row of
+tcl/eslice/bounds.tab (a time bound, on which no result depends); no
+later CI run is recorded here.
 
 Where the time went in that run (tests/all.tcl prints a `TIME` line for
 each test file and for each test of 30 s or more): the first sign-off

@@ -73,11 +73,6 @@ test harness-0.12 {the whole-log reader of checks 7.3 and 7.6 reads a real run w
         [catch {eslice::ngspice_log harness $bad {td vb}} m] [string match {harness: unparsed line * of the ngspice log: td *} $m]
 } -result {1 1 1 1}
 
-test harness-0.13 {views written by a Magic process of their own (the default design's Liberty, tests/lib.tcl): a run that fails is an error naming the cell and the reason} -body {
-    set h [::etest::views_start no_such_cell {liberty}]
-    list [catch {::etest::views_wait $h} m] [string match "views liberty of no_such_cell: eslice: cell 'no_such_cell' has not been built *" $m]
-} -result {1 1}
-
 test harness-0.9 {-env reaches the child after an earlier run too} -body {
     set log [file join [eslice::builddir tests] env2.log]
     eslice::run $log sh -c {echo first}

@@ -21,15 +21,18 @@ proc tile_views {cell} {
 # both cells): their md5 for tile-5.1, and a copy of the files of the
 # Liberty and Verilog views, which tile-5.1 puts back after its layout
 # rebuild.
+# ::tile_kept(CELL) lists the files kept (relative to build/CELL).
 proc tile_keep {cell} {
     set d [file join $::etest::root build $cell]
     set keep [file join [temporaryDirectory] first $cell]
     file delete -force $keep
+    set ::tile_kept($cell) {}
     foreach view {liberty verilog} {
         set st [string trim [eslice::slurp [file join $d $view.stamp]]]
         foreach f [list $view.stamp {*}[dict get $st files]] {
             file mkdir [file dirname [file join $keep $f]]
             file copy -force [file join $d $f] [file join $keep $f]
+            lappend ::tile_kept($cell) $f
         }
     }
 }
@@ -247,11 +250,7 @@ test tile-5.1 {two builds of the design's layout give byte-identical views; the 
     set kept 0
     foreach cell {dice_latch reg1x2} {
         set keep [file join [temporaryDirectory] first $cell]
-        set again [glob -nocomplain -directory $keep -tails -type f *.stamp]
-        set restored {}
-        foreach st $again {
-            lappend restored $st {*}[dict get [string trim [eslice::slurp [file join $keep $st]]] files]
-        }
+        set restored $::tile_kept($cell)
         set a [dict get $::tile_first $cell]
         set b [tile_views $cell]
         foreach f [lsort -unique [concat [dict keys $a] [dict keys $b]]] {

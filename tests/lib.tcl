@@ -117,82 +117,16 @@ proc ::etest::build_design {} {
         }
         return
     }
-    # The Liberty (and from it the Verilog) of dice_latch is written by a
-    # Magic process of its own while this one builds reg1x2 and writes its
-    # views: the two characterizations share the machine's cores.  In the
-    # two CI runs measured (README, CI time) this build took 1771 s side by
-    # side and 1772 s one after the other.  Each writes only its own
-    # cell's views (staging folders named by process), and two builds give
-    # the same bytes either way (tests/36_views.test, views-1.2 and 1.5).
     if {[catch {
         eslice::leaf dice_latch -wn 0.30 -wp 0.45
-        eslice::views dice_latch -only {ext cdl lef}
-        set bg [::etest::views_start dice_latch {liberty verilog}]
-        set fg [catch {
-            eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
-            eslice::views reg1x2
-        } ferr]
-        ::etest::views_wait $bg
-        if {$fg} {error $ferr}
+        eslice::views dice_latch
+        eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
+        eslice::views reg1x2
     } err]} {
         set built $err
         error "the default design did not build: $err"
     }
     set built ok
-}
-
-# `eslice::views CELL -only VIEWS` in a Magic process of its own, started
-# now (its output in build/tests/views_CELL.log; the channel is opened for
-# writing only so that the output can go to the file, and nothing is
-# written to it); returns the handle that
-# ::etest::views_wait takes.  Its bound is that of a characterization plus
-# that of a Magic run (tcl/eslice/bounds.tab): a run past it is ended and
-# ::etest::views_wait fails naming magic.
-proc ::etest::views_start {cell views} {
-    variable root
-    set dir [file join $root build tests]
-    file mkdir $dir
-    set script [file join $dir views_$cell.tcl]
-    set log [file join $dir views_$cell.log]
-    eslice::spit $script [string map [list @TCL@ [list [file join $root tcl]] @CELL@ $cell @VIEWS@ [list $views]] {
-if {[catch {
-    lappend auto_path @TCL@
-    package require eslice
-    eslice::views @CELL@ -only @VIEWS@
-} err]} {
-    puts "ESLICE-ERROR: [lindex [split $err \n] 0]"
-    exit 1
-}
-puts "ESLICE-DONE"
-exit 0
-}]
-    set t [auto_execok timeout]
-    if {$t eq ""} {error "eslice: required tool 'timeout' (coreutils) is not on PATH"}
-    set secs [expr {[eslice::bound eslice_char.py] + [eslice::bound magic]}]
-    set ch [open |[list {*}$t --kill-after=$eslice::kill_after $secs [eslice::tool magic] \
-                       -dnull -noconsole -rcfile [::etest::magicrc] $script >& $log] w]
-    return [list $ch $log $cell $views $secs [eslice::clock_ms]]
-}
-
-# Wait for the run of ::etest::views_start; an error unless it exited 0
-# and said it was done.
-proc ::etest::views_wait {h} {
-    lassign $h ch log cell views secs t0
-    fconfigure $ch -blocking 1
-    set code [catch {close $ch} msg opts]
-    set status [eslice::exit_status $code $opts]
-    set out [expr {[file exists $log] ? [eslice::slurp $log] : ""}]
-    set dt [expr {([eslice::clock_ms] - $t0) / 1000.0}]
-    if {$status in {124 137} || ($status eq "" && $dt >= $secs - 0.5)} {
-        error "magic (views $views of $cell) ran past its bound of $secs s (log $log)"
-    }
-    if {[regexp -line {^ESLICE-ERROR: (.*)$} $out -> e]} {
-        error "views $views of $cell: $e (log $log)"
-    }
-    if {$status ne "0" || ![regexp -line {^ESLICE-DONE$} $out]} {
-        error "magic (views $views of $cell) exited [expr {$status eq {} ? {on a signal} : $status}] without finishing (log $log)"
-    }
-    return $dt
 }
 
 # The OpenROAD block around reg1x2, built once per test run.

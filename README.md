@@ -108,10 +108,12 @@ new folder, then `HOME=<empty folder> taskset -c 0,1 bash .ci/run`): 716
 tests passed, 0 failed, wall time 55 min 31 s, within the 60 minutes of
 eslice specification, section 7.12 (CI fails itself past them:
 `scripts/ci_time.sh`).  Other work ran on the machine's other cores
-during that run.  The commits after 9fb7425 change only this README, a
-comment of tests/lib.tcl, UNMET.md and the eslice_char.py row of
-tcl/eslice/bounds.tab (a time bound, on which no result depends); no
-later CI run is recorded here.
+during that run.  The commits after 9fb7425 change only this README,
+UNMET.md, the eslice_char.py row of tcl/eslice/bounds.tab (a time bound,
+on which no result depends), a simplification of tile-5.1's bookkeeping,
+and tests/lib.tcl, which builds the two characterizations one after the
+other again (as in the run at 1cf3e49 below; harness-0.13, the test of
+the side-by-side run, went with it); no later CI run is recorded here.
 
 Where the time went in that run (tests/all.tcl prints a `TIME` line for
 each test file and for each test of 30 s or more): the first sign-off
@@ -124,4 +126,4 @@ corners); the block's flow and its checks 179 s; the test files 30_drc
 same tests with the two characterizations one after the other (`.ci/run`
 on 2 cores at commit 1cf3e49, before the fixes of six tests) took 1772 s
 for the same first test: running them side by side gained nothing
-measurable.
+measurable, so the tests went back to the simpler order.

@@ -134,12 +134,19 @@ TMAX_PIN_NS = 0.020
 # own writing: with the largest step alone bounding the step there, the
 # pulse width of reg1x2 (typ, E slew 0.0186 ns, writing 1, 0.1171 ns) was
 # not finished (a pulse 1.71 ps wider did not store the data with every
-# largest step halved).  From the start of the pulse to MPW_WINDOW_NS after
-# E has closed, a pulse-width deck therefore has a breakpoint every
-# MPW_SPACING times its largest step (5 ps in the decks of a run, 2.5 ps in
-# those that prove the figures finished).
+# largest step halved).  Where the pulse's ramps are fast, each shorter
+# than MPW_FAST_RAMP_STEPS largest steps of a run's decks (of the kit's
+# constraint slews, 0.0186 ns alone: a 31 ps ramp), a pulse-width probe
+# therefore has a breakpoint every MPW_SPACING times the deck's largest
+# step (5 ps in the decks of a run, 2.5 ps in those that prove the figures
+# finished) from the start of its pulse to MPW_WINDOW_NS after E has
+# closed.  A slower ramp moves by at most a tenth of the swing in one
+# largest step, and the truncation error control follows it: breakpoints
+# there cost up to three quarters of a search's steps (reg1x2, typ, at the
+# 2.5074 ns slew: a window of 8.6 ns) and are not set.
 MPW_WINDOW_NS = 0.2
 MPW_SPACING = 0.25
+MPW_FAST_RAMP_STEPS = 10
 
 # Write wait: time (ns) with E high after D (or a re-opening E) has
 # settled, so that the latch holds D before the next event; every output

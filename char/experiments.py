@@ -934,11 +934,16 @@ class MpwSearch:
         c.reopen(b, tjs[-1])
         tq0, tq1 = tf_end, tp - b.pre(sE, True, False)
         b.marks.append(tq1 - chardefs.DAMP_LEAD_NS * NS)
-        # the step tied to the pulse: from its start to MPW_WINDOW_NS after
-        # E is closed, a breakpoint every MPW_SPACING of the deck's largest
-        # step (halved with it in the decks that prove the figure finished)
-        b.windows.append((tq1, e_low + chardefs.MPW_WINDOW_NS * NS,
-                          b.tmax * chardefs.MPW_SPACING * NS))
+        # a fast pulse's step tied to the pulse (chardefs.MPW_FAST_RAMP_STEPS):
+        # from its start to MPW_WINDOW_NS after E is closed, a breakpoint
+        # every MPW_SPACING of the deck's largest step (halved with it in the
+        # decks that prove the figure finished); whether the pulse is fast
+        # is judged on the run's largest step, so that the proving decks
+        # hold the same windows
+        ramp = sE / 0.6
+        if ramp < chardefs.MPW_FAST_RAMP_STEPS * chardefs.TMAX_SEARCH_NS * c.step_scale * NS:
+            b.windows.append((tq1, e_low + chardefs.MPW_WINDOW_NS * NS,
+                              b.tmax * chardefs.MPW_SPACING * NS))
 
         def ev(t, cols, tjs=tjs, tq0=tq0, tq1=tq1):
             for i in range(nb):

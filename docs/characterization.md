@@ -109,7 +109,7 @@ TSTEP = TMAX):
 | deck | largest step |
 |---|---|
 | delay, transition, output-arc power | 20 ps, and near each output edge faster than 200 ps a tenth of its 20 %-80 % time (below) |
-| setup, hold, min pulse width | 20 ps (10 ps in the decks that prove the figures finished, section 6); in a pulse-width probe, from the start of the pulse to 0.2 ns after E has closed, a breakpoint every 5 ps (2.5 ps in the proving decks) |
+| setup, hold, min pulse width | 20 ps (10 ps in the decks that prove the figures finished, section 6); in a pulse-width probe whose ramps are each shorter than ten largest steps (0.2 ns: of the constraint slews, 0.0186 ns alone), from the start of the pulse to 0.2 ns after E has closed, a breakpoint every 5 ps (2.5 ps in the proving decks) |
 | pin capacitance, input-pin power | 20 ps |
 
 Each PWL vertex of an input edge is a breakpoint: ngspice lands on it and
@@ -130,7 +130,17 @@ the start of its pulse to 0.2 ns after E has closed (halved with the
 largest step in the proving decks); with them, dice_latch's pulse widths
 at E slew 0.0186 ns moved from 0.114057 to 0.11474 ns (typ) and from
 0.181293 to 0.183051 ns (slow), the rest not at all (`eslice::views
-dice_latch`, both corners, before and after).
+dice_latch`, both corners, before and after).  Only pulses of fast ramps
+carry them, each ramp shorter than ten largest steps (of the constraint
+slews, 0.0186 ns alone, a 31 ps ramp): a slower ramp moves by at most a
+tenth of the swing in one largest step, and on such pulses the
+breakpoints cost up to three quarters of a deck's time steps (reg1x2,
+typ, at the 2.5074 ns slew the window is 8.6 ns long).  Dropping them
+there changed no figure of dice_latch at either corner (the Liberty of
+`python3 char/eslice_char.py --desc char/cells/dice_latch.json` on the
+extracted netlist of the default design, both corners, with and without
+them: equal byte for byte but for the netlist's name) and took the run
+from 491 to 395 s on two cores.
 
 The setup, hold and pulse-width step was chosen by simulation (typ,
 dice_latch, the searches of char/experiments.py on a few slew pairs,

@@ -35,6 +35,7 @@ import chardefs  # noqa: E402
 import experiments  # noqa: E402
 import libwrite  # noqa: E402
 import ngrun  # noqa: E402
+import proofrec  # noqa: E402
 
 
 def spread(benches, glist):
@@ -135,11 +136,12 @@ def prove_finished(ctx, groups):
             if x is None:
                 continue
             for fig, ok in expects[i]:
+                outs = (sn[0][0][i], sn[0][1][i], sh[0][0][i])
                 ctx.res["proofs"].append({
-                    "figure": s.name(i, fig), "probe_ns": x / experiments.NS,
-                    "must": "pass" if ok else "fail",
-                    "normal": sn[0][0][i], "judge_doubled": sn[0][1][i],
-                    "step_halved": sh[0][0][i]})
+                    "figure": s.name(i, fig), "value_ns": s.value(i, fig),
+                    "probe_ns": x / experiments.NS, "must": "pass" if ok else "fail",
+                    "normal": outs[0], "judge_doubled": outs[1], "step_halved": outs[2],
+                    "passes": [s.passes(fig, o) for o in outs]})
     nfig = sum(2 * s.n if s.kind == "constraint" else 1 for g in groups for s in g)
     return nfig, len(checks)
 
@@ -164,9 +166,35 @@ def evaluate(ctx, pairs):
                     fn(t, cols)
 
 
-def characterize(cell, cname, workdir, axes, judge_scale=1.0, step_scale=1.0, only=None):
+def proof_record_path(where, cell, cname):
+    return os.path.join(where, "%s_%s_proofs.json" % (cell.name, chardefs.CORNERS[cname]["tag"]))
+
+
+def read_proofs(ctx, groups, where):
+    """Instead of simulating the proving probes: the probes this run's
+    figures call for, each found in the proof record of a proving run
+    (in the folder where) with every outcome as it must be, or the run
+    stops (char/proofrec.py).  The demand is written to the corner's
+    folder.  Returns the number of figures and of probes."""
+    need = proofrec.demand(groups)
+    with open(os.path.join(ctx.dir, "proof_demand.json"), "w") as fh:
+        json.dump(need, fh, indent=0)
+    path = proof_record_path(where, ctx.cell, ctx.cname)
+    try:
+        probes = proofrec.load(path, ctx.cell.name, ctx.cname)
+        nprobe = proofrec.verify(need, probes, path)
+    except proofrec.RecordError as e:
+        raise experiments.CharError(str(e))
+    ctx.res["proofs"] = probes
+    nfig = sum(2 * s.n if s.kind == "constraint" else 1 for g in groups for s in g)
+    return nfig, nprobe
+
+
+def characterize(cell, cname, workdir, axes, judge_scale=1.0, step_scale=1.0, only=None,
+                 proof_record=None):
     """Every measurement of one corner (only="constraints": the shape and
-    the searches alone, for the tests of their stability)."""
+    the searches alone, for the tests of their stability; proof_record: a
+    folder of proof records read instead of simulating the proofs)."""
     ctx = experiments.Corner(cell, cname, workdir, axes, judge_scale, step_scale)
     ctx.run_shape()
     groups = ctx.searches()
@@ -196,10 +224,14 @@ def characterize(cell, cname, workdir, axes, judge_scale=1.0, step_scale=1.0, on
         ctx.leak_evaluate(states, leakout)
         evaluate(ctx, measured + [(b, out) for _, b, out in second + stage])
     # Stage 2: searches, bracket ends then a fixed count of bisection rounds,
-    # then the proof that every figure found is finished.
+    # then the proof that every figure found is finished: simulated, or
+    # read from the record of the proving run that made these figures.
     while run_round(ctx, groups):
         pass
-    ctx.finished = prove_finished(ctx, groups)
+    if proof_record is None:
+        ctx.finished = prove_finished(ctx, groups)
+    else:
+        ctx.finished = read_proofs(ctx, groups, proof_record)
     res = ctx.res
     n = len(ctx.cslews)
     searches = [s for g in groups for s in g]
@@ -281,9 +313,12 @@ def header_text(cell, cname, axes, source, judge_scale=1.0, step_scale=1.0):
         "delay and power runs (a tenth of the output's 20 %%-80 %% time "
         "near each output edge), %g ps in the pin runs; the PWL vertices of "
         "each input edge are breakpoints; trapezoidal integration.  Every "
-        "figure is proved finished in the run that wrote it: the probes just "
-        "outside %g ps on each side give the outcomes of the search with the "
-        "judging time doubled and with every largest step halved."
+        "figure is proved finished: the probes just outside %g ps on each "
+        "side give the outcomes of the search with the judging time doubled "
+        "and with every largest step halved, simulated by a proving run "
+        "(eslice::views) and kept in its proof record (views/proofs); a run "
+        "that reads the record instead stops unless it holds exactly the "
+        "probes of the figures that run found."
         % (chardefs.RESOLUTION_NS * 1e3, chardefs.TMAX_SEARCH_NS * 1e3 * step_scale,
            chardefs.TMAX_NS * 1e3 * step_scale, chardefs.TMAX_PIN_NS * 1e3 * step_scale,
            chardefs.FINISHED_NS * 1e3),
@@ -337,6 +372,9 @@ def main(argv=None):
                     help="multiplies the largest time steps (stability test: 0.5)")
     ap.add_argument("--only", choices=("constraints",), default=None,
                     help="run the searches alone and write their record, no Liberty")
+    ap.add_argument("--proof-record", default=None,
+                    help="a folder of proof records (<cell>_<tag>_proofs.json) of a proving"
+                         " run: read them instead of simulating the proofs")
     a = ap.parse_args(argv)
     t_start = time.time()
     try:
@@ -357,7 +395,7 @@ def main(argv=None):
         def worker(cn):
             try:
                 results[cn] = characterize(cell, cn, a.workdir, axes, a.judge_scale,
-                                           a.step_scale, a.only)
+                                           a.step_scale, a.only, a.proof_record)
             except Exception as e:  # noqa: BLE001 - reported below
                 errors.append((cn, e))
                 ngrun.abort.set()
@@ -390,13 +428,19 @@ def main(argv=None):
                 json.dump({cn: plain({k: results[cn].res[k]
                                       for k in ("setup", "hold", "mpw", "mpw_each", "proofs")})
                            for cn in corners}, fh, indent=1, sort_keys=True)
-        # Only now, with every corner complete, do the Liberty files appear.
+        # Only now, with every corner complete, do the Liberty files (and,
+        # from a proving run, the proof records) appear.
         for cn in texts:
             name = "%s_%s.lib" % (cell.name, chardefs.CORNERS[cn]["tag"])
             with open(os.path.join(a.outdir, name), "w") as fh:
                 fh.write(texts[cn])
-        print("eslice_char: %s %s: %d ngspice runs, %.1f s; proved finished: %s"
-              % (cell.name, ",".join(corners), ngrun.runs(), time.time() - t_start,
+            if a.proof_record is None:
+                proofrec.write(proof_record_path(a.outdir, cell, cn), cell.name, cn,
+                               plain(results[cn].res["proofs"]))
+        how = ("proved finished" if a.proof_record is None else
+               "proved finished by the proof records of %s" % a.proof_record)
+        print("eslice_char: %s %s: %d ngspice runs, %.1f s; %s: %s"
+              % (cell.name, ",".join(corners), ngrun.runs(), time.time() - t_start, how,
                  ", ".join("%s %d figures (%d probes)" % ((cn,) + results[cn].finished)
                            for cn in corners)))
         return 0

@@ -741,12 +741,21 @@ class ConstraintSearch:
             phases.append(([x] * self.n, ex))
         return phases
 
+    def value(self, i, fig):
+        """The figure written for bit i (ns): setup or hold."""
+        return (self.br[i][3] if fig == "setup" else -self.br[i][0]) / NS
+
+    @staticmethod
+    def passes(fig, o):
+        """Whether outcome o of a probe passes setup or hold."""
+        return (o == "S") if fig == "setup" else (o == "H")
+
     def check(self, xs, expects, outs, setting):
         """Raise when a proving probe's outcome is not the expected one."""
         for i in range(self.n):
             o = outs[i]
             for fig, ok in expects[i]:
-                got = (o == "S") if fig == "setup" else (o == "H")
+                got = self.passes(fig, o)
                 if got == ok:
                     continue
                 x0 = self.br[i][3] if fig == "setup" else self.br[i][0]
@@ -899,9 +908,18 @@ class MpwSearch:
             out.append(([w - (k + 1) * g], [[("min_pulse_width", False)]]))
         return out
 
+    def value(self, i, fig):
+        """The width written (ns)."""
+        return self.hi / NS
+
+    @staticmethod
+    def passes(fig, o):
+        """Whether outcome o of a probe (the data stored) passes."""
+        return o is True
+
     def check(self, xs, expects, outs, setting):
         for fig, ok in expects[0]:
-            if outs[0] == ok:
+            if self.passes(fig, outs[0]) == ok:
                 continue
             raise CharError(
                 "%s = %.4f ns is not finished (eslice specification, section 9): %s, a pulse"

@@ -91,6 +91,11 @@ proc ::etest::stale_view {cell views} {
 
 # The default design, built in full once per test run in this process: the
 # leaf dice_latch with every view, then the tile reg1x2 with every view.
+# The Liberty views read the committed proof records (views/proofs, made by
+# the proving run of `make`) instead of simulating the proving probes
+# again: each build fails unless its figures are exactly those the records
+# prove (eslice::views -proofs recorded; docs/characterization.md,
+# section 6).
 # Test files that check the real design call this first.  Later calls
 # rebuild only what a test left missing or stale (a test that rebuilt a
 # cell cleared its views).  A failure is an error in every test that
@@ -102,14 +107,14 @@ proc ::etest::build_design {} {
         if {$built ne "ok"} {error "the default design did not build: $built"}
         if {[catch {
             if {[::etest::stale_view dice_latch [dict get $design_views dice_latch]] ne ""} {
-                eslice::views dice_latch
+                eslice::views dice_latch -proofs recorded
             }
             set v [::etest::stale_view reg1x2 [dict get $design_views reg1x2]]
             if {$v eq "cdl"} {
                 eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
-                eslice::views reg1x2
+                eslice::views reg1x2 -proofs recorded
             } elseif {$v ne ""} {
-                eslice::views reg1x2
+                eslice::views reg1x2 -proofs recorded
             }
         } err]} {
             set built $err
@@ -119,9 +124,9 @@ proc ::etest::build_design {} {
     }
     if {[catch {
         eslice::leaf dice_latch -wn 0.30 -wp 0.45
-        eslice::views dice_latch
+        eslice::views dice_latch -proofs recorded
         eslice::tile reg1x2 -words 1 -bits 2 -leaf dice_latch
-        eslice::views reg1x2
+        eslice::views reg1x2 -proofs recorded
     } err]} {
         set built $err
         error "the default design did not build: $err"

@@ -227,10 +227,24 @@ proc eslice::fresh {cell view {file {}}} {
 # when that writer has finished, so a later view can read an earlier one
 # (Liberty reads the extraction) and a failing writer leaves the earlier
 # files of its view untouched.
+#   -only VIEWS     the views to write (all when empty)
+#   -proofs MODE    how the Liberty view proves its setup, hold and pulse
+#                   width figures finished (eslice specification, section 9):
+#                   "run" simulates the proving probes and writes their
+#                   record beside the Liberty (the default); "recorded"
+#                   reads the committed record (views/proofs) instead and
+#                   fails unless it holds exactly the probes of the figures
+#                   found (docs/characterization.md, section 6)
 proc eslice::views {name args} {
     variable viewlist
     eslice::check_name views $name 1
-    set only [dict get [eslice::options "views $name" {only {}} $args] only]
+    set o [eslice::options "views $name" {only {} proofs run} $args]
+    set only [dict get $o only]
+    set proofs [dict get $o proofs]
+    if {$proofs ni {run recorded}} {
+        error "eslice views $name: option -proofs value '$proofs' is not run or recorded"
+    }
+    set ::eslice::views::proofs $proofs
     set desc [eslice::describe $name]
     set kind [dict get $desc kind]
     if {![info exists viewlist($kind)]} {

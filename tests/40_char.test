@@ -6,12 +6,17 @@
 #   char-2  it fails closed: no Liberty after a bad netlist, an ngspice
 #           error, a state the cell does not hold, a bracket that does not
 #           hold; a measured event that does not start settled stops it
-#   char-3  its constraints are finished: the views' own runs proved every
+#   char-3  its constraints are finished: the committed proof records
+#           (views/proofs, from the proving run of `make`) prove every
 #           setup, hold and pulse width of dice_latch and reg1x2 at typ and
 #           slow (halving every largest step or doubling the judging time
-#           moves none by more than 2 ps), and planted copies with a judging
-#           time too short, a step too coarse, or probes whose outcome
-#           depends on the probe before them fail with that reason
+#           moves none by more than 2 ps), the tests' build read exactly its
+#           own figures' probes from them, and a record with one outcome
+#           wrong, a figure moved by 1 fs, a probe missing or added, or a
+#           record missing, cut, empty or of the other corner fails; the
+#           proof itself runs on one slew pair, and planted copies with a
+#           judging time too short, a step too coarse, or probes whose
+#           outcome depends on the probe before them fail with that reason
 #   char-4  what it writes: the edge tables in readable units, the thinned
 #           edges within their stated tolerance, the Liberty entries of
 #           section 9 in the committed views
@@ -328,30 +333,33 @@ test char-2.5 {planted: a delay deck's wait too short for Q to settle within 0.1
 # char-3: finished constraints (eslice specification, section 9)
 # ---------------------------------------------------------------------------
 
-# What the views' own run of CELL says it proved, per corner: {figures
-# probes} from its last line, and from its record the number of proving
-# probe outcomes and how many of them differ from what they must give.
+# What the committed proof records of CELL hold, per corner (views/proofs,
+# written by the proving run of `make`, eslice::views -proofs run): the
+# number of figures and of probes the build's run read from them (its last
+# line), the number of probes in the record, of outcomes, and of outcomes
+# that differ from what their probe must give.
 proc ::t40::proved {cell} {
     ::etest::build_design
     set lib [file join $::t40::root build $cell liberty]
     set log [eslice::slurp [file join $lib char.log]]
     set out {}
-    foreach corner {typ slow} {
-        if {![regexp "proved finished: .*$corner (\\d+) figures \\((\\d+) probes\\)" $log -> nf np]} {
+    foreach {corner tag} {typ typ_1p20V_25C slow slow_1p08V_125C} {
+        if {![regexp "proved finished by the proof records of \\S+: .*$corner (\\d+) figures \\((\\d+) probes\\)" $log -> nf np]} {
             error "no proof of the $corner figures in [file join $lib char.log]"
         }
-        set rec [::t40::py proofs_$cell$corner [string map [list @F@ [file join $lib ${cell}_$corner.json]] {
+        set f [file join $::t40::root views proofs ${cell}_${tag}_proofs.json]
+        set rec [::t40::py proofs_$cell$corner [string map [list @F@ $f] {
 import json
 r = json.load(open("@F@"))
 n = bad = 0
-for p in r["proofs"]:
+for p in r["probes"]:
     fig = p["figure"].split()[1]
-    for k in ("normal", "judge_doubled", "step_halved"):
+    for k, flag in zip(("normal", "judge_doubled", "step_halved"), p["passes"]):
         o = p[k]
         got = o if fig == "min_pulse_width" else (o == ("S" if fig == "setup" else "H"))
         n += 1
-        bad += got != (p["must"] == "pass")
-print(len(r["proofs"]), n, bad)
+        bad += (got != (p["must"] == "pass")) + (flag != got)
+print(len(r["probes"]), n, bad)
 }]]
         lappend out $corner $nf $np {*}$rec
     }
@@ -360,17 +368,94 @@ print(len(r["proofs"]), n, bad)
 
 # dice_latch: 16 slew pairs x 2 data values x setup and hold, and 4 x 2
 # pulse widths, per corner; reg1x2 the same per bit.
-test char-3.1 {the views' run of dice_latch proved every setup, hold and pulse width finished at typ and slow} -body {
+test char-3.1 {the build of dice_latch read every setup, hold and pulse width's proof from the committed records, which prove them finished at typ and slow} -body {
     lassign [::t40::proved dice_latch] c1 nf1 np1 r1 n1 b1 c2 nf2 np2 r2 n2 b2
-    list $c1 $nf1 [expr {$np1 >= 40}] [expr {$r1 >= $nf1}] [expr {$n1 == 3 * $r1}] $b1 \
-         $c2 $nf2 [expr {$np2 >= 40}] [expr {$r2 >= $nf2}] [expr {$n2 == 3 * $r2}] $b2
+    list $c1 $nf1 [expr {$np1 >= 40}] [expr {$r1 == $np1}] [expr {$n1 == 3 * $r1}] $b1 \
+         $c2 $nf2 [expr {$np2 >= 40}] [expr {$r2 == $np2}] [expr {$n2 == 3 * $r2}] $b2
 } -result {typ 72 1 1 1 0 slow 72 1 1 1 0}
 
-test char-3.2 {the views' run of reg1x2 proved every figure of both bits finished at typ and slow} -body {
+test char-3.2 {the build of reg1x2 read every figure's proof, both bits, from the committed records, which prove them finished at typ and slow} -body {
     lassign [::t40::proved reg1x2] c1 nf1 np1 r1 n1 b1 c2 nf2 np2 r2 n2 b2
-    list $c1 $nf1 [expr {$r1 >= $nf1}] [expr {$n1 == 3 * $r1}] $b1 \
-         $c2 $nf2 [expr {$r2 >= $nf2}] [expr {$n2 == 3 * $r2}] $b2
+    list $c1 $nf1 [expr {$r1 == $np1}] [expr {$n1 == 3 * $r1}] $b1 \
+         $c2 $nf2 [expr {$r2 == $np2}] [expr {$n2 == 3 * $r2}] $b2
 } -result {typ 136 1 1 0 slow 136 1 1 0}
+
+# A record checked against the demand of the build's own run (the probes
+# its figures call for, build/CELL/liberty/CORNER/proof_demand.json) by
+# char/proofrec.py; EDIT is Python that changes `need` (the demand) or
+# `rec` (the record) before both are written to the test's folder.
+proc ::t40::record_check {tag cell corner tagname edit} {
+    ::etest::build_design
+    set d [file join $::t40::work rec_$tag]
+    file delete -force $d
+    file mkdir $d
+    set demand [file join $::t40::root build $cell liberty $corner proof_demand.json]
+    set record [file join $::t40::root views proofs ${cell}_${tagname}_proofs.json]
+    set text [string map [list @EDIT@ $edit] {
+import json, os
+need = json.load(open("@D@"))
+rec = json.load(open("@R@"))
+@EDIT@
+json.dump(need, open(os.path.join("@OUT@", "demand.json"), "w"))
+if rec is not None:
+    json.dump(rec, open(os.path.join("@OUT@", "record.json"), "w"))
+}]
+    ::t40::py rec_$tag [string map [list @D@ $demand @R@ $record @OUT@ $d] $text]
+    set code [catch {exec {*}[eslice::bounded [list [eslice::tool python3] \
+        [file join $::t40::root char proofrec.py] [file join $d demand.json] \
+        [file join $d record.json] $cell $corner]]} out]
+    return [list $code [string map [list $d D] $out]]
+}
+
+test char-3.7 {the committed records cover the demand of the build's own runs exactly, both cells, both corners} -body {
+    list [::t40::record_check ok1 dice_latch typ typ_1p20V_25C {}] \
+        [::t40::record_check ok2 dice_latch slow slow_1p08V_125C {}] \
+        [::t40::record_check ok3 reg1x2 typ typ_1p20V_25C {}] \
+        [::t40::record_check ok4 reg1x2 slow slow_1p08V_125C {}]
+} -match regexp -result {^\{0 \{covered \d+ probes\}\} \{0 \{covered \d+ probes\}\} \{0 \{covered \d+ probes\}\} \{0 \{covered \d+ probes\}\}$}
+
+test char-3.8 {a record whose one probe failed with every largest step halved fails, naming the figure and the setting} -body {
+    ::t40::record_check halved dice_latch typ typ_1p20V_25C {
+p = [q for q in rec["probes"] if " setup " in q["figure"] and q["must"] == "pass"][0]
+p["passes"][2] = False
+p["step_halved"] = "U"
+print(p["figure"])}
+} -match glob -result {1 {FAILED: typ setup * = * ns is not finished (eslice specification, section 9): in the proof record D/record.json, the probe at * ns fails step halved (U), where it must pass}}
+
+test char-3.9 {a record whose one probe passed with the judging time doubled where it must fail fails} -body {
+    ::t40::record_check judged dice_latch slow slow_1p08V_125C {
+p = [q for q in rec["probes"] if " hold " in q["figure"] and q["must"] == "fail"][0]
+p["passes"][1] = True}
+} -match glob -result {1 {FAILED: slow hold * = * ns is not finished (eslice specification, section 9): in the proof record D/record.json, the probe at * ns passes judge doubled (*), where it must fail}}
+
+test char-3.10 {a figure 1 fs above or below the one the record proved finds no probe there} -body {
+    set edit {
+d = need[0]
+g = @G@ 1e-6
+for q in need:
+    if q["figure"] == d["figure"]:
+        q["value_ns"] += g
+        q["probe_ns"] += g}
+    list [::t40::record_check up reg1x2 typ typ_1p20V_25C [string map {@G@ +} $edit]] \
+        [::t40::record_check down reg1x2 typ typ_1p20V_25C [string map {@G@ -} $edit]]
+} -match glob -result {{1 {FAILED: * = * ns is not proved finished: the proof record D/record.json holds no probe that must * at * ns (it proved another figure, or none; a proving run of eslice::views makes the record)}} {1 {FAILED: * = * ns is not proved finished: the proof record D/record.json holds no probe that must * at * ns (it proved another figure, or none; a proving run of eslice::views makes the record)}}}
+
+test char-3.11 {a record with a probe missing, or one probe more than the figures call for, fails} -body {
+    list [::t40::record_check less dice_latch typ typ_1p20V_25C {
+rec["probes"] = rec["probes"][1:]}] \
+        [::t40::record_check more dice_latch typ typ_1p20V_25C {
+need = need[1:]}]
+} -match glob -result {{1 {FAILED: * is not proved finished: the proof record D/record.json holds no probe that must * at * ns *}} {1 {FAILED: the proof record D/record.json holds * probes; the figures of this run call for *}}}
+
+test char-3.12 {a record that is missing, cut short, empty, of the other corner, or with a probe twice fails} -body {
+    list [::t40::record_check none dice_latch typ typ_1p20V_25C {rec = None}] \
+        [::t40::record_check cut dice_latch typ typ_1p20V_25C {
+open(os.path.join("@OUT@", "record.json"), "w").write(json.dumps(rec)[:-40])
+rec = None}] \
+        [::t40::record_check empty dice_latch typ typ_1p20V_25C {rec["probes"] = []}] \
+        [::t40::record_check other dice_latch typ typ_1p20V_25C {rec["corner"] = "slow"}] \
+        [::t40::record_check twice dice_latch typ typ_1p20V_25C {rec["probes"].append(dict(rec["probes"][0]))}]
+} -match glob -result {{1 {FAILED: no proof record D/record.json (No such file or directory)}} {1 {FAILED: the proof record D/record.json is not JSON (*)}} {1 {FAILED: the proof record D/record.json holds no probe}} {1 {FAILED: the proof record D/record.json is of dice_latch slow, not of dice_latch typ}} {1 {FAILED: the proof record D/record.json: probe * of * is there twice}}}
 
 test char-3.3 {the searches of one slew pair prove their figures finished (dice_latch, typ, D slew 0.0186 ns, E slew 0.0186 ns)} -body {
     ::t40::searches $::t40::root real00 dice_latch 0 0

@@ -304,6 +304,30 @@ not finished ... with the judging time doubled, the probe 2.21 ps below it
 ... gives S").  The record of the run (section 12) lists every probe with
 its three outcomes.  Pulse widths: section 7.
 
+Proving runs and runs that read their record.  The proving probes cost
+about a third of a characterization (reg1x2, typ: 130,000 of 430,000 time
+points, half of them in the decks at half step), and the tests' builds
+of the default design repeat the characterization that made the
+committed Liberty, with the same netlist and code.  A proving run
+(`eslice::views CELL`, the default, as `make` runs it) simulates them and
+writes the proof record `<cell>_<tag>_proofs.json` beside each Liberty
+file; the records of the committed Liberty are committed under
+`views/proofs/`.  A run that reads the records (`eslice::views CELL
+-proofs recorded`, `--proof-record views/proofs` of
+char/eslice_char.py; the builds of `make test`) simulates no proving probe:
+after its searches it computes the probes its own figures call for (the
+demand, written to `proof_demand.json` in the corner's folder) and stops
+unless the record holds exactly those probes, each of the same figure to
+within 1e-9 ns, with every one of its three outcomes as the probe must
+give (char/proofrec.py).  The probes lie at whole grid steps from each
+figure, so a figure that differs from the proved one by any amount finds
+no probe there: a run that reads a record writes only figures a proving
+run proved finished.  A change of the layout, the netlist or the
+characterizer that moves a figure therefore fails the tests' build until
+a proving run makes new records (and new Liberty) to commit.  The proof
+itself still runs in the tests on one slew pair and on planted copies
+(tests/40_char.test, char-3).
+
 The whole searches were also run again once, for the record: with every
 largest step halved, no setup, hold or pulse width of dice_latch moved by
 more than 0.51 ps at typ and 1.17 ps at slow (72 figures per corner);
@@ -560,6 +584,10 @@ state, per bit, per data value) before the least and greatest are taken,
 with `proofs`: every probe that proved a figure finished (section 6), the
 figure it belongs to, the outcome it must give, and the outcomes it gave
 at the normal settings, with the judging time doubled and with every
-largest step halved.  The run's last line on its standard output names the
-number of figures proved finished per corner and of the probes that did
-it.
+largest step halved (in a run that reads proof records, the probes of the
+record it read).  A proving run also writes the proof record of each
+corner beside its Liberty (section 6); a run that reads records writes
+the demand, `proof_demand.json`, in each corner's folder.  The run's last
+line on its standard output names the number of figures proved finished
+per corner and of the probes that did it, and, in a run that reads
+records, the folder of those records.

@@ -61,10 +61,11 @@ def demand(groups):
 
 
 def write(path, cell, corner, probes):
+    """The record as JSON, one probe to a line."""
     with open(path, "w") as fh:
-        json.dump({"cell": cell, "corner": corner, "probes": probes}, fh, indent=0,
-                  sort_keys=True)
-        fh.write("\n")
+        fh.write('{"cell": %s, "corner": %s, "probes": [\n' % (json.dumps(cell), json.dumps(corner)))
+        fh.write(",\n".join(json.dumps(p, sort_keys=True) for p in probes))
+        fh.write("\n]}\n")
 
 
 def _num(x):

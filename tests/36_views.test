@@ -4,7 +4,9 @@
 # input; views/cdl.tcl), Verilog and Liberty byte-equal here (the build
 # that made the committed files and this run's build give the same
 # bytes); LEF by check 7.7, Liberty within tolerance by check 7.5, specify
-# delays by check 7.8 (eslice specification, sections 6 and 7).
+# delays by check 7.8 (eslice specification, sections 6 and 7).  The
+# proof records under views/proofs go with the committed Liberty
+# (tests/40_char.test, char-3).
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
@@ -49,6 +51,11 @@ test views-1.3 {every committed view file names no folder of this machine} -body
 
 test views-1.4 {each view folder holds the files of both cells, Liberty at typ and slow} -body {
     lsort [lmap f [glob -directory [file join $::etest::root views] -tails */*] {set f}]
-} -result {cdl/dice_latch.cdl cdl/reg1x2.cdl lef/dice_latch.lef lef/reg1x2.lef lib/dice_latch_slow_1p08V_125C.lib lib/dice_latch_typ_1p20V_25C.lib lib/reg1x2_slow_1p08V_125C.lib lib/reg1x2_typ_1p20V_25C.lib spice/dice_latch.spice spice/reg1x2.spice verilog/dice_latch.v verilog/reg1x2.v}
+} -result {cdl/dice_latch.cdl cdl/reg1x2.cdl lef/dice_latch.lef lef/reg1x2.lef lib/dice_latch_slow_1p08V_125C.lib lib/dice_latch_typ_1p20V_25C.lib lib/reg1x2_slow_1p08V_125C.lib lib/reg1x2_typ_1p20V_25C.lib proofs/dice_latch_slow_1p08V_125C_proofs.json proofs/dice_latch_typ_1p20V_25C_proofs.json proofs/reg1x2_slow_1p08V_125C_proofs.json proofs/reg1x2_typ_1p20V_25C_proofs.json spice/dice_latch.spice spice/reg1x2.spice verilog/dice_latch.v verilog/reg1x2.v}
+
+test views-1.6 {-proofs takes run or recorded alone, and says so} -body {
+    list [catch {eslice::views dice_latch -proofs maybe} e1] $e1 \
+        [catch {eslice::views dice_latch -proofs {}} e2] $e2
+} -result {1 {eslice views dice_latch: option -proofs value 'maybe' is not run or recorded} 1 {eslice views dice_latch: option -proofs value '' is not run or recorded}}
 
 cleanupTests

@@ -22,7 +22,9 @@ holds `ihp-sg13g2`; the project sets `PDK=ihp-sg13g2` itself):
     make        # the main job on the default design: one verdict line per check
     make test   # the tests (tcltest inside Magic); ends with "N passed, N failed"
 
-`make` builds dice_latch (`-wn 0.30 -wp 0.45`) with every view, runs its
+`make` builds dice_latch (`-wn 0.30 -wp 0.45`) with every view (its
+Liberty proving every setup, hold and pulse width finished and writing the
+proof records beside it), runs its
 checks 7.1 to 7.10 (7.1 also on its 2x2 abutment array), builds the macro
 reg1x2 with its views and runs its checks 7.1 to 7.8, then builds the
 block and runs 7.11 on it (six lines: the SDC and corners, DRC, the kit's
@@ -31,7 +33,11 @@ per check (`ID NAME CELL PASS|FAIL FIGURE`), draws a PNG of each cell
 under `build/`, and exits non-zero when any check fails.  `make test`
 builds the same design from source and runs every one of those checks on
 it (tests/25_signoff.test asserts each line), then the tests of each check
-with its planted cases.  CI (`.ci/run`) installs the Debian packages it
+with its planted cases; its Liberty views read the committed proof records
+(`views/proofs`) instead of simulating the proofs again, and fail unless
+they hold exactly the probes of the figures the build finds (so a change
+that moves a figure needs a `make` run and its new Liberty and records
+committed).  CI (`.ci/run`) installs the Debian packages it
 uses, runs `make test`, prints `UNMET.md` and the CI time (check 7.12).
 
 Two more targets, not run by CI:
@@ -95,6 +101,9 @@ past it is a FAIL naming the tool.  No result depends on the bound.
                                  committed views, named like the kit's: CDL with M
                                  device cards (the kit's KLayout LVS), the same
                                  schematic as a SPICE netlist with X calls (netgen)
+    views/proofs/                the proof records of the committed Liberty: every
+                                 probe that proved a setup, hold or pulse width
+                                 finished (docs/characterization.md, section 6)
     docs/                        datasheets (dice_latch.md, reg1x2.md), pictures,
                                  characterization.md, correlation.md
     tests/                       tcltest files; tests/cases/ inputs the project writes,

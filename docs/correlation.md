@@ -10,7 +10,7 @@ characterizer's tables (points of the kit's own indices; eslice
 specification, section 9).  sg13g2_dlhq_1 and sg13g2_dfrbp_1 are never
 used here.
 
-Made by `make correlate` (typ corner, 335 s on this machine).
+Made by `make correlate` (typ corner, 302 s on this machine).
 
 Error = characterizer minus kit: in % of the kit's value for delays,
 transitions, pin capacitance (capacitance, rise and fall; the ends of

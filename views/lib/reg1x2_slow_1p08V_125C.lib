@@ -44,9 +44,12 @@
  time step: 20 ps in these searches, 20 ps in the delay and power runs (a
  tenth of the output's 20 %-80 % time near each output edge), 20 ps in the
  pin runs; the PWL vertices of each input edge are breakpoints; trapezoidal
- integration.  Every figure is proved finished in the run that wrote it:
- the probes just outside 2 ps on each side give the outcomes of the search
- with the judging time doubled and with every largest step halved.
+ integration.  Every figure is proved finished: the probes just outside
+ 2 ps on each side give the outcomes of the search with the judging time
+ doubled and with every largest step halved, simulated by a proving run
+ (eslice::views) and kept in its proof record (views/proofs); a run that
+ reads the record instead stops unless it holds exactly the probes of the
+ figures that run found.
 
  Internal power (pJ per transition): the energy the supply delivers from
  the start of the input edge until the cell has settled, less what it

@@ -305,8 +305,11 @@ not finished ... with the judging time doubled, the probe 2.21 ps below it
 its three outcomes.  Pulse widths: section 7.
 
 Proving runs and runs that read their record.  The proving probes cost
-about a third of a characterization (reg1x2, typ: 130,000 of 430,000 time
-points, half of them in the decks at half step), and the tests' builds
+about a third of a characterization (reg1x2, typ, the proving run of
+`eslice::views reg1x2`: 152,081 of the 481,936 time points of its decks,
+90,240 of them in the decks at half step; dice_latch's characterization
+at both corners took 266 s on two cores reading the records against
+395 to 476 s proving them), and the tests' builds
 of the default design repeat the characterization that made the
 committed Liberty, with the same netlist and code.  A proving run
 (`eslice::views CELL`, the default, as `make` runs it) simulates them and

@@ -109,7 +109,7 @@ TSTEP = TMAX):
 | deck | largest step |
 |---|---|
 | delay, transition, output-arc power | 20 ps, and near each output edge faster than 200 ps a tenth of its 20 %-80 % time (below) |
-| setup, hold, min pulse width | 20 ps (10 ps in the decks that prove the figures finished, section 6); in a pulse-width probe, from the start of the pulse to 0.2 ns after E has closed, a breakpoint every 5 ps (2.5 ps in the proving decks) |
+| setup, hold, min pulse width | 20 ps (10 ps in the decks that prove the figures finished, section 6); in a pulse-width probe whose ramps are each shorter than ten largest steps (0.2 ns: of the constraint slews, 0.0186 ns alone), from the start of the pulse to 0.2 ns after E has closed, a breakpoint every 5 ps (2.5 ps in the proving decks) |
 | pin capacitance, input-pin power | 20 ps |
 
 Each PWL vertex of an input edge is a breakpoint: ngspice lands on it and
@@ -130,7 +130,17 @@ the start of its pulse to 0.2 ns after E has closed (halved with the
 largest step in the proving decks); with them, dice_latch's pulse widths
 at E slew 0.0186 ns moved from 0.114057 to 0.11474 ns (typ) and from
 0.181293 to 0.183051 ns (slow), the rest not at all (`eslice::views
-dice_latch`, both corners, before and after).
+dice_latch`, both corners, before and after).  Only pulses of fast ramps
+carry them, each ramp shorter than ten largest steps (of the constraint
+slews, 0.0186 ns alone, a 31 ps ramp): a slower ramp moves by at most a
+tenth of the swing in one largest step, and on such pulses the
+breakpoints cost up to three quarters of a deck's time steps (reg1x2,
+typ, at the 2.5074 ns slew the window is 8.6 ns long).  Dropping them
+there changed no figure of dice_latch at either corner (the Liberty of
+`python3 char/eslice_char.py --desc char/cells/dice_latch.json` on the
+extracted netlist of the default design, both corners, with and without
+them: equal byte for byte but for the netlist's name) and took the run
+from 491 to 395 s on two cores.
 
 The setup, hold and pulse-width step was chosen by simulation (typ,
 dice_latch, the searches of char/experiments.py on a few slew pairs,
@@ -293,6 +303,33 @@ fall_constraint of D (D slew 0.0186 ns, E slew 0.0186 ns) = 0.1673 ns is
 not finished ... with the judging time doubled, the probe 2.21 ps below it
 ... gives S").  The record of the run (section 12) lists every probe with
 its three outcomes.  Pulse widths: section 7.
+
+Proving runs and runs that read their record.  The proving probes cost
+about a third of a characterization (reg1x2, typ, the proving run of
+`eslice::views reg1x2`: 152,081 of the 481,936 time points of its decks,
+90,240 of them in the decks at half step; dice_latch's characterization
+at both corners took 266 s on two cores reading the records against
+395 to 476 s proving them), and the tests' builds
+of the default design repeat the characterization that made the
+committed Liberty, with the same netlist and code.  A proving run
+(`eslice::views CELL`, the default, as `make` runs it) simulates them and
+writes the proof record `<cell>_<tag>_proofs.json` beside each Liberty
+file; the records of the committed Liberty are committed under
+`views/proofs/`.  A run that reads the records (`eslice::views CELL
+-proofs recorded`, `--proof-record views/proofs` of
+char/eslice_char.py; the builds of `make test`) simulates no proving probe:
+after its searches it computes the probes its own figures call for (the
+demand, written to `proof_demand.json` in the corner's folder) and stops
+unless the record holds exactly those probes, each of the same figure to
+within 1e-9 ns, with every one of its three outcomes as the probe must
+give (char/proofrec.py).  The probes lie at whole grid steps from each
+figure, so a figure that differs from the proved one by any amount finds
+no probe there: a run that reads a record writes only figures a proving
+run proved finished.  A change of the layout, the netlist or the
+characterizer that moves a figure therefore fails the tests' build until
+a proving run makes new records (and new Liberty) to commit.  The proof
+itself still runs in the tests on one slew pair and on planted copies
+(tests/40_char.test, char-3).
 
 The whole searches were also run again once, for the record: with every
 largest step halved, no setup, hold or pulse width of dice_latch moved by
@@ -550,6 +587,10 @@ state, per bit, per data value) before the least and greatest are taken,
 with `proofs`: every probe that proved a figure finished (section 6), the
 figure it belongs to, the outcome it must give, and the outcomes it gave
 at the normal settings, with the judging time doubled and with every
-largest step halved.  The run's last line on its standard output names the
-number of figures proved finished per corner and of the probes that did
-it.
+largest step halved (in a run that reads proof records, the probes of the
+record it read).  A proving run also writes the proof record of each
+corner beside its Liberty (section 6); a run that reads records writes
+the demand, `proof_demand.json`, in each corner's folder.  The run's last
+line on its standard output names the number of figures proved finished
+per corner and of the probes that did it, and, in a run that reads
+records, the folder of those records.

@@ -404,6 +404,8 @@ if rec is not None:
     set code [catch {exec {*}[eslice::bounded [list [eslice::tool python3] \
         [file join $::t40::root char proofrec.py] [file join $d demand.json] \
         [file join $d record.json] $cell $corner]]} out]
+    # exec adds a line of its own after the output of a process that exits 1
+    regsub {\nchild process exited abnormally$} $out {} out
     return [list $code [string map [list $d D] $out]]
 }
 

@@ -111,28 +111,29 @@ past it is a FAIL naming the tool.  No result depends on the bound.
 
 ## CI time
 
-`.ci/run` on a clean clone of main at commit 9fb7425 with an empty HOME,
+`.ci/run` on a clean clone of main at commit dae1e4d with an empty HOME,
 on this machine with its processes held to 2 cores (`git clone` into a
-new folder, then `HOME=<empty folder> taskset -c 0,1 bash .ci/run`): 716
-tests passed, 0 failed, wall time 55 min 31 s, within the 60 minutes of
+new folder, then `HOME=<empty folder> taskset -c 0,1 bash .ci/run`): 722
+tests passed, 0 failed, wall time 46 min 41 s, within the 60 minutes of
 eslice specification, section 7.12 (CI fails itself past them:
-`scripts/ci_time.sh`).  Other work ran on the machine's other cores
-during that run.  The commits after 9fb7425 change only this README,
-UNMET.md, the eslice_char.py row of tcl/eslice/bounds.tab (a time bound,
-on which no result depends), a simplification of tile-5.1's bookkeeping,
-and tests/lib.tcl, which builds the two characterizations one after the
-other again (as in the run at 1cf3e49 below; harness-0.13, the test of
-the side-by-side run, went with it); no later CI run is recorded here.
+`scripts/ci_time.sh`).  A second CI run (of a branch with dice_dffr's
+tests) and other work ran on the machine's other cores during that run;
+the run before it, at 8981996 with less beside it, took 39 min 24 s
+(718 passed; the four tests char-3.8, 3.9, 3.10 and 3.12 failed only on
+the line Tcl's exec adds after a process that exits 1, fixed in
+dae1e4d).  The commits after dae1e4d change only this README.  The
+project's own CI machine has been slower than this one: the run at
+646e871 took 66 min 33 s there against 55 min 31 s for the same tests
+here, so this margin is kept.
 
-Where the time went in that run (tests/all.tcl prints a `TIME` line for
-each test file and for each test of 30 s or more): the first sign-off
-test, which builds the default design and checks dice_latch, 1771 s,
-nearly all of it the characterization (dice_latch 916 s and reg1x2
-1730 s, run at the same time on the two cores, each with its typ and slow
-corners); the block's flow and its checks 179 s; the test files 30_drc
-159 s, 31_lvs 176 s, 34_resim 139 s, 40_char 137 s, 41_libsim 177 s,
-60_block 199 s, and under 75 s each for the rest.  An earlier run of the
-same tests with the two characterizations one after the other (`.ci/run`
-on 2 cores at commit 1cf3e49, before the fixes of six tests) took 1772 s
-for the same first test: running them side by side gained nothing
-measurable, so the tests went back to the simpler order.
+Where the time went in the run at dae1e4d (tests/all.tcl prints a
+`TIME` line for each test file and for each test of 30 s or more, and
+`.ci/run` prints them again after UNMET.md): the first sign-off test,
+which builds the default design and checks dice_latch, 1070 s, most of
+it the characterization of dice_latch and reg1x2, each at typ and slow,
+which read the committed proof records instead of simulating the proofs
+(docs/characterization.md, section 6); the block's flow and its checks
+214 s; the test files 30_drc 181 s, 31_lvs 243 s, 34_resim 192 s,
+40_char 124 s, 41_libsim 145 s, 60_block 188 s, and under 90 s each for
+the rest.  Before this change (the run at 9fb7425) the first sign-off
+test took 1771 s and the whole run 55 min 31 s.
